@@ -1,0 +1,70 @@
+# scarlet-hold build
+
+SHELL := /bin/bash
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory'
+CONFIG := signoff/scarlet_hold.toml
+
+SCHEMATICS := $(wildcard xschem/*.sch)
+NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
+GENERATED := spice/sh_core.spice spice/sh_core_rowcol.spice spice/sh_macro.spice spice/sh_macro_rowcol.spice
+STIMULI := benches/array_stimulus.spice benches/rowcol_stimulus.spice
+
+.PHONY: all deps netlists spice symbols sim test rtl-test sweep signoff clean
+
+all: deps netlists spice
+
+# Python packages that the tools and benches import
+deps: build/deps.stamp
+
+build/deps.stamp:
+	@mkdir -p build
+	$(PYTHON) -m pip install -q --no-cache-dir --disable-pip-version-check numpy scipy pytest matplotlib cocotb
+	@touch $@
+
+# leaf netlists
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	$(XSCHEM) -o build/xschem $<
+	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+# typed-out levels
+spice: $(GENERATED) $(STIMULI)
+
+$(GENERATED) &: spice/gen_netlists.py
+	$(PYTHON) spice/gen_netlists.py
+
+$(STIMULI) &: benches/stimulus.py
+	$(PYTHON) benches/stimulus.py
+
+# symbols from the schematics' pins
+symbols:
+	@mkdir -p $(HOME)/.xschem
+	cd xschem && for sch in *.sch; do \
+	  xschem -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' --command 'xschem make_symbol; exit' $$sch >/dev/null; done
+
+# main job: whole array at typical
+sim: all
+	signoff sim $(CONFIG) array --corner tt
+
+# unit tests and the trim search bench
+test: all rtl-test
+	$(PYTHON) -m pytest tests
+
+rtl-test:
+	@mkdir -p build/rtl
+	iverilog -g2012 -o build/rtl/tb_trim_search.vvp rtl/trim_search.sv tb/search_memory.sv tb/tb_trim_search.sv
+	vvp -n build/rtl/tb_trim_search.vvp
+
+# bit cell sizing sweeps
+sweep: netlists
+	$(PYTHON) benches/bitcell_sweep.py
+
+signoff: all
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build
