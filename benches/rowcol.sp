@@ -28,7 +28,6 @@ xcapture14 CLK DOUT14 0 0 VDDC VDDC capture14 sky130_fd_sc_hd__dfxtp_1
 xcapture15 CLK DOUT15 0 0 VDDC VDDC capture15 sky130_fd_sc_hd__dfxtp_1
 
 .options klu
-.tran 0.1n 1292n 0 2n
 .save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) i(vsupply)
 
 * active power, alternating read and write
@@ -36,8 +35,10 @@ xcapture15 CLK DOUT15 0 0 VDDC VDDC capture15 sky130_fd_sc_hd__dfxtp_1
 .meas tran p_active_uw param='-i_active*vdd*1e6'
 
 .control
-run
+* one analysis only: batch mode would run a .tran card a second time after this block
+tran 0.1n 1292n 0 2n
 wrdata rowcol_dout.txt v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
+quit
 .endc
 
 .end
