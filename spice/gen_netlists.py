@@ -64,6 +64,7 @@ def core(live):
         load = WORDLINE_WIRE_FF + IDLE_CELL_WORDLINE_FF * idle["wordline"][row]
         lines.append(f"cwl{row} WL{row} VSS {load:.2f}f")
     lines.append(f"crwl RWL VSS {WORDLINE_WIRE_FF:.2f}f")
+    lines.append(f"crbl RBL VSS {BITLINE_WIRE_FF:.2f}f")
     lines.append(".ends " + name)
     return name, lines
 
