@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {Trim ladder, res_xhigh_po string from VDD to VSS} -60 -360 0 0 0.3 0.3 {}
-T {14 Mohm in all keeps the ladder near 0.19 uA at ff, 1.98 V, res low, tc1 included} 40 -160 0 0 0.15 0.15 {}
-T {Taps are fractions of VDD. VGP sets the cell voltage, about 175 mV a code at 1.8 V. VGN stays near VSS and falls 1% of VDD a code, because the cells hold best with VVSS low, where the leaky pfets get the most reverse body bias} -60 -330 0 0 0.15 0.15 {}
+T {14 Mohm in all gives 0.17 uA at ff, 1.98 V, res low as simulated, 0.21 uA with the kit tc1 and tc2 that ngspice drops} 40 -160 0 0 0.15 0.15 {}
+T {Taps are fractions of VDD. VGP sets the cell voltage, 150 to 170 mV a code at 1.8 V and 27 C. VGN stays near VSS and falls 1% of VDD a code, because the cells hold best with VVSS low, where the leaky pfets get the most reverse body bias} -60 -330 0 0 0.15 0.15 {}
 C {iopin.sym} -300 -250 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -300 -220 0 0 {name=p2 lab=VSS}
 C {opin.sym} -300 -190 0 0 {name=p3 lab=P0}
