@@ -14,6 +14,10 @@ from tools.snm import SnmError, snm_from_files  # noqa: E402
 
 STEPS = 200
 
+# Open side of the broken loop. At -40 C a body-biased cell leaks attoamperes,
+# so even 1 Tohm would load the released node and close a lobe falsely.
+OPEN_OHMS = "1e20"
+
 # The default gmin of 1 pS outweighs a body-biased cell's leakage at -40 C
 # and bends the curves below VVSS, so the deck lowers it.
 DEFAULT_OPTIONS = "gmin=1e-15"
@@ -36,6 +40,8 @@ def hold_deck(header, netlist, vvdd, vvss, name="hold_butterfly", vdd=None, opti
         raise ButterflyError(f"rails {vvss} to {vvdd} V are not in order")
     supply = "{vdd}" if vdd is None else f"{vdd}"
     step = (vvdd - vvss) / STEPS
+    # end the sweep a hair past VVDD, since rounding can stop it one step short
+    stop = vvdd + 0.01 * step
     option_line = f".option {options}\n" if options else ""
     return f"""* {name}: hold butterfly of one bit cell
 .include {header}
@@ -52,19 +58,19 @@ rbf_blb bf_vdd bf_blb 100
 xbf_cell bf_bl bf_blb bf_wl bf_q bf_qb bf_vvdd bf_vvss bf_vdd 0 sh_bitcell
 
 * break the loop at Q, then at QB, from one swept source
-.param bf_r_q=1m bf_r_qb=1T
+.param bf_r_q=1m bf_r_qb={OPEN_OHMS}
 vbf_force bf_force 0 {vvss}
 rbf_force_q bf_force bf_q {{bf_r_q}}
 rbf_force_qb bf_force bf_qb {{bf_r_qb}}
 
 .control
 save v(bf_q) v(bf_qb)
-dc vbf_force {vvss} {vvdd} {step:.6g}
+dc vbf_force {vvss} {stop:.9g} {step:.9g}
 wrdata {name}_a.txt v(bf_qb)
-alterparam bf_r_q=1T
+alterparam bf_r_q={OPEN_OHMS}
 alterparam bf_r_qb=1m
 reset
-dc vbf_force {vvss} {vvdd} {step:.6g}
+dc vbf_force {vvss} {stop:.9g} {step:.9g}
 wrdata {name}_b.txt v(bf_q)
 .endc
 

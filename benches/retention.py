@@ -9,43 +9,18 @@ if str(ROOT) not in sys.path:
 
 from benches import retention_lib as lib  # noqa: E402
 from benches.butterfly import ButterflyError, hold_snm  # noqa: E402
-from tools.run_search import SearchError, run_search  # noqa: E402
+from tools.run_search import SearchError  # noqa: E402
 from tools.snm import SnmError  # noqa: E402
-
-BUTTERFLY_TRIES = 4
-
-# Largest tap difference between the two patterns' runs; both runs must draw the same die
-TAP_MATCH_V = 1e-4
 
 
 def say(text):
     print(f"retention: {text}", file=sys.stderr, flush=True)
 
 
-def check_same_die(points):
-    """The ladder taps depend on the die and not on the pattern, so both sessions must agree."""
-    for code in range(8):
-        if (code, 0) not in points or (code, 1) not in points:
-            continue
-        first, second = points[(code, 0)].values, points[(code, 1)].values
-        worst = max(abs(first[tap] - second[tap]) for tap in lib.TAPS)
-        if worst > TAP_MATCH_V:
-            raise lib.RetentionError(f"code {code}: taps differ by {worst * 1e3:.3f} mV between the patterns' runs")
-
-
-def butterfly(die, vvdd, vvss, name, options):
+def butterfly(die, vvdd, vvss, name, options, vdd=None):
     """Hold SNM of one cell between two rails, in volts."""
-    # The butterfly's DC sweep can stop one step short of VVDD by rounding, and
-    # the SNM tool then reads an open lobe; retry with VVDD a microvolt higher
-    failure = None
-    for attempt in range(BUTTERFLY_TRIES):
-        try:
-            return hold_snm(die.header, die.netlist, vvdd + attempt * 1e-6, vvss, die.folder / "butterfly",
-                            name=name, options=options)
-        except SnmError as error:
-            say(f"{name}: {error}")
-            failure = error
-    raise failure
+    return hold_snm(die.header, die.netlist, vvdd, vvss, die.folder / "butterfly", name=name, vdd=vdd,
+                    options=options)
 
 
 def ungated_currents(die, code, gmin):
@@ -60,39 +35,34 @@ def ungated_currents(die, code, gmin):
     raise lib.RetentionError(f"no gmin up to {lib.GMIN_STEPS[-1]:g} holds the pattern with RET low")
 
 
-def rails_at(sessions, points, code):
-    """VVDD and VVSS of the checkerboard at a code, solving it if the search did not."""
-    if (code, 0) not in points:
-        points[(code, 0)] = lib.solve(sessions[0], code)
-    point = points[(code, 0)]
-    return point.vvdd, point.vvss
-
-
 def main():
     die = lib.Die.from_environment()
     say(f"VDD {die.vdd} V, {die.temp} C, seed '{die.seed}', folder {die.folder}")
 
-    # search in DC, both patterns from the same die
-    sessions = {}
-    try:
-        for pattern in lib.PATTERNS:
-            sessions[pattern] = lib.Session(die, pattern, lib.GMIN_STEPS[0], log=say)
-        outcomes, points = lib.search(sessions, log=say)
-        check_same_die(points)
+    # search in DC at the search conditions, both patterns from the same die
+    code, error, outcomes, points = lib.search_die(die, log=say)
 
-        code, error = run_search(outcomes, die.folder / "search")
-        say(f"search kept code {code}, error flag {error}")
-        vvdd, vvss = rails_at(sessions, points, code)
-        lower_rails = rails_at(sessions, points, code - 1) if code > 0 else None
-        gmin = max(point.gmin for point in points.values())
-    finally:
-        for session in sessions.values():
+    # hold the kept code at the corner's own supply and temperature, both patterns, one process at a time
+    own, lower = {}, None
+    for pattern in lib.PATTERNS:
+        session = lib.Session(die, pattern, lib.GMIN_STEPS[0], log=say, tag="_own")
+        try:
+            own[pattern], session = lib.solve_intact(session, code, say)
+            if pattern == 0 and code > 0:
+                lower, session = lib.solve_intact(session, code - 1, say)
+        finally:
             session.close()
+    lost = sum(len(point.failed) for point in own.values())
+    vvdd, vvss = own[0].vvdd, own[0].vvss
+    gmin = max(point.gmin for point in [*points.values(), *own.values()])
+    say(f"at the corner, code {code}: VVDD {vvdd:.4f} V, VVSS {vvss:.4f} V, {lost} of 512 bits lost")
+    if lost:
+        raise lib.RetentionError(f"the kept code {code} loses {lost} bits at {die.vdd} V, {die.temp} C")
 
     # currents at the kept code, from a deck that starts the pattern at its own rails
     with lib.Session(die, 0, gmin, log=say, guess=(vvdd, vvss), tag="_kept") as kept:
         retention = lib.currents(kept, code)
-        shift = lib.gmin_shift(kept, points[(code, 0)])
+        shift = lib.gmin_shift(kept, own[0])
     say(f"rails move {shift * 1e3:.3f} mV with gmin one decade lower")
     ungated = ungated_currents(die, code, gmin)
 
@@ -107,16 +77,40 @@ def main():
     # hold butterflies at the kept code and one code lower
     options = f"gmin={gmin:g}"
     snm = butterfly(die, vvdd, vvss, "hold_kept", options)
-    if lower_rails is None:
+    if lower is None:
         raise lib.RetentionError("the kept code is 0, so there is no lower code for the SNM gain")
-    snm_lower = butterfly(die, lower_rails[0], lower_rails[1], "hold_lower", options)
+    # a lower code that loses cells has a single-lobe butterfly, so it gives no gain figure
+    try:
+        snm_lower = None if lower.failed else butterfly(die, lower.vvdd, lower.vvss, "hold_lower", options)
+    except SnmError as failure:
+        say(f"code {code - 1}: {failure}")
+        snm_lower = None
+
+    # hold at the lowest supply too, at the corner's temperature
+    if abs(die.vdd - lib.SEARCH_VDD) > 1e-9:
+        low = die.at(lib.SEARCH_VDD, die.temp, die.folder / "low_supply")
+        session = lib.Session(low, 0, gmin, log=say, tag="_low")
+        try:
+            point, session = lib.solve_intact(session, code, say)
+        finally:
+            session.close()
+        if point.failed:
+            raise lib.RetentionError(f"the kept code {code} loses {len(point.failed)} cells at {low.vdd} V")
+        snm_low = hold_snm(low.header, low.netlist, point.vvdd, point.vvss, low.folder / "butterfly",
+                           name="hold_low_supply", vdd=low.vdd, options=options)
+    else:
+        snm_low = snm
 
     figures = [
         ("hold_snm_mv", snm * 1e3),
+        ("hold_snm_low_supply_mv", snm_low * 1e3),
         ("i_ret_ua", i_ret * 1e6),
         ("ret_ratio", i_ungated / i_ret),
         ("trim_code", code),
         ("trim_error", error),
+        ("search_vdd_v", lib.SEARCH_VDD),
+        ("search_temp_c", lib.SEARCH_TEMP),
+        ("ret_bits_intact", 512 - lost),
         ("i_ungated_ua", i_ungated * 1e6),
         ("i_ladder_ua", retention["ladder"] * 1e6),
         ("i_ladder_tc_ua", retention["ladder"] * ladder_factor * 1e6),
@@ -126,10 +120,13 @@ def main():
         ("cell_ret_v", vvdd - vvss),
         ("vclamp_share", lib.follower_share(retention["vclamp"], retention["header"])),
         ("gclamp_share", lib.follower_share(retention["gclamp"], retention["footer"])),
-        ("snm_gain_mv_per_step", (snm - snm_lower) * 1e3),
         ("gmin_used", gmin),
         ("gmin_rail_shift_mv", shift * 1e3),
     ]
+    if snm_lower is None:
+        print(f"# code {code - 1} is monostable at this corner, so the SNM gain per step is not given")
+    else:
+        figures.append(("snm_gain_mv_per_step", (snm - snm_lower) * 1e3))
     print(f"# ngspice runs the ladder without tc1 and tc2; i_ladder_tc_ua applies the kit's values "
           f"(factor {ladder_factor:.3f} at {die.temp:g} C)")
     for name, value in figures:

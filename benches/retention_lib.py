@@ -5,7 +5,7 @@ import os
 import re
 import subprocess
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -18,6 +18,11 @@ CORE = ROOT / "spice" / "sh_core.spice"
 ROWS = COLUMNS = 16
 CODES = range(7, -1, -1)
 PATTERNS = (0, 1)
+
+# The search runs at the lowest supply and the highest temperature of use. The
+# taps scale with VDD, and a cold die's rails have not been pulled in by leakage
+SEARCH_VDD = 1.62
+SEARCH_TEMP = 125.0
 
 # Lowest gmin first; the first that converges is kept for the die. At -40 C the
 # cells leak femtoamperes, and gmin = 1e-16 still moved the rails by 250 mV at sf
@@ -78,6 +83,18 @@ class Die:
     temp: float
     res: str = "typ"
     seed: str = ""
+    override: bool = False
+
+    def at(self, vdd, temp, folder):
+        """The same die at another supply and temperature, in a folder of its own."""
+        folder = Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        return replace(self, vdd=vdd, temp=temp, folder=folder, override=True)
+
+    @property
+    def condition_lines(self):
+        """Lines after the header that move a die off its corner's supply and temperature."""
+        return [f".temp {self.temp:g}", f".param vdd={self.vdd:g}"] if self.override else []
 
     @classmethod
     def from_environment(cls):
@@ -216,6 +233,7 @@ def deck(die, pattern, gmin, retention=True, guess=None):
     lines = [
         f"* {'retention' if retention else 'ungated'} array, pattern {pattern}",
         f".include {die.header}",
+        *die.condition_lines,
         f".include {die.netlist}",
         f".include {CORE}",
         f".option gmin={gmin:g} klu itl1=400",
@@ -270,6 +288,17 @@ def deck(die, pattern, gmin, retention=True, guess=None):
     return "\n".join(lines) + "\n"
 
 
+def spice_environment(die):
+    """The environment for ngspice; outside signoff, settings come from a folder of the die's own."""
+    environment = dict(os.environ)
+    if "SPICE_USERINIT_DIR" not in environment:
+        settings = die.folder / "spiceinit"
+        settings.mkdir(parents=True, exist_ok=True)
+        (settings / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+        environment["SPICE_USERINIT_DIR"] = str(settings)
+    return environment
+
+
 RAILS = ["v(vvdd)", "v(vvss)", "v(vgp)", "v(vgn)", "v(slp)", "v(slpb)"]
 TAPS = [f"v(p{k})" for k in range(8)] + [f"v(n{k})" for k in range(8)]
 AMMETERS = ["i(vss_core)", "i(vss_ladder)", "i(vss_mux)"]
@@ -286,14 +315,8 @@ class Session:
         self.path = die.folder / f"{self.name}.sp"
         self.path.write_text(deck(die, pattern, gmin, retention, guess))
         self.log = open(die.folder / f"{self.name}.log", "w")
-        environment = dict(os.environ)
-        if "SPICE_USERINIT_DIR" not in environment:
-            settings = die.folder / "spiceinit"
-            settings.mkdir(exist_ok=True)
-            (settings / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
-            environment["SPICE_USERINIT_DIR"] = str(settings)
         self.process = subprocess.Popen(
-            ["ngspice", "-p", self.path.name], cwd=die.folder, env=environment, text=True, bufsize=1,
+            ["ngspice", "-p", self.path.name], cwd=die.folder, env=spice_environment(die), text=True, bufsize=1,
             stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
         self.run(["save " + " ".join(RAILS + TAPS + AMMETERS + list(PROBES.values()) + storage_nodes())])
         self.code = None
@@ -414,54 +437,32 @@ def gmin_shift(session, point):
     return max(abs(values["v(vvdd)"] - point.vvdd), abs(values["v(vvss)"] - point.vvss))
 
 
-def confirm_loss(session, point, log=print):
-    """Solve a failed code again from a start at its own rails.
+def search(die, gmin=GMIN_STEPS[0], log=print):
+    """Solve codes from 7 down for the checkerboard until its first failing code, then for the inverse.
 
-    Newton iteration from the general starting guess can end on the
-    metastable point of every cell although each cell is still bistable
-    there. A second deck starts the pattern at the failed solution's rails,
-    and its answer stands, whichever it is. Returns the point and the new
-    session, which is closed again if the loss stands.
+    The inverse needs no code below the checkerboard's first failure, since
+    the search stops there. Only one ngspice process runs at a time, because
+    each holds about 1.5 GB. Returns the outcomes as {(code, pattern): bool}
+    and the operating points by the same key.
     """
-    guess = (point.vvdd, point.vvss)
-    log(f"code {point.code} pattern {point.pattern}: {len(point.failed)} cells lost, "
-        f"solving again from {guess[0]:.3f} V and {guess[1]:.3f} V")
-    again = Session(session.die, point.pattern, point.gmin, session.say, guess=guess,
-                    tag=f"_from_code{point.code}")
-    try:
-        second = solve(again, point.code)
-    except Exception:
-        again.close()
-        raise
-    if not second.intact:
-        again.close()
-        return second, None
-    return second, again
-
-
-def search(sessions, log=print):
-    """Solve codes from 7 down, both patterns each, until the first code that fails.
-
-    Returns the outcomes as {(code, pattern): bool} and the operating points
-    by the same key.
-    """
-    outcomes, points = {}, {}
-    for code in CODES:
-        for pattern in PATTERNS:
-            point = solve(sessions[pattern], code)
-            if not point.intact:
-                # keep the better started session for the lower codes
-                point, closer = confirm_loss(sessions[pattern], point, log)
-                if closer is not None:
-                    sessions[pattern].close()
-                    sessions[pattern] = closer
-            outcomes[(code, pattern)] = point.intact
-            points[(code, pattern)] = point
-            state = "intact" if point.intact else f"{len(point.failed)} cells lost"
-            log(f"code {code} pattern {pattern}: VVDD {point.vvdd:.4f} V, VVSS {point.vvss:.4f} V, "
-                f"cell {point.vvdd - point.vvss:.4f} V, {state}, gmin {point.gmin:g}")
-        if not (outcomes[(code, 0)] and outcomes[(code, 1)]):
-            break
+    outcomes, points, lowest = {}, {}, 0
+    for pattern in PATTERNS:
+        session = Session(die, pattern, gmin, log=log)
+        try:
+            for code in CODES:
+                if code < lowest:
+                    break
+                point, session = solve_intact(session, code, log)
+                outcomes[(code, pattern)] = point.intact
+                points[(code, pattern)] = point
+                state = "intact" if point.intact else f"{len(point.failed)} cells lost"
+                log(f"code {code} pattern {pattern}: VVDD {point.vvdd:.4f} V, VVSS {point.vvss:.4f} V, "
+                    f"cell {point.vvdd - point.vvss:.4f} V, {state}, gmin {point.gmin:g}")
+                if not point.intact:
+                    lowest = max(lowest, code)
+                    break
+        finally:
+            session.close()
     return outcomes, points
 
 
@@ -541,3 +542,56 @@ def follower_share(follower, switch):
     if not total > 0:
         raise RetentionError(f"follower {follower:.3g} A and switch {switch:.3g} A carry no current")
     return follower / total
+
+
+# Largest tap difference between the two patterns' runs; both runs must draw the same die
+TAP_MATCH_V = 1e-4
+
+
+def check_same_die(points):
+    """The ladder taps depend on the die and not on the pattern, so both sessions must agree."""
+    for code in range(8):
+        if (code, 0) not in points or (code, 1) not in points:
+            continue
+        first, second = points[(code, 0)].values, points[(code, 1)].values
+        worst = max(abs(first[tap] - second[tap]) for tap in TAPS)
+        if worst > TAP_MATCH_V:
+            raise RetentionError(f"code {code}: taps differ by {worst * 1e3:.3f} mV between the patterns' runs")
+
+
+def search_die(die, log=print):
+    """Search the die in DC at the search conditions; returns (code, error flag, outcomes, points)."""
+    from tools.run_search import run_search
+
+    searched = die.at(SEARCH_VDD, SEARCH_TEMP, die.folder / "search_conditions")
+    log(f"searching at {searched.vdd} V, {searched.temp} C")
+    outcomes, points = search(searched, log=log)
+    check_same_die(points)
+    code, error = run_search(outcomes, die.folder / "search")
+    log(f"search kept code {code}, error flag {error}")
+    return code, error, outcomes, points
+
+
+def solve_intact(session, code, log=print):
+    """Operating point at a code, solved again from its own rails where cells look lost.
+
+    Newton iteration from the general starting guess can end on the
+    metastable point of every cell although each cell is still bistable
+    there. A second deck starts the pattern at the failed solution's rails,
+    and its answer stands, whichever it is. The first session is closed
+    before the second starts. Returns the point and the open session.
+    """
+    point = solve(session, code)
+    if point.intact:
+        return point, session
+    guess = (point.vvdd, point.vvss)
+    log(f"code {code} pattern {point.pattern}: {len(point.failed)} cells lost, "
+        f"solving again from {guess[0]:.3f} V and {guess[1]:.3f} V")
+    die, pattern, say = session.die, session.pattern, session.say
+    session.close()
+    again = Session(die, pattern, point.gmin, say, guess=guess, tag=f"_from_code{code}")
+    try:
+        return solve(again, code), again
+    except Exception:
+        again.close()
+        raise

@@ -21,8 +21,65 @@ gmin distorted retention curves at -40 C
 Large mismatch decks blew up
    A deck of 1,120 cells spent over 6 minutes in set-up and used about 5 GB. The sweep now writes one deck per pull-down width, 160 cells at most.
 
+Periphery
+---------
+
+Output latch offset
+   A NAND SR latch on the sense amplifier outputs gave a 34 mV offset toward the previous DOUT, because the NAND input capacitance depends on the latch state. Both outputs now see a load that is the same in every state.
+
+StrongARM offset too large
+   With its input pair on the bitlines, a StrongARM sense amplifier showed about 30 mV sigma in tt_mm, and one seed passed 40 mV even with a 4/0.5 um pair. With its inputs near VDD the pair has little gain, so latch mismatch dominates. The sense amplifier is now an isolated latch with 2.0/0.5 um latch nfets, at 7.1 mV sigma over 20 seeds.
+
+Write enable late
+   PCHB from one o21a_4 with WEN derived from it made WEN rise 0.25 ns after the word line at ss, and the write took 0.96 ns. PCHB now comes from o21ai_2 and inv_6, and WEN from nor2_4 with the WE flop's inverted output. WEN still rises 0.04 ns after the word line at ss, -40 C, which is accepted because a write's word line lasts until CLK falls.
+
+Full-swing reads
+   Not fixed. A 16-cell bitline discharges in 0.2 to 0.3 ns, faster than the SAE path and the word line turn-off, so one bitline of every column ends near 0 V in each read, and ending the word line at SAE cannot limit the swing. That is about 0.7 pC per read at 1.8 V into VVSS, which the rail decoupling and the footer must take.
+
+Retention rails
+---------------
+
+Cell centred at mid-supply collapsed
+   At ff, 125 C with a 0.36 V cell, every cell settled with both nodes at 1.02 V, because the leaky pfets got less reverse body bias than the nfets. The taps now hold VVSS near VSS and move VVDD with the code, and hold SNM at that cell voltage rose from 49 to 114 mV.
+
+Newton failed from zero ladder taps
+   At code 3 at tt, Newton iteration on the whole array failed to start from zero taps, and gmin stepping then settled a crowbar state with the control flop cleared. The deck now gives every tap a starting guess computed from the resistor lengths.
+
+Control flop cleared after gmin stepping
+   The retention control flop could land cleared after gmin stepping, which read as lost cells. Every solution now checks SLP and SLPB and stops the bench when they are not in the retention state.
+
+Ungated run flipped every cell
+   The ungated run reused the retention nodesets, which held SLP high during the nodeset phase, and the switches then snapped on. The ungated run has its own deck with RET low and the pattern at VDD and VSS.
+
+gmin of 1e-16 is an artefact at -40 C
+   At sf a gmin of 1e-16 moved the rails by up to 250 mV and made every code pass. Values of 1e-18 and 1e-20 agree within 2 mV, so the benches start at 1e-20 and print the rail move one decade lower.
+
+Metastable DC solutions
+   At sf, -40 C the first solve of codes 1 to 4 put every cell on its metastable point, although a single cell at those rails has 100 mV of SNM. A failed code is solved again from its own rails, and that second answer stands.
+
+Footer stack gained nothing
+   A footer of two stacked W = 16 um devices leaked more than a fifth of the array at ss, 27 and 125 C, because VVSS sits only 13 mV above VSS, too little for a stack to help. The footer is now W = 8 um.
+
+Header too slow
+   At W = 40 um the header took 7.6 ns to bring VVDD within 5% at tt. It is now W = 80 um, at 5.0 ns.
+
+Nodesets are slow
+   With 512 nodesets each Newton iteration took 0.12 to 0.3 s, against 7 ms without them. The retention bench keeps one ngspice process in pipe mode per pattern and sets the code by alter, with KLU.
+
+Sign slip in the follower shares
+   ngspice gives each device's [id] positive in its own conducting direction, pfets included, and a negation made the first shares come out with the wrong sign. The share check caught it.
+
+Butterfly loaded by its open side
+   The butterfly broke its loop with a 1 Tohm resistor, which carries about 1e-13 A against a cold cell's 3e-18 A, so ss and sf read a single lobe. The open side is now 1e20 ohm. The sweep also ends a hair past VVDD, since rounding could stop it one step short and leave a lobe open.
+
+Retention runs killed for memory
+   Each ngspice process on the core holds about 1.5 GB. With two sessions per run and four runs side by side, the kernel killed processes for want of memory. The search now solves the checkerboard and then the inverse in one process at a time, and a re-solve closes its first process before it starts the next.
+
 Benches
 -------
+
+Each analysis ran twice
+   The array and rowcol decks had a .tran card and a .control block that called run. ngspice in batch mode ran the transient once for the card and again for the block, which doubled the CPU time, and the second pass broke the power measure. The transient is now started from the control block alone, which ends with quit.
 
 Array bench limited to 20 ps steps
    The first array deck gave .tran a 20 ps step and no maximum, and ngspice then never stepped further than 20 ps. The whole macro took 186 s of analysis for 35 ns, so the 1.9 us run would have needed more than 2.5 hours. The benches now give a 2 ns maximum step and KLU, which cut the same 35 ns to 30 s at the same number of Newton iterations per point.

@@ -1,0 +1,224 @@
+"""Wake bench: search on the nominal die, then wake from retention into a read."""
+
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from benches import retention_lib as lib  # noqa: E402
+from tools.intact import IntactError, failing_cells, pattern_bit  # noqa: E402
+from tools.run_search import SearchError  # noqa: E402
+
+MACRO = ROOT / "spice" / "sh_macro.spice"
+BITS = WORDS = 16
+PERIOD_NS = 20.0
+FIRST_EDGE_NS = 10.0
+EDGE_NS = 0.1
+SOURCE_OHMS = 100
+
+# RET falls 1 ns after the second rising edge, the first read rides the next edge
+RET_FALL_NS = FIRST_EDGE_NS + PERIOD_NS + 1.0
+READ_EDGE_NS = FIRST_EDGE_NS + 2 * PERIOD_NS
+FIRST_WORD = WORDS - 1
+SECOND_WORD = 0
+STOP_NS = FIRST_EDGE_NS + 4 * PERIOD_NS
+CHECK_NS = STOP_NS - 1.0
+START_CHECK_NS = 1.0
+
+
+class WakeError(RuntimeError):
+    """A wake run that gave no usable answer."""
+
+
+def say(text):
+    print(f"wake: {text}", file=sys.stderr, flush=True)
+
+
+def word(address, pattern):
+    return sum(pattern_bit(address, bit, pattern) << bit for bit in range(BITS))
+
+
+def source(name, points):
+    """A PWL input through the bench source impedance, points as (ns, share of vdd)."""
+    text = " ".join(f"{time:.3f}n {{{level}*vdd}}" for time, level in points)
+    return [f"v{name}_source {name}_source 0 pwl({text})", f"r{name}_source {name}_source {name} {SOURCE_OHMS}"]
+
+
+def step(level_before, level_after, at_ns):
+    return [(0.0, level_before), (at_ns, level_before), (at_ns + EDGE_NS, level_after)]
+
+
+def clock():
+    points = [(0.0, 0)]
+    edge = FIRST_EDGE_NS
+    while edge < STOP_NS + PERIOD_NS:
+        rise = edge - EDGE_NS / 2
+        points += [(rise, 0), (rise + EDGE_NS, 1), (rise + PERIOD_NS / 2, 1), (rise + PERIOD_NS / 2 + EDGE_NS, 0)]
+        edge += PERIOD_NS
+    return points
+
+
+def deck(die, code, rails, gmin, pattern=0):
+    """The whole macro held in retention at its DC state, then RET falls and two reads follow."""
+    vvdd, vvss = rails
+    address_change_ns = READ_EDGE_NS + 1.0
+    lines = [
+        f"* wake from retention, code {code}",
+        f".include {die.header}",
+        f".include {die.netlist}",
+        f".include {MACRO}",
+        f".option gmin={gmin:g} klu itl1=400",
+        "",
+        "* supply",
+        "vsupply vdd 0 {vdd}",
+        "",
+        "* inputs",
+    ]
+    lines += source("clk", clock())
+    lines += source("ret", step(1, 0, RET_FALL_NS))
+    lines += source("en", step(0, 1, RET_FALL_NS))
+    lines += source("we", [(0.0, 0)])
+    for bit in range(4):
+        first, second = FIRST_WORD >> bit & 1, SECOND_WORD >> bit & 1
+        lines += source(f"addr{bit}", step(first, second, address_change_ns))
+    for bit in range(BITS):
+        lines += source(f"din{bit}", [(0.0, 0)])
+    for bit in range(3):
+        lines += source(f"trim{bit}", [(0.0, code >> bit & 1)])
+
+    # macro and the capture flops that load DOUT
+    pins = " ".join(["clk", "en", "we"] + [f"addr{bit}" for bit in range(4)] + [f"din{bit}" for bit in range(BITS)]
+                    + [f"dout{bit}" for bit in range(BITS)] + ["ret", "trim0", "trim1", "trim2", "vdd", "0"])
+    lines += ["", f"xmacro {pins} sh_macro", "vcapture vddc 0 {vdd}"]
+    lines += [f"xcapture{bit} clk dout{bit} 0 0 vddc vddc capture{bit} sky130_fd_sc_hd__dfxtp_1" for bit in range(BITS)]
+
+    # retention state: the pattern at its rails, the control flop set, DOUT opposite to the first read
+    lines += ["", "* retention state"]
+    lines += [f".nodeset v(xmacro.vvdd)={vvdd:.4g} v(xmacro.vvss)={vvss:.4g}"]
+    for row in range(WORDS):
+        for bit in range(BITS):
+            q, qb = (vvdd, vvss) if pattern_bit(row, bit, pattern) else (vvss, vvdd)
+            lines.append(f".nodeset v(xmacro.xcore.q_{row}_{bit})={q:.4g} v(xmacro.xcore.qb_{row}_{bit})={qb:.4g}")
+    guess = lib.ladder_guess(die.netlist, die.vdd)
+    lines.append(".nodeset " + " ".join(f"v(xmacro.{tap})={volts:.4g}" for tap, volts in guess.items()))
+    high, flop = f"{die.vdd:g}", "xmacro.xretctl.xflop"
+    lines += [f".nodeset v({flop}.a_1108_47#)={high} v({flop}.a_1270_413#)={high} v({flop}.a_1283_21#)=0",
+              f".nodeset v({flop}.a_448_47#)=0 v({flop}.a_543_47#)=0 v({flop}.a_761_289#)={high}",
+              f".nodeset v(xmacro.xretctl.slpq)={high} v(xmacro.slp)={high} v(xmacro.slpb)=0"]
+    first = word(FIRST_WORD, pattern)
+    lines.append(".nodeset " + " ".join(f"v(dout{bit})={0 if first >> bit & 1 else die.vdd:g}" for bit in range(BITS)))
+
+    # measures
+    lines += ["", ".control", f"tran 0.05n {STOP_NS:g}n 0 0.5n"]
+    lines.append(f"meas tran t_ret_fall when v(ret)={die.vdd / 2:g} fall=1")
+    lines.append(f"meas tran slp_start find v(xmacro.slp) at={START_CHECK_NS:g}n")
+    for bit in range(BITS):
+        edge = "rise" if first >> bit & 1 else "fall"
+        lines.append(f"meas tran t_dout{bit} when v(dout{bit})={die.vdd / 2:g} {edge}=1 from={READ_EDGE_NS:g}n")
+        lines.append(f"meas tran second_dout{bit} find v(dout{bit}) at={STOP_NS - 0.2:g}n")
+    for when, tag in ((START_CHECK_NS, "start"), (CHECK_NS, "end")):
+        for row in range(WORDS):
+            for bit in range(BITS):
+                for kind in ("q", "qb"):
+                    node = f"xmacro.xcore.{kind}_{row}_{bit}"
+                    lines.append(f"meas tran {tag}_{kind}_{row}_{bit} find v({node}) at={when:g}n")
+        lines.append(f"meas tran {tag}_vvdd find v(xmacro.vvdd) at={when:g}n")
+        lines.append(f"meas tran {tag}_vvss find v(xmacro.vvss) at={when:g}n")
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+PRINTED = re.compile(r"^\s*([a-z_0-9]+)\s*=\s*([-+0-9.eE]+)(?:\s|$)", re.M)
+
+
+def parse(text):
+    return {name.lower(): float(value) for name, value in PRINTED.findall(text)}
+
+
+def run(die, code, rails, gmin):
+    """Run the wake transient, raising gmin a decade at a time where the operating point fails."""
+    for value in [step for step in lib.GMIN_STEPS if step >= gmin]:
+        path = die.folder / f"wake_gmin{value:g}.sp"
+        path.write_text(deck(die, code, rails, value))
+        log = path.with_suffix(".log")
+        with open(log, "w") as handle:
+            done = subprocess.run(["ngspice", "-b", path.name], cwd=die.folder, stdout=handle,
+                                  stderr=subprocess.STDOUT, env=lib.spice_environment(die))
+        text = log.read_text()
+        if lib.FATAL.search(text) or done.returncode != 0:
+            raise WakeError(f"ngspice failed on {path.name}, see {log}")
+        if lib.FALLBACK.search(text):
+            say(f"the operating point fell back to a transient op at gmin {value:g}")
+            continue
+        return parse(text), value
+    raise WakeError("no gmin gives the retention operating point by Newton iteration")
+
+
+def storage(values, tag):
+    return {f"{kind}_{row}_{bit}": values[f"{tag}_{kind}_{row}_{bit}"]
+            for row in range(WORDS) for bit in range(BITS) for kind in ("q", "qb")}
+
+
+def main():
+    die = lib.Die.from_environment()
+    say(f"VDD {die.vdd} V, {die.temp} C, seed '{die.seed}', folder {die.folder}")
+    if die.seed:
+        raise WakeError("the wake bench runs the nominal die only")
+
+    # search at the search conditions, then the retention rails at the corner
+    code, error, _, points = lib.search_die(die, log=say)
+    session = lib.Session(die, 0, lib.GMIN_STEPS[0], log=say, tag="_own")
+    try:
+        point, session = lib.solve_intact(session, code, say)
+    finally:
+        session.close()
+    if point.failed:
+        raise WakeError(f"the kept code {code} loses {len(point.failed)} cells at {die.vdd} V, {die.temp} C")
+    gmin = max([point.gmin, *(other.gmin for other in points.values())])
+
+    # wake transient
+    values, gmin = run(die, code, (point.vvdd, point.vvss), gmin)
+    needed = ["t_ret_fall", "slp_start", "start_vvdd", "start_vvss", "end_vvdd", "end_vvss"]
+    needed += [f"t_dout{bit}" for bit in range(BITS)] + [f"second_dout{bit}" for bit in range(BITS)]
+    absent = [name for name in needed if name not in values]
+    if absent:
+        raise WakeError(f"no measure for {', '.join(absent[:4])}")
+
+    # retention state before RET falls
+    if values["slp_start"] < 0.9 * die.vdd:
+        raise WakeError(f"SLP at {values['slp_start']:.3f} V before wake, so the macro was not in retention")
+    lost_before = failing_cells(storage(values, "start"), 0, values["start_vvdd"], values["start_vvss"])
+    if lost_before:
+        raise WakeError(f"{len(lost_before)} cells lost in the retention operating point before wake")
+
+    # first read, second read, and every cell after wake
+    t_wake = max(values[f"t_dout{bit}"] for bit in range(BITS)) * 1e9 - values["t_ret_fall"] * 1e9
+    second = word(SECOND_WORD, 0)
+    second_correct = sum(
+        (values[f"second_dout{bit}"] > 0.9 * die.vdd) if second >> bit & 1 else (values[f"second_dout{bit}"] < 0.1 * die.vdd)
+        for bit in range(BITS))
+    lost_after = failing_cells(storage(values, "end"), 0, values["end_vvdd"], values["end_vvss"])
+
+    print(f"t_wake_ns = {t_wake:.4f}")
+    print(f"wake_bits_correct = {WORDS * BITS - len(lost_after)}")
+    print(f"second_read_bits_correct = {second_correct}")
+    print(f"trim_code = {code}")
+    print(f"trim_error = {error}")
+    print(f"vvdd_ret_v = {point.vvdd:.6g}")
+    print(f"vvss_ret_v = {point.vvss:.6g}")
+    print(f"vvdd_after_wake_v = {values['end_vvdd']:.6g}")
+    print(f"vvss_after_wake_v = {values['end_vvss']:.6g}")
+    print(f"gmin_used = {gmin:g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (lib.RetentionError, WakeError, SearchError, IntactError) as failure:
+        say(f"failed: {failure}")
+        sys.exit(1)
