@@ -1,6 +1,7 @@
 """Retention bench: trim search, currents and hold SNM of one die."""
 
 import sys
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -13,8 +14,11 @@ from tools.run_search import SearchError  # noqa: E402
 from tools.snm import SnmError  # noqa: E402
 
 
+START = time.monotonic()
+
+
 def say(text):
-    print(f"retention: {text}", file=sys.stderr, flush=True)
+    print(f"retention: [{time.monotonic() - START:6.1f} s] {text}", file=sys.stderr, flush=True)
 
 
 def butterfly(die, vvdd, vvss, name, options, vdd=None):
@@ -27,7 +31,7 @@ def ungated_currents(die, code, gmin):
     """Currents with RET low, raising gmin a decade at a time while the pattern is lost."""
     # With the switches on, gmin stepping can settle every cell on its metastable point
     for step in [value for value in lib.GMIN_STEPS if value >= gmin]:
-        with lib.Session(die, 0, step, log=say, retention=False, tag=f"_gmin{step:g}") as session:
+        with lib.Session(die, 0, step, log=say, retention=False, tag=f"_gmin{step:g}", first_code=code) as session:
             try:
                 return lib.currents(session, code)
             except lib.CellsLost as error:
@@ -45,7 +49,7 @@ def main():
     # hold the kept code at the corner's own supply and temperature, both patterns, one process at a time
     own, lower = {}, None
     for pattern in lib.PATTERNS:
-        session = lib.Session(die, pattern, lib.GMIN_STEPS[0], log=say, tag="_own")
+        session = lib.Session(die, pattern, lib.GMIN_STEPS[0], log=say, tag="_own", first_code=code)
         try:
             own[pattern], session = lib.solve_intact(session, code, say)
             if pattern == 0 and code > 0:
@@ -60,7 +64,7 @@ def main():
         raise lib.RetentionError(f"the kept code {code} loses {lost} bits at {die.vdd} V, {die.temp} C")
 
     # currents at the kept code, from a deck that starts the pattern at its own rails
-    with lib.Session(die, 0, gmin, log=say, guess=(vvdd, vvss), tag="_kept") as kept:
+    with lib.Session(die, 0, gmin, log=say, guess=(vvdd, vvss), tag="_kept", first_code=code) as kept:
         retention = lib.currents(kept, code)
         shift = lib.gmin_shift(kept, own[0])
     say(f"rails move {shift * 1e3:.3f} mV with gmin one decade lower")
@@ -89,7 +93,7 @@ def main():
     # hold at the lowest supply too, at the corner's temperature
     if abs(die.vdd - lib.SEARCH_VDD) > 1e-9:
         low = die.at(lib.SEARCH_VDD, die.temp, die.folder / "low_supply")
-        session = lib.Session(low, 0, gmin, log=say, tag="_low")
+        session = lib.Session(low, 0, gmin, log=say, tag="_low", first_code=code)
         try:
             point, session = lib.solve_intact(session, code, say)
         finally:

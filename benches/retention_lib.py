@@ -68,6 +68,10 @@ class NoConvergence(RetentionError):
     """An operating point that ngspice did not reach by Newton iteration."""
 
 
+class ControlLost(NoConvergence):
+    """An operating point reached only through gmin stepping, which left the control flop cleared."""
+
+
 class CellsLost(RetentionError):
     """A transient whose operating point did not hold the pattern."""
 
@@ -220,7 +224,7 @@ def _print_lines(vectors, per_line=16):
     return ["print " + " ".join(vectors[index:index + per_line]) for index in range(0, len(vectors), per_line)]
 
 
-def deck(die, pattern, gmin, retention=True, guess=None):
+def deck(die, pattern, gmin, retention=True, guess=None, first_code=7):
     """Deck text for the whole core with ladder, mux, control and periphery held idle.
 
     The deck has no analysis. A Session drives it, setting TRIM by alter, so
@@ -274,8 +278,11 @@ def deck(die, pattern, gmin, retention=True, guess=None):
     ]
     lines += pattern_nodesets(pattern, die.vdd, retention, guess)
     guess = ladder_guess(die.netlist, die.vdd)
-    lines += ["", "* ladder taps, starting guess only",
-              ".nodeset " + " ".join(f"v({tap})={volts:.4g}" for tap, volts in guess.items())]
+    # Without a guess for the mux outputs, Newton iteration failed at ss, 125 C and gmin
+    # stepping then walked the control flop into its cleared state
+    lines += ["", "* ladder taps and mux outputs, starting guess only",
+              ".nodeset " + " ".join(f"v({tap})={volts:.4g}" for tap, volts in guess.items()),
+              f".nodeset v(vgp)={guess[f'p{first_code}']:.4g} v(vgn)={guess[f'n{first_code}']:.4g}"]
     # The flop's slave latch is bistable with CLK low, so every node of the flop and its
     # drivers starts in the state that a clock edge with RET high leaves behind
     high, flop = f"{die.vdd:g}", "xretctl.xflop"
@@ -308,12 +315,12 @@ DONE = "@@done@@"
 class Session:
     """One ngspice process in pipe mode on one pattern's deck."""
 
-    def __init__(self, die, pattern, gmin, log=print, retention=True, guess=None, tag=""):
+    def __init__(self, die, pattern, gmin, log=print, retention=True, guess=None, tag="", first_code=7):
         self.die, self.pattern, self.gmin, self.say = die, pattern, gmin, log
         self.retention = retention
         self.name = f"{'retention' if retention else 'ungated'}_pattern{pattern}{tag}"
         self.path = die.folder / f"{self.name}.sp"
-        self.path.write_text(deck(die, pattern, gmin, retention, guess))
+        self.path.write_text(deck(die, pattern, gmin, retention, guess, first_code))
         self.log = open(die.folder / f"{self.name}.log", "w")
         self.process = subprocess.Popen(
             ["ngspice", "-p", self.path.name], cwd=die.folder, env=spice_environment(die), text=True, bufsize=1,
@@ -378,8 +385,15 @@ class Session:
         absent = [vector for vector in vectors if vector not in values]
         if absent:
             raise RetentionError(f"{self.name}, code {self.code}: no value for {', '.join(absent[:4])}")
-        check_control(self.die, values, self.retention, f"{self.name}, code {self.code}")
-        check_ladder(self.die, values, f"{self.name}, code {self.code}")
+        name = f"{self.name}, code {self.code}"
+        try:
+            check_control(self.die, values, self.retention, name)
+        except RetentionError as error:
+            # gmin stepping walks the bistable control flop through states no clock edge gives
+            if "gmin stepping" in text.lower():
+                raise ControlLost(f"{error} after gmin stepping at gmin {self.gmin:g}") from None
+            raise
+        check_ladder(self.die, values, name)
         return values
 
 
@@ -589,7 +603,7 @@ def solve_intact(session, code, log=print):
         f"solving again from {guess[0]:.3f} V and {guess[1]:.3f} V")
     die, pattern, say = session.die, session.pattern, session.say
     session.close()
-    again = Session(die, pattern, point.gmin, say, guess=guess, tag=f"_from_code{code}")
+    again = Session(die, pattern, point.gmin, say, guess=guess, tag=f"_from_code{code}", first_code=code)
     try:
         return solve(again, code), again
     except Exception:

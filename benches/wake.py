@@ -3,6 +3,7 @@
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -34,8 +35,11 @@ class WakeError(RuntimeError):
     """A wake run that gave no usable answer."""
 
 
+START = time.monotonic()
+
+
 def say(text):
-    print(f"wake: {text}", file=sys.stderr, flush=True)
+    print(f"wake: [{time.monotonic() - START:6.1f} s] {text}", file=sys.stderr, flush=True)
 
 
 def word(address, pattern):
@@ -105,12 +109,16 @@ def deck(die, code, rails, gmin, pattern=0):
             lines.append(f".nodeset v(xmacro.xcore.q_{row}_{bit})={q:.4g} v(xmacro.xcore.qb_{row}_{bit})={qb:.4g}")
     guess = lib.ladder_guess(die.netlist, die.vdd)
     lines.append(".nodeset " + " ".join(f"v(xmacro.{tap})={volts:.4g}" for tap, volts in guess.items()))
+    lines.append(f".nodeset v(xmacro.vgp)={guess[f'p{code}']:.4g} v(xmacro.vgn)={guess[f'n{code}']:.4g}")
     high, flop = f"{die.vdd:g}", "xmacro.xretctl.xflop"
     lines += [f".nodeset v({flop}.a_1108_47#)={high} v({flop}.a_1270_413#)={high} v({flop}.a_1283_21#)=0",
               f".nodeset v({flop}.a_448_47#)=0 v({flop}.a_543_47#)=0 v({flop}.a_761_289#)={high}",
               f".nodeset v(xmacro.xretctl.slpq)={high} v(xmacro.slp)={high} v(xmacro.slpb)=0"]
+    # Start each DOUT latch (cross-coupled NORs M and N, DOUT = not M) opposite to the first read
     first = word(FIRST_WORD, pattern)
-    lines.append(".nodeset " + " ".join(f"v(dout{bit})={0 if first >> bit & 1 else die.vdd:g}" for bit in range(BITS)))
+    for bit in range(BITS):
+        m, n = (die.vdd, 0) if first >> bit & 1 else (0, die.vdd)
+        lines.append(f".nodeset v(xmacro.xsense{bit}.m)={m:g} v(xmacro.xsense{bit}.n)={n:g} v(dout{bit})={die.vdd - m:g}")
 
     # measures
     lines += ["", ".control", f"tran 0.05n {STOP_NS:g}n 0 0.5n"]
@@ -171,7 +179,7 @@ def main():
 
     # search at the search conditions, then the retention rails at the corner
     code, error, _, points = lib.search_die(die, log=say)
-    session = lib.Session(die, 0, lib.GMIN_STEPS[0], log=say, tag="_own")
+    session = lib.Session(die, 0, lib.GMIN_STEPS[0], log=say, tag="_own", first_code=code)
     try:
         point, session = lib.solve_intact(session, code, say)
     finally:

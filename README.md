@@ -24,7 +24,21 @@ A row is one word, so there is no column multiplexer. Word 15 and bit 15 are the
 
 ## Results
 
-RESULTS_TABLE
+| Figure | Limit | Result | Run | Source |
+|---|---|---|---|---|
+| Checkerboard and inverse, whole array, tt, 50 MHz | 512 bits | 512 bits | `signoff sim signoff/scarlet_hold.toml array --corner tt` | schematic |
+| Address and complement in every word, whole array, tt | 256 bits | 256 bits | same run | schematic |
+| Active power, tt, 1.8 V, 27 C, alternating write and read | at most 400 uW | 220.8 uW | same run | schematic |
+| Checkerboard and inverse, critical row and column | 62 bits at every corner | 62 bits at tt, ss, ff, sf, fs | `signoff sim ... rowcol --corner CORNER` | schematic |
+| Read access, ss, 1.62 V, -40 C and 125 C | at most 8 ns | 2.96 ns and 2.81 ns | `signoff sim ... rowcol --corner ss` | schematic |
+| Retention current, ff, 1.98 V, 125 C, nominal die | at most 3 uA | 1.22 uA | `signoff sim ... retention --corner ff --samples 0` | schematic |
+| Ungated array current over retention current, ff | at least 3 | 4.12 | same run | schematic |
+| Hold SNM at the kept code, nominal die | at least 50 mV (mean - 3 sigma) | tt 191.6, ss 182.1, ff 149.8, sf 51.4, fs 209.8 mV | `signoff sim ... retention --corner CORNER --samples 0` | schematic |
+| Kept trim code, searched at 1.62 V and 125 C | | tt 1, ss 1, ff 1, sf 1, fs 3 | same runs | schematic |
+| Wake, RET falling to the first correct read | at most 40 ns | tt 20.8 ns, ss 22.0 ns | `signoff sim ... wake --corner CORNER` | schematic |
+| Read SNM, ss, 125 C, 20 mismatch samples (stretch) | at least 120 mV (mean - 3 sigma) | 296 mV | `signoff sim ... read_mc --corner ss --at temp=125 --samples 20` | schematic |
+
+The mismatch figures over 20 dice per corner, and the wake at ff, sf and fs, come from the whole sign-off run (`signoff run signoff/scarlet_hold.toml`), whose table is written to build/signoff/scarlet_hold/spec/table.md. The retention figures at 125 C include no temperature coefficient for the res_xhigh_po ladder, which ngspice drops. With the kit's coefficients the ladder draws 0.21 uA at ff, 125 C instead of the printed 0.17 uA, and the retention bench prints both.
 
 Every figure above comes from the schematic (leaf cells netlisted from xschem with junction areas, estimated wire loads in the SPICE levels). No layout exists yet, so no figure comes from an extracted layout, and the Python model is not built yet. signoff/pending lists every row that is not met and every part not built, with its reason.
 
