@@ -11,7 +11,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 GENERATED := spice/sh_core.spice spice/sh_core_rowcol.spice spice/sh_macro.spice spice/sh_macro_rowcol.spice
 STIMULI := benches/array_stimulus.spice benches/rowcol_stimulus.spice
 
-.PHONY: all deps netlists spice symbols sim test rtl-test sweep signoff clean
+.PHONY: all deps netlists spice symbols sim test rtl-test sweep entry signoff clean
 
 all: deps netlists spice
 
@@ -62,6 +62,10 @@ rtl-test:
 # bit cell sizing sweeps
 sweep: netlists
 	$(PYTHON) benches/bitcell_sweep.py
+
+# retention entry transients at 125 C, about 25 minutes
+entry: all
+	$(PYTHON) benches/entry.py
 
 signoff: all
 	signoff run $(CONFIG)

@@ -75,8 +75,17 @@ Butterfly loaded by its open side
 Retention runs killed for memory
    Each ngspice process on the core holds about 1.5 GB. With two sessions per run and four runs side by side, the kernel killed processes for want of memory. The search now solves the checkerboard and then the inverse in one process at a time, and a re-solve closes its first process before it starts the next.
 
+Control flop cleared at ss, 125 C
+   Once the search moved to 1.62 V and 125 C, Newton iteration failed at ss and fs from the deck's starting guesses, and gmin stepping then walked the retention control flop into its cleared state at every gmin. A starting guess for the mux outputs VGP and VGN, taken from the ladder's resistor lengths, lets Newton converge directly at every code.
+
+Cold rails sit closer together
+   Not fixed. The plan expected the rails to drift outward at -40 C. At sf, code 1, VVSS sits at 0.203 V cold against 0.078 V at the 125 C search, so the cell has 0.355 V and the nominal die only 51 mV of hold SNM. The code found hot is therefore one step short cold at sf, and retention_hold_snm is open until the tap spacing or the guard is reworked.
+
 Benches
 -------
+
+Wake read showed no edge
+   The wake bench first set DOUT opposite to the expected read with a nodeset on the DOUT pin, but the output driver of sh_sense overrides it, so at ff several bits already held their read value and the measure found no crossing. The bench now starts the DOUT latch itself (the cross-coupled NOR nodes M and N) opposite to the read.
 
 Each analysis ran twice
    The array and rowcol decks had a .tran card and a .control block that called run. ngspice in batch mode ran the transient once for the card and again for the block, which doubled the CPU time, and the second pass broke the power measure. The transient is now started from the control block alone, which ends with quit.

@@ -51,12 +51,12 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - ngspice's default gmin of 1e-12 S outweighs the real leakage at -40 C, so the rails and code at ss and sf would be artifacts.
      - medium
      - Retention benches run at the lowest gmin that converges.
-     - open until the corner work: the recorded run at ss, -40 C, one decade lower, is listed in signoff/pending
+     - each retention run prints the rails' move with gmin one decade lower at the kept code (gmin_rail_shift_mv); the recorded run over the whole search at ss, -40 C is open in signoff/pending until the corner work
    * - 9
      - The search gives no retention dwell, so it wakes a die while the rails are still near VDD and VSS and keeps a code that loses data in a long sleep.
      - high
      - The search holds retention for dwell_cycles clock cycles, and the README requires a dwell longer than rail settling plus cell flip time at the search temperature.
-     - tb/tb_trim_search.sv cases "short dwell" and "long dwell"; the cocotb memory that loses data only after the dwell, and one full entry transient at 125 C, are open in signoff/pending
+     - tb/tb_trim_search.sv cases "short dwell" and "long dwell"; entry transients at ff and tt, 125 C (benches/entry.py), which set the dwell at 65,535 cycles; the cocotb memory that loses data only after the dwell is open in signoff/pending
    * - 10
      - A code found cold is not safe at 125 C, where array leakage pulls the rails in to their clamps.
      - high
@@ -70,5 +70,5 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - 12
      - The ff and fs benches searched at 1.98 V, so current, ratio and hold SNM were judged one code lower than the die will use.
      - high
-     - Each die's search runs at 1.62 V, and current, ratio and wake are measured at the corner's own supply. Hold SNM is also printed at 1.62 V.
+     - Each die's search runs at 1.62 V, and current, ratio and wake are measured at the corner's own supply. Hold SNM is also printed at 1.62 V (hold_snm_low_supply_mv).
      - retention and wake benches at ff and fs

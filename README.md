@@ -29,16 +29,17 @@ A row is one word, so there is no column multiplexer. Word 15 and bit 15 are the
 | Checkerboard and inverse, whole array, tt, 50 MHz | 512 bits | 512 bits | `signoff sim signoff/scarlet_hold.toml array --corner tt` | schematic |
 | Address and complement in every word, whole array, tt | 256 bits | 256 bits | same run | schematic |
 | Active power, tt, 1.8 V, 27 C, alternating write and read | at most 400 uW | 220.8 uW | same run | schematic |
-| Checkerboard and inverse, critical row and column | 62 bits at every corner | 62 bits at tt, ss, ff, sf, fs | `signoff sim ... rowcol --corner CORNER` | schematic |
+| Checkerboard and inverse, critical row and column | 62 bits at every corner | 62 bits at tt, ss, ff, sf, fs, each also at -40 and 125 C | `signoff sim ... rowcol --corner CORNER` | schematic |
 | Read access, ss, 1.62 V, -40 C and 125 C | at most 8 ns | 2.96 ns and 2.81 ns | `signoff sim ... rowcol --corner ss` | schematic |
 | Retention current, ff, 1.98 V, 125 C, nominal die | at most 3 uA | 1.22 uA | `signoff sim ... retention --corner ff --samples 0` | schematic |
 | Ungated array current over retention current, ff | at least 3 | 4.12 | same run | schematic |
 | Hold SNM at the kept code, nominal die | at least 50 mV (mean - 3 sigma) | tt 191.6, ss 182.1, ff 149.8, sf 51.4, fs 209.8 mV | `signoff sim ... retention --corner CORNER --samples 0` | schematic |
 | Kept trim code, searched at 1.62 V and 125 C | | tt 1, ss 1, ff 1, sf 1, fs 3 | same runs | schematic |
-| Wake, RET falling to the first correct read | at most 40 ns | tt 20.8 ns, ss 22.0 ns | `signoff sim ... wake --corner CORNER` | schematic |
+| Wake, RET falling to the first correct read | at most 40 ns | tt 20.8, ss 22.0, ff 20.3, sf 21.5, fs 20.7 ns | `signoff sim ... wake --corner CORNER` | schematic |
+| Cells intact after wake | 256 bits | 256 at every corner | same runs | schematic |
 | Read SNM, ss, 125 C, 20 mismatch samples (stretch) | at least 120 mV (mean - 3 sigma) | 296 mV | `signoff sim ... read_mc --corner ss --at temp=125 --samples 20` | schematic |
 
-The mismatch figures over 20 dice per corner, and the wake at ff, sf and fs, come from the whole sign-off run (`signoff run signoff/scarlet_hold.toml`), whose table is written to build/signoff/scarlet_hold/spec/table.md. The retention figures at 125 C include no temperature coefficient for the res_xhigh_po ladder, which ngspice drops. With the kit's coefficients the ladder draws 0.21 uA at ff, 125 C instead of the printed 0.17 uA, and the retention bench prints both.
+The mismatch figures over 20 dice per corner come from the whole sign-off run (`signoff run signoff/scarlet_hold.toml`), whose table is written to build/signoff/scarlet_hold/spec/table.md. The retention figures at 125 C include no temperature coefficient for the res_xhigh_po ladder, which ngspice drops. With the kit's coefficients the ladder draws 0.21 uA at ff, 125 C instead of the printed 0.17 uA, and the retention bench prints both.
 
 Every figure above comes from the schematic (leaf cells netlisted from xschem with junction areas, estimated wire loads in the SPICE levels). No layout exists yet, so no figure comes from an extracted layout, and the Python model is not built yet. signoff/pending lists every row that is not met and every part not built, with its reason.
 
@@ -84,7 +85,7 @@ A rise of RET takes effect at the next rising edge of CLK, so an access in fligh
 
 The search (rtl/trim_search.sv) writes a checkerboard, enters retention at TRIM = 7, 6 and down, holds retention for `dwell_cycles` clock cycles, wakes, reads every word back, and repeats with the inverse pattern. It keeps the lowest code at which both patterns read back, plus one guard step. If the guard step would pass 7, or code 7 fails, it keeps 7 and raises `error`.
 
-You must run the search at the lowest supply and the highest temperature at which retention will be held. The ladder taps are fractions of VDD, so a code found at a higher supply gives less cell voltage at a lower one, and a code found cold has not seen the rails pulled in by the hot array's leakage. The dwell must be longer than the rails' settling plus a failing cell's flip time at the search temperature, because only leakage moves the rails in entry. A search that wakes too early passes codes that lose data in a long sleep.
+You must run the search at the lowest supply and the highest temperature at which retention will be held (the benches search at 1.62 V and 125 C). The ladder taps are fractions of VDD, so a code found at a higher supply gives less cell voltage at a lower one, and a code found cold has not seen the rails pulled in by the hot array's leakage. The dwell must be longer than the rails' settling plus a failing cell's flip time at the search temperature, because only leakage moves the rails in entry. A search that wakes too early passes codes that lose data in a long sleep. Entry transients on the schematic (`make entry`) settled in 112 us at ff, 1.98 V, code 1 and in 550 us at tt, 1.8 V, code 1, both at 125 C, so set `dwell_cycles` to its maximum of 65,535 (1.31 ms at 50 MHz). At 27 C the rails had not settled after 2 ms, so a search run cold would need a dwell of tens of milliseconds.
 
 ## Repository
 
