@@ -34,7 +34,7 @@ def ungated_currents(die, code, gmin):
         with lib.Session(die, 0, step, log=say, retention=False, tag=f"_gmin{step:g}", first_code=code) as session:
             try:
                 return lib.currents(session, code)
-            except lib.CellsLost as error:
+            except (lib.CellsLost, lib.NoConvergence) as error:
                 say(str(error))
     raise lib.RetentionError(f"no gmin up to {lib.GMIN_STEPS[-1]:g} holds the pattern with RET low")
 
@@ -67,7 +67,8 @@ def main():
     with lib.Session(die, 0, gmin, log=say, guess=(vvdd, vvss), tag="_kept", first_code=code) as kept:
         retention = lib.currents(kept, code)
         shift = lib.gmin_shift(kept, own[0])
-    say(f"rails move {shift * 1e3:.3f} mV with gmin one decade lower")
+    if shift is not None:
+        say(f"rails move {shift * 1e3:.3f} mV with gmin one decade lower")
     ungated = ungated_currents(die, code, gmin)
 
     i_ret = retention["core"] + retention["ladder"] + retention["mux"]
@@ -125,8 +126,11 @@ def main():
         ("vclamp_share", lib.follower_share(retention["vclamp"], retention["header"])),
         ("gclamp_share", lib.follower_share(retention["gclamp"], retention["footer"])),
         ("gmin_used", gmin),
-        ("gmin_rail_shift_mv", shift * 1e3),
     ]
+    if shift is None:
+        print(f"# gmin {gmin:g} is the lowest that converges at the kept code, so no rail move one decade lower is given")
+    else:
+        figures.append(("gmin_rail_shift_mv", shift * 1e3))
     if snm_lower is None:
         print(f"# code {code - 1} is monostable at this corner, so the SNM gain per step is not given")
     else:

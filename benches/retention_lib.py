@@ -46,10 +46,14 @@ SHEET_RESISTANCE = {"typ": 2000.0, "low": 1700.0, "high": 2300.0}
 # Each line that ngspice ends a run with when it cannot go on
 FATAL = re.compile(
     r"^\s*(error|fatal)\b|simulation\(s\) aborted|unable to open|undefined parameter|"
-    r"could not find a valid modelname|no such vector|timestep too small|singular matrix",
+    r"could not find a valid modelname|no such vector|timestep too small",
     re.I | re.M,
 )
 FALLBACK = re.compile(r"transient op", re.I)
+
+# At -40 C and gmin 1e-20 a stack node inside the control flop, with both devices off,
+# can leave the matrix singular; the point is then solved again at a larger gmin
+SINGULAR = re.compile(r"singular matrix", re.I)
 PRINTED = re.compile(r"^\s*([^\s=]+)\s*=\s*([-+0-9.eE]+)(?:\s|$)", re.M)
 
 PROBES = {
@@ -378,6 +382,8 @@ class Session:
         """Solve the operating point; raise NoConvergence on ngspice's transient fallback."""
         vectors = RAILS + TAPS + AMMETERS + storage_nodes()
         text = self.run(["op"] + _print_lines(vectors))
+        if SINGULAR.search(text):
+            raise NoConvergence(f"{self.name}, code {self.code}: singular matrix at gmin {self.gmin:g}")
         if FALLBACK.search(text):
             raise NoConvergence(f"{self.name}, code {self.code}: Newton iteration failed at gmin {self.gmin:g} "
                                 "and ngspice fell back to a transient op")
@@ -440,12 +446,18 @@ def solve(session, code):
 
 
 def gmin_shift(session, point):
-    """Largest rail move, in volts, when the point is solved again one decade lower in gmin."""
+    """Largest rail move, in volts, when the point is solved again one decade lower in gmin.
+
+    None where the lower gmin gives no operating point, which is why the larger one was used.
+    """
     used = session.gmin
     session.set_gmin(point.gmin / 10)
     session.set_code(point.code)
     try:
         values = session.operating_point()
+    except NoConvergence as error:
+        session.say(f"no rail move one decade lower: {error}")
+        return None
     finally:
         session.set_gmin(used)
     return max(abs(values["v(vvdd)"] - point.vvdd), abs(values["v(vvss)"] - point.vvss))
@@ -512,8 +524,8 @@ def currents(session, code):
         commands.append(f"meas tran end_{node} find v({node}) at={TRAN_STOP_NS}n")
     commands.append(f"wrdata {storage} " + " ".join(storage_nodes()))
     text = session.run(commands)
-    if FALLBACK.search(text):
-        raise NoConvergence(f"{name}: the transient's operating point fell back to a transient op")
+    if FALLBACK.search(text) or SINGULAR.search(text):
+        raise NoConvergence(f"{name}: the transient's operating point was singular or fell back to a transient op")
     values = parse_printed(text)
     needed = ["i_core", "i_ladder", "i_mux", "end_vvdd", "end_vvss", "end_slp"] + list(PROBES)
     absent = [key for key in needed if key not in values]

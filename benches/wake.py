@@ -159,8 +159,8 @@ def run(die, code, rails, gmin):
         text = log.read_text()
         if lib.FATAL.search(text) or done.returncode != 0:
             raise WakeError(f"ngspice failed on {path.name}, see {log}")
-        if lib.FALLBACK.search(text):
-            say(f"the operating point fell back to a transient op at gmin {value:g}")
+        if lib.FALLBACK.search(text) or lib.SINGULAR.search(text):
+            say(f"the operating point was singular or fell back to a transient op at gmin {value:g}")
             continue
         return parse(text), value
     raise WakeError("no gmin gives the retention operating point by Newton iteration")

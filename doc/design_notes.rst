@@ -78,6 +78,9 @@ Retention runs killed for memory
 Control flop cleared at ss, 125 C
    Once the search moved to 1.62 V and 125 C, Newton iteration failed at ss and fs from the deck's starting guesses, and gmin stepping then walked the retention control flop into its cleared state at every gmin. A starting guess for the mux outputs VGP and VGN, taken from the ladder's resistor lengths, lets Newton converge directly at every code.
 
+Singular matrix at -40 C
+   At ss, -40 C and gmin 1e-20, a stack node inside the retention control flop with both of its devices off left the matrix singular for some mismatch dice, and the bench stopped on ngspice's warning. Such a point is now solved again at the next larger gmin, as a point that fell back to a transient op is, and the bench prints the gmin that it used.
+
 Cold rails sit closer together
    Not fixed. The plan expected the rails to drift outward at -40 C. At sf, code 1, VVSS sits at 0.203 V cold against 0.078 V at the 125 C search, so the cell has 0.355 V and the nominal die only 51 mV of hold SNM. The code found hot is therefore one step short cold at sf, and retention_hold_snm is open until the tap spacing or the guard is reworked.
 
@@ -86,6 +89,12 @@ Benches
 
 Wake read showed no edge
    The wake bench first set DOUT opposite to the expected read with a nodeset on the DOUT pin, but the output driver of sh_sense overrides it, so at ff several bits already held their read value and the measure found no crossing. The bench now starts the DOUT latch itself (the cross-coupled NOR nodes M and N) opposite to the read.
+
+Runs killed by stray processes
+   A sign-off run stopped by hand left its retention scripts running, since each ngspice session sits in a process group of its own. They went on starting sessions beside the next run and the kernel killed processes of both for want of memory. Every process of a stopped run must be ended, by its working folder where the group is gone.
+
+CPU time
+   The array bench takes about 15 minutes of CPU, a rowcol run about 8, a retention run 2.5 to 6.5 (100 runs), a wake run 3 to 5, and the whole sign-off about an hour on 8 cores. Most of a retention run goes to the 512 nodesets, which slow each Newton iteration twentyfold, and to starting seven ngspice sessions of 1.5 GB each. A retention deck of the array alone, without the periphery that holds the bitlines and word lines, and fewer sessions would cut it.
 
 Each analysis ran twice
    The array and rowcol decks had a .tran card and a .control block that called run. ngspice in batch mode ran the transient once for the card and again for the block, which doubled the CPU time, and the second pass broke the power measure. The transient is now started from the control block alone, which ends with quit.
