@@ -8,7 +8,7 @@ CONFIG := signoff/scarlet_hold.toml
 
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
-GENERATED := spice/sh_core.spice spice/sh_core_rowcol.spice spice/sh_macro.spice spice/sh_macro_rowcol.spice
+GENERATED := spice/sh_core.spice spice/sh_macro.spice
 STIMULI := benches/array_stimulus.spice benches/rowcol_stimulus.spice
 
 .PHONY: all deps netlists spice symbols sim test rtl-test sweep entry signoff clean

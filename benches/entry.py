@@ -314,9 +314,10 @@ def entry_deck(case, code, header, leaves):
     lines += [f"xwldrv{r} idle idle wl{r} vdd 0 sh_wldrv" for r in range(16)]
     lines += ["xrwldrv idle idle rwl vdd 0 sh_wldrv"]
     lines += [f"xprecharge{c} idle bl{c} blb{c} vdd sh_precharge" for c in range(16)]
+    lines += ["xreplica rwl rbl idle sae vdd 0 sh_replica"]
     lines += [
         "",
-        f"xcore {bitlines} {wordlines} rwl rbl idle sae slp slpb vgp vgn vvdd vvss vdd 0 sh_core",
+        f"xcore {bitlines} {wordlines} rwl rbl slp slpb vgp vgn vvdd vvss vdd 0 sh_core",
         "",
         "* checkerboard in the active state",
     ]

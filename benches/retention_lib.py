@@ -274,9 +274,10 @@ def deck(die, pattern, gmin, retention=True, guess=None, first_code=7):
     lines += [f"xwldrv{r} idle idle wl{r} vdd 0 sh_wldrv" for r in range(ROWS)]
     lines += ["xrwldrv idle idle rwl vdd 0 sh_wldrv"]
     lines += [f"xprecharge{c} idle bl{c} blb{c} vdd sh_precharge" for c in range(COLUMNS)]
+    lines += ["xreplica rwl rbl idle sae vdd 0 sh_replica"]
     lines += [
         "",
-        f"xcore {bitlines} {wordlines} rwl rbl idle sae slp slpb vgp vgn vvdd vvss vdd vss_core sh_core",
+        f"xcore {bitlines} {wordlines} rwl rbl slp slpb vgp vgn vvdd vvss vdd vss_core sh_core",
         "",
         "* stored pattern",
     ]

@@ -1,12 +1,12 @@
-scarlet-hold rowcol bench, critical row and column live at 50 MHz
+scarlet-hold rowcol bench, critical row and column checked at 50 MHz
 
-.include ../spice/sh_macro_rowcol.spice
+.include ../spice/sh_macro.spice
 .include rowcol_stimulus.spice
 .param vdd=1.8
 
 * supply and macro
 vsupply VDD 0 {vdd}
-xmacro CLK EN WE ADDR0 ADDR1 ADDR2 ADDR3 DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 DIN10 DIN11 DIN12 DIN13 DIN14 DIN15 DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9 DOUT10 DOUT11 DOUT12 DOUT13 DOUT14 DOUT15 RET TRIM0 TRIM1 TRIM2 VDD 0 sh_macro_rowcol
+xmacro CLK EN WE ADDR0 ADDR1 ADDR2 ADDR3 DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 DIN10 DIN11 DIN12 DIN13 DIN14 DIN15 DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9 DOUT10 DOUT11 DOUT12 DOUT13 DOUT14 DOUT15 RET TRIM0 TRIM1 TRIM2 VDD 0 sh_macro
 
 * capture flops load DOUT, on a supply of their own
 vcapture VDDC 0 {vdd}

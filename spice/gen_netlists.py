@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Types out sh_core and sh_macro, and their critical row and column variants."""
+"""Types out sh_core and sh_macro."""
 
 from pathlib import Path
 
@@ -7,73 +7,55 @@ ROWS = 16
 BITS = 16
 HERE = Path(__file__).resolve().parent
 
-# estimated wire loads (fF): met1/met2 near 0.2 fF/um
-CELL_WIDTH_UM = 4.0
-CELL_HEIGHT_UM = 2.5
-WIRE_FF_PER_UM = 0.2
-BITLINE_WIRE_FF = WIRE_FF_PER_UM * CELL_HEIGHT_UM * (ROWS + 1)
-WORDLINE_WIRE_FF = WIRE_FF_PER_UM * CELL_WIDTH_UM * (BITS + 1)
-CONTROL_WIRE_FF = WIRE_FF_PER_UM * CELL_WIDTH_UM * (BITS + 2)
+# replica column: the first REPLICA_DRIVEN of its 16 cells open on RWL, the rest hold WL low
+REPLICA_DRIVEN = 4
 
-# an idle cell seen from its bitline (pass gate drain) and its wordline (two pass gates), rowcol variant
-IDLE_CELL_BITLINE_FF = 0.35
-IDLE_CELL_WORDLINE_FF = 1.6
+# estimated wire loads between the periphery slices (fF), met1/met2 near 0.2 fF/um
+CELL_WIDTH_UM = 4.0
+WIRE_FF_PER_UM = 0.2
+CONTROL_WIRE_FF = WIRE_FF_PER_UM * CELL_WIDTH_UM * (BITS + 2)
 
 
 def bus(name, count):
     return [f"{name}{index}" for index in range(count)]
 
 
-def core(live):
-    """sh_core, with every cell, or only those for which live(row, bit) is true."""
-    name = "sh_core" if live is None else "sh_core_rowcol"
+def core():
+    """sh_core: the array, the replica column and the retention rails, as drawn."""
     ports = bus("BL", BITS) + bus("BLB", BITS) + bus("WL", ROWS) + [
-        "RWL", "RBL", "PCHB", "SAE", "SLP", "SLPB", "VGP", "VGN", "VVDD", "VVSS", "VDD", "VSS"]
-    lines = [f".subckt {name} " + " ".join(ports)]
+        "RWL", "RBL", "SLP", "SLPB", "VGP", "VGN", "VVDD", "VVSS", "VDD", "VSS"]
+    lines = [".subckt sh_core " + " ".join(ports)]
 
     # bit cells
     lines.append("* bit cells, row r is word r")
-    idle = {"bitline": [0] * BITS, "wordline": [0] * ROWS}
     for row in range(ROWS):
         for bit in range(BITS):
-            if live is None or live(row, bit):
-                lines.append(f"x_{row}_{bit} BL{bit} BLB{bit} WL{row} q_{row}_{bit} qb_{row}_{bit} VVDD VVSS VDD VSS sh_bitcell")
-            else:
-                idle["bitline"][bit] += 1
-                idle["wordline"][row] += 1
+            lines.append(f"x_{row}_{bit} BL{bit} BLB{bit} WL{row} q_{row}_{bit} qb_{row}_{bit} VVDD VVSS VDD VSS sh_bitcell")
 
-    # replica column and rails
+    # Replica cells are array cells with QB tied to VVDD, so each stores 0 on RBL.
+    # Their BLB side is tied to VDD.
+    lines.append(f"* replica column, {REPLICA_DRIVEN} driven positions")
+    for row in range(ROWS):
+        wordline = "RWL" if row < REPLICA_DRIVEN else "VSS"
+        lines.append(f"xr_{row} RBL VDD {wordline} rq_{row} VVDD VVDD VVSS VDD VSS sh_bitcell")
+
+    # rails
     lines += [
-        "* replica column",
-        "xreplica RWL RBL PCHB SAE VVDD VVSS VDD VSS sh_replica",
         "* rails",
         "xheader SLP VDD VVDD sh_header",
         "xfooter SLPB VVSS VSS sh_footer",
         "xraildecap VVDD VVSS VSS sh_raildecap",
         "xvclamp VGP VDD VVDD VSS sh_vclamp",
         "xgclamp VGN VVSS VSS sh_gclamp",
+        ".ends sh_core",
     ]
-
-    # wire loads, and idle cells as loads in the rowcol variant
-    lines.append("* estimated wire loads")
-    for bit in range(BITS):
-        load = BITLINE_WIRE_FF + IDLE_CELL_BITLINE_FF * idle["bitline"][bit]
-        lines.append(f"cbl{bit} BL{bit} VSS {load:.2f}f")
-        lines.append(f"cblb{bit} BLB{bit} VSS {load:.2f}f")
-    for row in range(ROWS):
-        load = WORDLINE_WIRE_FF + IDLE_CELL_WORDLINE_FF * idle["wordline"][row]
-        lines.append(f"cwl{row} WL{row} VSS {load:.2f}f")
-    lines.append(f"crwl RWL VSS {WORDLINE_WIRE_FF:.2f}f")
-    lines.append(f"crbl RBL VSS {BITLINE_WIRE_FF:.2f}f")
-    lines.append(".ends " + name)
-    return name, lines
+    return lines
 
 
-def macro(core_name):
-    name = "sh_macro" if core_name == "sh_core" else "sh_macro_rowcol"
+def macro():
     ports = ["CLK", "EN", "WE"] + bus("ADDR", 4) + bus("DIN", BITS) + bus("DOUT", BITS) + [
         "RET", "TRIM0", "TRIM1", "TRIM2", "VDD", "VSS"]
-    lines = [f".subckt {name} " + " ".join(ports)]
+    lines = [".subckt sh_macro " + " ".join(ports)]
 
     # control, retention control, decoder
     lines += [
@@ -87,8 +69,10 @@ def macro(core_name):
     # array and rails
     lines += [
         "* array",
-        f"xcore " + " ".join(bus("BL", BITS) + bus("BLB", BITS) + bus("WL", ROWS))
-        + f" RWL RBL PCHB SAE SLP SLPB VGP VGN VVDD VVSS VDD VSS {core_name}",
+        "xcore " + " ".join(bus("BL", BITS) + bus("BLB", BITS) + bus("WL", ROWS))
+        + " RWL RBL SLP SLPB VGP VGN VVDD VVSS VDD VSS sh_core",
+        "* replica bit line periphery and sense enable",
+        "xreplica RWL RBL PCHB SAE VDD VSS sh_replica",
         "* trim",
         "xladder VDD VSS " + " ".join(bus("P", 8) + bus("N", 8)) + " sh_ladder",
         "xtrimmux TRIM0 TRIM1 TRIM2 " + " ".join(bus("P", 8) + bus("N", 8)) + " VGP VGN VDD VSS sh_trimmux",
@@ -107,8 +91,8 @@ def macro(core_name):
     lines.append("* estimated wire loads")
     for net in ("PCHB", "WEN", "SAE", "SLP", "SLPB"):
         lines.append(f"c{net.lower()} {net} VSS {CONTROL_WIRE_FF:.2f}f")
-    lines.append(".ends " + name)
-    return name, lines
+    lines.append(".ends sh_macro")
+    return lines
 
 
 def write(name, lines, includes):
@@ -120,12 +104,8 @@ def write(name, lines, includes):
 
 
 def main():
-    critical = lambda row, bit: row == ROWS - 1 or bit == BITS - 1
-    for live in (None, critical):
-        core_name, core_lines = core(live)
-        write(core_name, core_lines, [])
-        macro_name, macro_lines = macro(core_name)
-        write(macro_name, macro_lines, ["sh_rowdec.spice", f"{core_name}.spice"])
+    write("sh_core", core(), [])
+    write("sh_macro", macro(), ["sh_rowdec.spice", "sh_core.spice"])
 
 
 if __name__ == "__main__":

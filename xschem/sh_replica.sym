@@ -5,7 +5,7 @@ template="name=x1"
 }
 T {@symname} -63 -6 0 0 0.3 0.3 {}
 T {@name} 135 -72 0 0 0.2 0.2 {}
-P 4 5 130 -60 -130 -60 -130 60 130 60 130 -60 {}
+P 4 5 130 -60 -130 -60 -130 20 130 20 130 -60 {}
 B 5 -152.5 -52.5 -147.5 -47.5 {name=RWL dir=in}
 L 4 -150 -50 -130 -50 {}
 T {RWL} -125 -54 0 0 0.2 0.2 {}
@@ -18,15 +18,9 @@ T {PCHB} -125 -34 0 0 0.2 0.2 {}
 B 5 147.5 -32.5 152.5 -27.5 {name=SAE dir=out}
 L 4 130 -30 150 -30 {}
 T {SAE} 125 -34 0 1 0.2 0.2 {}
-B 5 147.5 -12.5 152.5 -7.5 {name=VVDD dir=inout}
+B 5 147.5 -12.5 152.5 -7.5 {name=VDD dir=inout}
 L 7 130 -10 150 -10 {}
-T {VVDD} 125 -14 0 1 0.2 0.2 {}
-B 5 147.5 7.5 152.5 12.5 {name=VVSS dir=inout}
+T {VDD} 125 -14 0 1 0.2 0.2 {}
+B 5 147.5 7.5 152.5 12.5 {name=VSS dir=inout}
 L 7 130 10 150 10 {}
-T {VVSS} 125 6 0 1 0.2 0.2 {}
-B 5 147.5 27.5 152.5 32.5 {name=VDD dir=inout}
-L 7 130 30 150 30 {}
-T {VDD} 125 26 0 1 0.2 0.2 {}
-B 5 147.5 47.5 152.5 52.5 {name=VSS dir=inout}
-L 7 130 50 150 50 {}
-T {VSS} 125 46 0 1 0.2 0.2 {}
+T {VSS} 125 6 0 1 0.2 0.2 {}
