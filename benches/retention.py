@@ -1,4 +1,4 @@
-"""Retention bench: trim search, currents and hold SNM of one die."""
+"""Retention bench: trim search, hold and currents of one die."""
 
 import sys
 import time
@@ -13,132 +13,178 @@ from benches.butterfly import ButterflyError, hold_snm  # noqa: E402
 from tools.run_search import SearchError  # noqa: E402
 from tools.snm import SnmError  # noqa: E402
 
-
 START = time.monotonic()
+
+# The ungated reference and the ratio belong to the fast corner alone
+REFERENCE_CORNER = "ff"
 
 
 def say(text):
     print(f"retention: [{time.monotonic() - START:6.1f} s] {text}", file=sys.stderr, flush=True)
 
 
-def butterfly(die, vvdd, vvss, name, options, vdd=None):
-    """Hold SNM of one cell between two rails, in volts."""
-    return hold_snm(die.header, die.netlist, vvdd, vvss, die.folder / "butterfly", name=name, vdd=vdd,
-                    options=options)
+def butterfly(die, point, name, gmin):
+    """Hold SNM of one cell between a point's rails, in volts."""
+    return hold_snm(die.header, die.netlist, point.vvdd, point.vvss, die.folder / "butterfly", name=name,
+                    vdd=die.vdd, options=f"gmin={gmin:g}")
 
 
-def ungated_currents(die, code, gmin):
-    """Currents with RET low, raising gmin a decade at a time while the pattern is lost."""
-    # With the switches on, gmin stepping can settle every cell on its metastable point
-    for step in [value for value in lib.GMIN_STEPS if value >= gmin]:
-        with lib.Session(die, 0, step, log=say, retention=False, tag=f"_gmin{step:g}", first_code=code) as session:
-            try:
-                return lib.currents(session, code)
-            except (lib.CellsLost, lib.NoConvergence) as error:
-                say(str(error))
-    raise lib.RetentionError(f"no gmin up to {lib.GMIN_STEPS[-1]:g} holds the pattern with RET low")
+def hold(die, code, points, pattern, kind, extra=None):
+    """The kept code at the corner's own supply and temperature, for one pattern.
+
+    extra(session, point) runs in the same session and returns the session to
+    go on with, which may be a fresh one. Returns the point and the rails' move
+    one decade lower in gmin.
+    """
+    searched = points.get((code, pattern)) or points.get((code, 0))
+    guess = (searched.vvdd, searched.vvss) if searched else None
+    session = lib.Session(die, pattern, lib.GMIN_FLOOR, log=say, guess=guess, tag="_hold", first_code=code,
+                          kind=kind)
+    try:
+        point, session = lib.solve_intact(session, code, say, near=searched)
+        say(f"at the corner ({kind}), code {code} pattern {pattern}: VVDD {point.vvdd:.4f} V, "
+            f"VVSS {point.vvss:.4f} V, {len(point.failed)} cells lost, gmin {point.gmin:g}")
+        if point.failed:
+            raise lib.RetentionError(f"the kept code {code} loses {len(point.failed)} cells of pattern {pattern} "
+                                     f"at {die.vdd} V, {die.temp} C")
+        shift = lib.gmin_shift(session, [point])
+        if extra:
+            session = extra(session, point)
+    finally:
+        session.close()
+    return point, shift
 
 
 def main():
     die = lib.Die.from_environment()
-    say(f"VDD {die.vdd} V, {die.temp} C, seed '{die.seed}', folder {die.folder}")
+    say(f"{die.corner or 'corner'}: VDD {die.vdd} V, {die.temp} C, seed '{die.seed}', folder {die.folder}")
 
     # search in DC at the search conditions, both patterns from the same die
     code, error, outcomes, points = lib.search_die(die, log=say)
 
-    # hold the kept code at the corner's own supply and temperature, both patterns, one process at a time
-    own, lower = {}, None
-    for pattern in lib.PATTERNS:
-        session = lib.Session(die, pattern, lib.GMIN_STEPS[0], log=say, tag="_own", first_code=code)
-        try:
-            own[pattern], session = lib.solve_intact(session, code, say)
-            if pattern == 0 and code > 0:
-                lower, session = lib.solve_intact(session, code - 1, say)
-        finally:
-            session.close()
-    lost = sum(len(point.failed) for point in own.values())
-    vvdd, vvss = own[0].vvdd, own[0].vvss
-    gmin = max(point.gmin for point in [*points.values(), *own.values()])
-    say(f"at the corner, code {code}: VVDD {vvdd:.4f} V, VVSS {vvss:.4f} V, {lost} of 512 bits lost")
-    if lost:
-        raise lib.RetentionError(f"the kept code {code} loses {lost} bits at {die.vdd} V, {die.temp} C")
+    # hold the kept code at the corner: the checkerboard on the whole macro with its currents,
+    # the inverse on the array deck
+    found = {}
 
-    # currents at the kept code, from a deck that starts the pattern at its own rails
-    with lib.Session(die, 0, gmin, log=say, guess=(vvdd, vvss), tag="_kept", first_code=code) as kept:
-        retention = lib.currents(kept, code)
-        shift = lib.gmin_shift(kept, own[0])
-    if shift is not None:
-        say(f"rails move {shift * 1e3:.3f} mV with gmin one decade lower")
-    ungated = ungated_currents(die, code, gmin)
+    def macro_extra(session, point):
+        found["currents"] = lib.currents(session, code)
+        return session
 
-    i_ret = retention["core"] + retention["ladder"] + retention["mux"]
-    i_ungated = ungated["core"]
-    ladder_factor = lib.ladder_tc_factor(die.temp, die.res)
-    say(f"retention: core {retention['core'] * 1e9:.3f} nA, ladder {retention['ladder'] * 1e9:.2f} nA, "
-        f"mux {retention['mux'] * 1e9:.3f} nA; ungated core {i_ungated * 1e9:.2f} nA")
-    say(f"followers: vclamp {retention['vclamp'] * 1e9:.3f} nA against header {retention['header'] * 1e9:.4f} nA, "
-        f"gclamp {retention['gclamp'] * 1e9:.3f} nA against footer {retention['footer'] * 1e9:.4f} nA")
+    def inverse_extra(session, point):
+        if die.nominal and code > 0:
+            try:
+                found["lower"], session = lib.solve_intact(session, code - 1, say, near=point)
+            except lib.RetentionError as failure:
+                say(f"code {code - 1}: {failure}")
+        return session
 
-    # hold butterflies at the kept code and one code lower
-    options = f"gmin={gmin:g}"
-    snm = butterfly(die, vvdd, vvss, "hold_kept", options)
-    if lower is None:
-        raise lib.RetentionError("the kept code is 0, so there is no lower code for the SNM gain")
-    # a lower code that loses cells has a single-lobe butterfly, so it gives no gain figure
-    try:
-        snm_lower = None if lower.failed else butterfly(die, lower.vvdd, lower.vvss, "hold_lower", options)
-    except SnmError as failure:
-        say(f"code {code - 1}: {failure}")
-        snm_lower = None
+    holds, shifts = {}, {}
+    holds[0], shifts[0] = hold(die, code, points, 0, "macro", macro_extra)
+    holds[1], shifts[1] = hold(die, code, points, 1, "array", inverse_extra)
+    weakest = min(holds.values(), key=lambda point: point.cell)
+    gmin = max(point.gmin for point in [*points.values(), *holds.values()])
+    retention = found["currents"]
 
-    # hold at the lowest supply too, at the corner's temperature
-    if abs(die.vdd - lib.SEARCH_VDD) > 1e-9:
-        low = die.at(lib.SEARCH_VDD, die.temp, die.folder / "low_supply")
-        session = lib.Session(low, 0, gmin, log=say, tag="_low", first_code=code)
+    # ungated reference at the fast corner only
+    ungated = None
+    if die.corner == REFERENCE_CORNER:
+        session = lib.Session(die, 0, lib.GMIN_FLOOR, log=say, retention=False, tag="_ungated", first_code=code)
         try:
             point, session = lib.solve_intact(session, code, say)
+            if point.failed:
+                raise lib.RetentionError(f"{len(point.failed)} cells lost with RET low")
+            ungated = lib.currents(session, code)
         finally:
             session.close()
-        if point.failed:
-            raise lib.RetentionError(f"the kept code {code} loses {len(point.failed)} cells at {low.vdd} V")
-        snm_low = hold_snm(low.header, low.netlist, point.vvdd, point.vvss, low.folder / "butterfly",
-                           name="hold_low_supply", vdd=low.vdd, options=options)
-    else:
-        snm_low = snm
+
+    # array figure with the ladder's temperature coefficient
+    ladder_factor = lib.ladder_tc_factor(die.temp, die.res)
+    core = retention["vss"]["core"]
+    ladder = retention["vss"]["ladder"] * ladder_factor
+    mux = retention["vss"]["trimmux"]
+    i_ret = core + ladder + mux
+    probes = retention["probes"]
+    vclamp = lib.vclamp_current(probes)
+    say(f"array: core {core * 1e9:.3f} nA, ladder {ladder * 1e9:.2f} nA with tc1 and tc2 "
+        f"({retention['vss']['ladder'] * 1e9:.2f} nA as run), mux {mux * 1e9:.3f} nA")
+    say(f"followers: vclamp {vclamp * 1e9:.3f} nA against header {probes['header'] * 1e9:.4f} nA, "
+        f"gclamp {probes['gclamp'] * 1e9:.3f} nA against footer {probes['footer'] * 1e9:.4f} nA")
+
+    # whole macro, its VDD pin and each block's VSS
+    macro_vdd = retention["supply"]
+    macro_vss = sum(retention["vss"].values())
+    say(f"macro: VDD {macro_vdd * 1e9:.2f} nA, VSS by block: " + ", ".join(
+        f"{block} {amperes * 1e9:.2f} nA" for block, amperes in retention["vss"].items()))
+
+    # hold butterfly at the smaller cell voltage of the two patterns
+    snm = butterfly(die, weakest, "hold_kept", gmin)
+    snm_shift = None
+    if gmin > lib.GMIN_FLOOR:
+        snm_shift = abs(butterfly(die, weakest, "hold_kept_lower_gmin", gmin / 10) - snm)
+    rail_shift = max((shift for shift in shifts.values() if shift is not None), default=None)
+    for what, shift in (("rails", rail_shift), ("hold SNM", snm_shift)):
+        if shift is not None and shift > lib.GMIN_SHIFT_LIMIT_V:
+            raise lib.RetentionError(f"the {what} move {shift * 1e3:.2f} mV with gmin one decade below {gmin:g}")
 
     figures = [
         ("hold_snm_mv", snm * 1e3),
-        ("hold_snm_low_supply_mv", snm_low * 1e3),
         ("i_ret_ua", i_ret * 1e6),
-        ("ret_ratio", i_ungated / i_ret),
         ("trim_code", code),
         ("trim_error", error),
         ("search_vdd_v", lib.SEARCH_VDD),
         ("search_temp_c", lib.SEARCH_TEMP),
-        ("ret_bits_intact", 512 - lost),
-        ("i_ungated_ua", i_ungated * 1e6),
-        ("i_ladder_ua", retention["ladder"] * 1e6),
-        ("i_ladder_tc_ua", retention["ladder"] * ladder_factor * 1e6),
-        ("i_mux_ua", retention["mux"] * 1e6),
-        ("vvdd_ret_v", vvdd),
-        ("vvss_ret_v", vvss),
-        ("cell_ret_v", vvdd - vvss),
-        ("vclamp_share", lib.follower_share(retention["vclamp"], retention["header"])),
-        ("gclamp_share", lib.follower_share(retention["gclamp"], retention["footer"])),
+        ("ret_bits_intact", sum(lib.ROWS * lib.COLUMNS - len(point.failed) for point in holds.values())),
+        ("i_core_ua", core * 1e6),
+        ("i_ladder_ua", ladder * 1e6),
+        ("i_ladder_as_run_ua", retention["vss"]["ladder"] * 1e6),
+        ("i_mux_ua", mux * 1e6),
+        ("i_macro_vdd_ua", macro_vdd * 1e6),
+        ("i_macro_vss_ua", macro_vss * 1e6),
+        *((f"i_vss_{block}_ua", amperes * 1e6) for block, amperes in retention["vss"].items()),
+        ("vvdd_ret_v", weakest.vvdd),
+        ("vvss_ret_v", weakest.vvss),
+        ("cell_ret_v", weakest.cell),
+        ("cell_ret_checkerboard_v", holds[0].cell),
+        ("cell_ret_inverse_v", holds[1].cell),
+        ("vclamp_share", lib.follower_share(vclamp, probes["header"])),
+        ("gclamp_share", lib.follower_share(probes["gclamp"], probes["footer"])),
         ("gmin_used", gmin),
     ]
-    if shift is None:
-        print(f"# gmin {gmin:g} is the lowest that converges at the kept code, so no rail move one decade lower is given")
-    else:
-        figures.append(("gmin_rail_shift_mv", shift * 1e3))
-    if snm_lower is None:
-        print(f"# code {code - 1} is monostable at this corner, so the SNM gain per step is not given")
-    else:
-        figures.append(("snm_gain_mv_per_step", (snm - snm_lower) * 1e3))
-    print(f"# ngspice runs the ladder without tc1 and tc2; i_ladder_tc_ua applies the kit's values "
-          f"(factor {ladder_factor:.3f} at {die.temp:g} C)")
+    if ungated is not None:
+        figures += [("ret_ratio", ungated["vss"]["core"] / i_ret), ("i_ungated_ua", ungated["vss"]["core"] * 1e6)]
+    if rail_shift is not None:
+        figures.append(("gmin_rail_shift_mv", rail_shift * 1e3))
+    if snm_shift is not None:
+        figures.append(("gmin_snm_shift_mv", snm_shift * 1e3))
+
+    # figures that no row judges, on the nominal die only
+    if die.nominal:
+        lower = found.get("lower")
+        try:
+            if lower is not None and lower.intact:
+                figures.append(("snm_gain_mv_per_step", (snm - butterfly(die, lower, "hold_lower", gmin)) * 1e3))
+            else:
+                print(f"# code {code - 1} loses cells at this corner, so the SNM gain per step is not given")
+        except SnmError as failure:
+            say(f"code {code - 1}: {failure}")
+            print(f"# code {code - 1} is monostable at this corner, so the SNM gain per step is not given")
+        if abs(die.vdd - lib.SEARCH_VDD) > 1e-9:
+            low = die.at(lib.SEARCH_VDD, die.temp, die.folder / "low_supply")
+            session = lib.Session(low, 0, lib.GMIN_FLOOR, log=say, tag="_low", first_code=code,
+                                  guess=(holds[0].vvdd, holds[0].vvss))
+            try:
+                point, session = lib.solve_intact(session, code, say)
+            finally:
+                session.close()
+            if point.failed:
+                raise lib.RetentionError(f"the kept code {code} loses {len(point.failed)} cells at {low.vdd} V")
+            figures.append(("hold_snm_low_supply_mv", butterfly(low, point, "hold_low_supply", gmin) * 1e3))
+
+    print(f"# ladder current with the kit's tc1 and tc2, factor {ladder_factor:.3f} at {die.temp:g} C, "
+          "which ngspice drops")
     for name, value in figures:
         print(f"{name} = {value:.6g}")
+    say("done")
     return 0
 
 

@@ -1,4 +1,4 @@
-"""Retention search and currents of one die."""
+"""Retention operating points of the whole macro."""
 
 import math
 import os
@@ -14,8 +14,9 @@ if str(ROOT) not in sys.path:
 
 from tools.intact import IntactError, failing_cells, pattern_bit  # noqa: E402
 
-CORE = ROOT / "spice" / "sh_core.spice"
+MACRO = ROOT / "spice" / "sh_macro.spice"
 ROWS = COLUMNS = 16
+BITS = 16
 CODES = range(7, -1, -1)
 PATTERNS = (0, 1)
 
@@ -24,9 +25,17 @@ PATTERNS = (0, 1)
 SEARCH_VDD = 1.62
 SEARCH_TEMP = 125.0
 
-# Lowest gmin first; the first that converges is kept for the die. At -40 C the
-# cells leak femtoamperes, and gmin = 1e-16 still moved the rails by 250 mV at sf
+# Lowest gmin first. A point that does not converge moves one decade up; at the
+# floor gmin is far below the femtoampere leakage of a cold cell
 GMIN_STEPS = (1e-20, 1e-19, 1e-18, 1e-17, 1e-16, 1e-15, 1e-14, 1e-13, 1e-12)
+GMIN_FLOOR = GMIN_STEPS[0]
+
+# Largest move of a judged voltage when gmin is one decade lower
+GMIN_SHIFT_LIMIT_V = 1e-3
+
+# Newton stops within 1 mV of the answer at the default reltol on this deck,
+# which is as large as the gmin bound, so the points are solved tighter
+RELTOL = 1e-5
 
 # Bench source impedance on every driven input
 SOURCE_OHMS = 1000
@@ -43,25 +52,40 @@ LADDER_TC2 = 2.7e-6
 LADDER_TNOM = 25.0
 SHEET_RESISTANCE = {"typ": 2000.0, "low": 1700.0, "high": 2300.0}
 
-# Each line that ngspice ends a run with when it cannot go on
+# Lines that end a run
 FATAL = re.compile(
     r"^\s*(error|fatal)\b|simulation\(s\) aborted|unable to open|undefined parameter|"
-    r"could not find a valid modelname|no such vector|timestep too small",
+    r"could not find a valid modelname|no such vector|timestep too small|"
+    r"is not a valid .* line|unknown (device|parameter)|no such device",
     re.I | re.M,
 )
 FALLBACK = re.compile(r"transient op", re.I)
+STEPPED = re.compile(r"gmin stepping|source stepping", re.I)
 
 # At -40 C and gmin 1e-20 a stack node inside the control flop, with both devices off,
 # can leave the matrix singular; the point is then solved again at a larger gmin
 SINGULAR = re.compile(r"singular matrix", re.I)
 PRINTED = re.compile(r"^\s*([^\s=]+)\s*=\s*([-+0-9.eE]+)(?:\s|$)", re.M)
 
+# Slave and master latch of the retention flop in the state that a clock edge with
+# RET high leaves behind (kit netlist of sky130_fd_sc_hd__dfrtp_1)
+FLOP = "xretctl.xflop"
+FLOP_STATE = {"a_1108_47#": 1, "a_1270_413#": 1, "a_1283_21#": 0, "a_448_47#": 0, "a_543_47#": 0,
+              "a_761_289#": 1}
+
+# Follower and switch currents, each finger of the vclamp on its own
+VCLAMP_FINGERS = 16
 PROBES = {
-    "vclamp": "@m.xcore.xvclamp.xmvf.msky130_fd_pr__nfet_03v3_nvt[id]",
+    **{f"vclamp{k}": f"@m.xcore.xvclamp.xmvf{k}.msky130_fd_pr__nfet_03v3_nvt[id]" for k in range(VCLAMP_FINGERS)},
     "header": "@m.xcore.xheader.xmhdr.msky130_fd_pr__pfet_01v8[id]",
     "gclamp": "@m.xcore.xgclamp.xmgf.msky130_fd_pr__pfet_01v8_lvt[id]",
     "footer": "@m.xcore.xfooter.xmftt.msky130_fd_pr__nfet_01v8[id]",
 }
+
+# Nets that a stopped clock leaves low in the macro, and latch outputs that must sit at a rail
+HELD_LOW = [f"wl{row}" for row in range(ROWS)] + ["rwl", "wlen", "wen", "pchb"]
+LATCHED = ([f"dout{bit}" for bit in range(BITS)] + [f"dq{bit}" for bit in range(BITS)]
+           + [f"aq{bit}" for bit in range(4)] + ["xctrl.act", "sae"])
 
 
 class RetentionError(RuntimeError):
@@ -72,8 +96,8 @@ class NoConvergence(RetentionError):
     """An operating point that ngspice did not reach by Newton iteration."""
 
 
-class ControlLost(NoConvergence):
-    """An operating point reached only through gmin stepping, which left the control flop cleared."""
+class ControlLost(RetentionError):
+    """An operating point whose retention flop came out cleared."""
 
 
 class CellsLost(RetentionError):
@@ -91,6 +115,7 @@ class Die:
     temp: float
     res: str = "typ"
     seed: str = ""
+    corner: str = ""
     override: bool = False
 
     def at(self, vdd, temp, folder):
@@ -98,6 +123,10 @@ class Die:
         folder = Path(folder)
         folder.mkdir(parents=True, exist_ok=True)
         return replace(self, vdd=vdd, temp=temp, folder=folder, override=True)
+
+    @property
+    def nominal(self):
+        return not self.seed
 
     @property
     def condition_lines(self):
@@ -118,8 +147,9 @@ class Die:
             temp=float(os.environ["SIGNOFF_TEMP"]),
             res=os.environ.get("SIGNOFF_RES", "typ") or "typ",
             seed=os.environ.get("SIGNOFF_SEED", ""),
+            corner=os.environ.get("SIGNOFF_CORNER", ""),
         )
-        for path in (die.header, die.netlist, CORE):
+        for path in (die.header, die.netlist, MACRO):
             if not path.is_file():
                 raise RetentionError(f"{path} is missing")
         die.folder.mkdir(parents=True, exist_ok=True)
@@ -133,6 +163,7 @@ class OperatingPoint:
     gmin: float
     values: dict
     failed: list = field(default_factory=list)
+    reseeded: bool = False
 
     @property
     def vvdd(self):
@@ -141,6 +172,10 @@ class OperatingPoint:
     @property
     def vvss(self):
         return self.values["v(vvss)"]
+
+    @property
+    def cell(self):
+        return self.vvdd - self.vvss
 
     @property
     def intact(self):
@@ -164,25 +199,6 @@ def parse_printed(text):
 def storage_nodes():
     return [f"v(xcore.{kind}_{row}_{column})" for row in range(ROWS) for column in range(COLUMNS)
             for kind in ("q", "qb")]
-
-
-# Starting guess for the rails as shares of VDD; the high side must also sit in the
-# right basin of a cell whose rails are VDD and VSS, for the ungated run
-GUESS_VVDD = 0.75
-GUESS_VVSS = 0.03
-
-
-def pattern_nodesets(pattern, vdd, retention=True, guess=None):
-    high, low = (GUESS_VVDD * vdd, GUESS_VVSS * vdd) if retention else (vdd, 0.0)
-    if guess is not None:
-        high, low = guess
-    lines = [f".nodeset v(vvdd)={high:.4g} v(vvss)={low:.4g}"]
-    for row in range(ROWS):
-        for column in range(COLUMNS):
-            bit = pattern_bit(row, column, pattern)
-            q, qb = (high, low) if bit else (low, high)
-            lines.append(f".nodeset v(xcore.q_{row}_{column})={q:.4g} v(xcore.qb_{row}_{column})={qb:.4g}")
-    return lines
 
 
 def ladder_guess(netlist, vdd):
@@ -224,80 +240,177 @@ def ladder_guess(netlist, vdd):
     return {tap: vdd * chain[tap] / chain["vdd"] for tap in taps}
 
 
-def _print_lines(vectors, per_line=16):
-    return ["print " + " ".join(vectors[index:index + per_line]) for index in range(0, len(vectors), per_line)]
+def block_name(instance):
+    """Ammeter group of a macro instance: its name without the x and the bit number."""
+    name = re.sub(r"\d+$", "", instance.lower())
+    return name[1:] if name.startswith("x") else name
 
 
-def deck(die, pattern, gmin, retention=True, guess=None, first_code=7):
-    """Deck text for the whole core with ladder, mux, control and periphery held idle.
+def macro_lines(path=MACRO):
+    """sh_macro's body at the top level, each block's VSS on a net of its own.
 
-    The deck has no analysis. A Session drives it, setting TRIM by alter, so
-    that one expansion of the netlist serves every code. With retention
-    False, RET is low and the header and footer are on.
+    Returns the lines, the block names, and the macro's port list. Capacitors
+    keep VSS as node 0, since they carry no DC current.
+    """
+    text = Path(path).read_text()
+    found = re.search(r"^\.subckt\s+sh_macro\s+(.*?)$(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not found:
+        raise RetentionError(f"{path} holds no sh_macro")
+    ports = found.group(1).lower().split()
+    if "vdd" not in ports or "vss" not in ports:
+        raise RetentionError("sh_macro has no VDD or VSS port")
+
+    # join continuation lines
+    cards = []
+    for line in found.group(2).splitlines():
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if not cards:
+                raise RetentionError("sh_macro begins with a continuation line")
+            cards[-1] += " " + stripped[1:].strip()
+        else:
+            cards.append(stripped)
+
+    lines, blocks = [], []
+    for card in cards:
+        words = card.lower().split()
+        kind = words[0][0]
+        if kind == "x":
+            group = block_name(words[0])
+            if group not in blocks and "vss" in words[1:-1]:
+                blocks.append(group)
+            nodes = [f"vss_{group}" if node == "vss" else node for node in words[1:-1]]
+            lines.append(" ".join([words[0]] + nodes + [words[-1]]))
+        elif kind == "c":
+            lines.append(" ".join("0" if word == "vss" else word for word in words))
+        else:
+            raise RetentionError(f"sh_macro holds a line that the bench can't place: {card[:60]!r}")
+    return lines, blocks, ports
+
+
+# Starting guess for the rails as shares of VDD; the high side must also sit in the
+# right basin of a cell whose rails are VDD and VSS, for the ungated run
+GUESS_VVDD = 0.75
+GUESS_VVSS = 0.03
+
+
+def rails_guess(die, retention=True, guess=None):
+    if guess is not None:
+        return guess
+    return (GUESS_VVDD * die.vdd, GUESS_VVSS * die.vdd) if retention else (die.vdd, 0.0)
+
+
+def pattern_nodesets(pattern, high, low):
+    """One nodeset per cell, on Q; the cell's own inverter sets QB."""
+    lines = [f".nodeset v(vvdd)={high:.4g} v(vvss)={low:.4g}"]
+    for row in range(ROWS):
+        values = []
+        for column in range(COLUMNS):
+            bit = pattern_bit(row, column, pattern)
+            values.append(f"v(xcore.q_{row}_{column})={high if bit else low:.4g}")
+        lines.append(".nodeset " + " ".join(values))
+    return lines
+
+
+def source(name, volts):
+    """A DC input through the bench source impedance."""
+    return [f"v{name}_source {name}_source 0 {volts:g}", f"r{name}_source {name}_source {name} {SOURCE_OHMS}"]
+
+
+def array_lines():
+    """The array with its rails, ladder, mux, retention control and the stages that face it.
+
+    The search runs on this, since a nodeset costs a scan of every node of
+    the deck on each Newton iteration and the whole macro has 12,670. PCHB and
+    the word line driver inputs sit at the levels that a stopped CLK gives them
+    in the macro.
     """
     taps = " ".join([f"p{k}" for k in range(8)] + [f"n{k}" for k in range(8)])
     bitlines = " ".join([f"bl{c}" for c in range(COLUMNS)] + [f"blb{c}" for c in range(COLUMNS)])
     wordlines = " ".join(f"wl{r}" for r in range(ROWS))
+    lines = [f"xladder vdd vss_ladder {taps} sh_ladder",
+             f"xtrimmux trim0 trim1 trim2 {taps} vgp vgn vdd vss_trimmux sh_trimmux",
+             "xretctl clk ret slp slpb vdd vss_retctl sh_retctl"]
+    lines += [f"xwldrv{r} idle idle wl{r} vdd vss_wldrv sh_wldrv" for r in range(ROWS)]
+    lines += ["xrwldrv idle idle rwl vdd vss_wldrv sh_wldrv"]
+    lines += [f"xprecharge{c} idle bl{c} blb{c} vdd sh_precharge" for c in range(COLUMNS)]
+    lines += ["xreplica rwl rbl idle sae vdd vss_replica sh_replica",
+              f"xcore {bitlines} {wordlines} rwl rbl slp slpb vgp vgn vvdd vvss vdd vss_core sh_core"]
+    return lines, ["core", "ladder", "trimmux", "retctl", "wldrv", "replica"]
+
+
+KINDS = ("array", "macro")
+
+
+def deck(die, pattern, gmin, retention=True, guess=None, first_code=7, kind="macro"):
+    """The array or the whole macro in retention (or with RET low), CLK stopped, one pattern as nodesets."""
+    if kind not in KINDS:
+        raise RetentionError(f"unknown deck {kind!r}")
+    if kind == "macro":
+        body, blocks, ports = macro_lines()
+    else:
+        body, blocks = array_lines()
     lines = [
-        f"* {'retention' if retention else 'ungated'} array, pattern {pattern}",
+        f"* {'retention' if retention else 'ungated'} {kind}, pattern {pattern}",
         f".include {die.header}",
         *die.condition_lines,
         f".include {die.netlist}",
-        f".include {CORE}",
-        f".option gmin={gmin:g} klu itl1=400",
+        f".include {ROOT / 'spice' / 'sh_rowdec.spice'}",
+        f".include {ROOT / 'spice' / 'sh_core.spice'}",
+        f".option gmin={gmin:g} reltol={RELTOL:g} klu itl1=400",
         "",
-        "* supply and ground returns; each block's VSS has its own ammeter",
-        "vdd vdd 0 {vdd}",
-        "vss_core vss_core 0 0",
-        "vss_ladder vss_ladder 0 0",
-        "vss_mux vss_mux 0 0",
-        "",
-        "* control inputs through the bench source impedance",
-        f"vret ret_in 0 {die.vdd if retention else 0.0:g}",
-        f"rret ret_in ret {SOURCE_OHMS}",
-        "vclk clk_in 0 0",
-        f"rclk clk_in clk {SOURCE_OHMS}",
+        "* supply, an ammeter on each block's VSS",
+        "vsupply vdd 0 {vdd}",
     ]
+    # An ammeter on the VDD of every block as well left the op to gmin stepping, which
+    # cleared the control flop, although each alone converged as before
+    for block in blocks:
+        lines.append(f"vss_meas_{block} vss_{block} 0 0")
+
+    # bench inputs, CLK stopped low
+    lines += ["", "* inputs through the bench source impedance"]
+    lines += source("ret", die.vdd if retention else 0.0)
+    lines += source("clk", 0.0)
     for bit in range(3):
-        lines += [f"vtrim{bit} trim{bit}_in 0 {die.vdd:g}", f"rtrim{bit} trim{bit}_in trim{bit} {SOURCE_OHMS}"]
-    lines += [
-        "vidle idle_in 0 0",
-        f"ridle idle_in idle {SOURCE_OHMS}",
-        "",
-        "* trim ladder, mux and retention control",
-        f"xladder vdd vss_ladder {taps} sh_ladder",
-        f"xtrimmux trim0 trim1 trim2 {taps} vgp vgn vdd vss_mux sh_trimmux",
-        "xretctl clk ret slp slpb vdd 0 sh_retctl",
-        "",
-        "* wordlines held low by their drivers, bitlines precharged",
-    ]
-    lines += [f"xwldrv{r} idle idle wl{r} vdd 0 sh_wldrv" for r in range(ROWS)]
-    lines += ["xrwldrv idle idle rwl vdd 0 sh_wldrv"]
-    lines += [f"xprecharge{c} idle bl{c} blb{c} vdd sh_precharge" for c in range(COLUMNS)]
-    lines += ["xreplica rwl rbl idle sae vdd 0 sh_replica"]
-    lines += [
-        "",
-        f"xcore {bitlines} {wordlines} rwl rbl slp slpb vgp vgn vvdd vvss vdd vss_core sh_core",
-        "",
-        "* stored pattern",
-    ]
-    lines += pattern_nodesets(pattern, die.vdd, retention, guess)
-    guess = ladder_guess(die.netlist, die.vdd)
+        lines += source(f"trim{bit}", die.vdd if (first_code >> bit) & 1 else 0.0)
+    if kind == "array":
+        lines += source("idle", 0.0)
+    else:
+        lines += source("en", 0.0)
+        lines += source("we", 0.0)
+        for bit in range(4):
+            lines += source(f"addr{bit}", 0.0)
+        for bit in range(BITS):
+            lines += source(f"din{bit}", 0.0)
+        inputs = {"clk", "en", "we", "ret", *(f"addr{bit}" for bit in range(4)),
+                  *(f"din{bit}" for bit in range(BITS)), *(f"trim{bit}" for bit in range(3))}
+        outputs = {f"dout{bit}" for bit in range(BITS)}
+        unplaced = set(ports) - inputs - outputs - {"vdd", "vss"}
+        if unplaced:
+            raise RetentionError(f"sh_macro has ports that the bench does not drive: {', '.join(sorted(unplaced))}")
+
+    # DOUT feeds only gates outside the macro, which carry no DC current
+    lines += ["", f"* {'macro, one level down' if kind == 'macro' else 'array and the stages that face it'}",
+              *body, "", "* stored pattern"]
+    high, low = rails_guess(die, retention, guess)
+    lines += pattern_nodesets(pattern, high, low)
+
     # Without a guess for the mux outputs, Newton iteration failed at ss, 125 C and gmin
     # stepping then walked the control flop into its cleared state
+    taps = ladder_guess(die.netlist, die.vdd)
     lines += ["", "* ladder taps and mux outputs, starting guess only",
-              ".nodeset " + " ".join(f"v({tap})={volts:.4g}" for tap, volts in guess.items()),
-              f".nodeset v(vgp)={guess[f'p{first_code}']:.4g} v(vgn)={guess[f'n{first_code}']:.4g}"]
-    # The flop's slave latch is bistable with CLK low, so every node of the flop and its
-    # drivers starts in the state that a clock edge with RET high leaves behind
-    high, flop = f"{die.vdd:g}", "xretctl.xflop"
+              ".nodeset " + " ".join(f"v({tap})={volts:.4g}" for tap, volts in taps.items()),
+              f".nodeset v(vgp)={taps[f'p{first_code}']:.4g} v(vgn)={taps[f'n{first_code}']:.4g}"]
     if retention:
+        supply = f"{die.vdd:g}"
         lines += ["", "* retention state of the control flop",
-                  f".nodeset v({flop}.a_1108_47#)={high} v({flop}.a_1270_413#)={high} v({flop}.a_1283_21#)=0",
-                  f".nodeset v({flop}.a_448_47#)=0 v({flop}.a_543_47#)=0 v({flop}.a_761_289#)={high}",
-                  f".nodeset v(xretctl.slpq)={high} v(slp)={high} v(slpb)=0"]
+                  ".nodeset " + " ".join(f"v({FLOP}.{node})={supply if level else '0'}"
+                                         for node, level in FLOP_STATE.items()),
+                  f".nodeset v(xretctl.slpq)={supply} v(slp)={supply} v(slpb)=0"]
     lines += [".end"]
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines) + "\n", blocks
 
 
 def spice_environment(die):
@@ -313,27 +426,43 @@ def spice_environment(die):
 
 RAILS = ["v(vvdd)", "v(vvss)", "v(vgp)", "v(vgn)", "v(slp)", "v(slpb)"]
 TAPS = [f"v(p{k})" for k in range(8)] + [f"v(n{k})" for k in range(8)]
-AMMETERS = ["i(vss_core)", "i(vss_ladder)", "i(vss_mux)"]
+
+
+def logic_nets(kind):
+    """Nets held low and latch outputs of a deck."""
+    if kind == "macro":
+        return HELD_LOW, LATCHED
+    return [f"wl{row}" for row in range(ROWS)] + ["rwl"], ["sae"]
 DONE = "@@done@@"
+
+
+def _print_lines(vectors, per_line=16):
+    return ["print " + " ".join(vectors[index:index + per_line]) for index in range(0, len(vectors), per_line)]
 
 
 class Session:
     """One ngspice process in pipe mode on one pattern's deck."""
 
-    def __init__(self, die, pattern, gmin, log=print, retention=True, guess=None, tag="", first_code=7):
+    def __init__(self, die, pattern, gmin, log=print, retention=True, guess=None, tag="", first_code=7,
+                 kind="array"):
         self.die, self.pattern, self.gmin, self.say = die, pattern, gmin, log
-        self.retention = retention
-        self.name = f"{'retention' if retention else 'ungated'}_pattern{pattern}{tag}"
+        self.retention, self.first_code, self.kind = retention, first_code, kind
+        self.name = f"{'retention' if retention else 'ungated'}_{kind}_pattern{pattern}{tag}"
         self.path = die.folder / f"{self.name}.sp"
-        self.path.write_text(deck(die, pattern, gmin, retention, guess, first_code))
+        text, self.blocks = deck(die, pattern, gmin, retention, guess, first_code, kind)
+        self.path.write_text(text)
+        self.held_low, self.latched = logic_nets(kind)
+        self.logic = [f"v({net})" for net in self.held_low + self.latched]
+        self.ammeters = ["i(vsupply)"] + [f"i(vss_meas_{block})" for block in self.blocks]
         self.log = open(die.folder / f"{self.name}.log", "w")
         self.process = subprocess.Popen(
             ["ngspice", "-p", self.path.name], cwd=die.folder, env=spice_environment(die), text=True, bufsize=1,
             stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
-        self.run(["save " + " ".join(RAILS + TAPS + AMMETERS + list(PROBES.values()) + storage_nodes())])
         self.code = None
+        self.run(["save " + " ".join(RAILS + TAPS + self.logic + self.ammeters + list(PROBES.values())
+                                     + storage_nodes())])
 
-    def run(self, commands):
+    def run(self, commands, check=True):
         """Send commands and return what ngspice printed for them."""
         self.process.stdin.write("\n".join(commands + [f"echo {DONE}"]) + "\n")
         self.process.stdin.flush()
@@ -350,7 +479,7 @@ class Session:
         text = "".join(lines)
         self.log.write(text)
         self.log.flush()
-        if FATAL.search(text):
+        if check and FATAL.search(text):
             raise RetentionError(f"{self.name}: ngspice reported an error, see {self.log.name}")
         return text
 
@@ -371,7 +500,7 @@ class Session:
         commands = []
         for bit in range(3):
             level = self.die.vdd if (code >> bit) & 1 else 0.0
-            commands.append(f"alter vtrim{bit} dc={level:g}")
+            commands.append(f"alter vtrim{bit}_source dc={level:g}")
         self.run(commands)
         self.code = code
 
@@ -380,28 +509,43 @@ class Session:
         self.gmin = gmin
 
     def operating_point(self):
-        """Solve the operating point; raise NoConvergence on ngspice's transient fallback."""
-        vectors = RAILS + TAPS + AMMETERS + storage_nodes()
-        text = self.run(["op"] + _print_lines(vectors))
-        if SINGULAR.search(text):
-            raise NoConvergence(f"{self.name}, code {self.code}: singular matrix at gmin {self.gmin:g}")
-        if FALLBACK.search(text):
-            raise NoConvergence(f"{self.name}, code {self.code}: Newton iteration failed at gmin {self.gmin:g} "
-                                "and ngspice fell back to a transient op")
-        values = parse_printed(text)
-        absent = [vector for vector in vectors if vector not in values]
-        if absent:
-            raise RetentionError(f"{self.name}, code {self.code}: no value for {', '.join(absent[:4])}")
+        """Solve the operating point and check the control, the ladder and the periphery."""
+        vectors = RAILS + TAPS + self.logic + storage_nodes()
+        text = self.run(["op"] + _print_lines(vectors), check=False)
         name = f"{self.name}, code {self.code}"
-        try:
-            check_control(self.die, values, self.retention, name)
-        except RetentionError as error:
-            # gmin stepping walks the bistable control flop through states no clock edge gives
-            if "gmin stepping" in text.lower():
-                raise ControlLost(f"{error} after gmin stepping at gmin {self.gmin:g}") from None
-            raise
-        check_ladder(self.die, values, name)
+        values = judge_point(self.die, text, vectors, self.retention, name, self.gmin, self.log.name)
+        check_periphery(self.die, values, name, self.held_low, self.latched)
         return values
+
+    def currents(self, code):
+        """Supply currents from a short transient that starts at the operating point."""
+        return currents(self, code)
+
+
+def judge_point(die, text, vectors, retention, name, gmin, log="the log"):
+    """Values of an operating point's log, or the error that voids it.
+
+    A singular matrix or ngspice's fallback to a transient op is no
+    convergence, which a larger gmin may mend; any other error fails.
+    """
+    if SINGULAR.search(text):
+        raise NoConvergence(f"{name}: singular matrix at gmin {gmin:g}")
+    if FALLBACK.search(text):
+        raise NoConvergence(f"{name}: Newton iteration failed at gmin {gmin:g} and ngspice fell back to a "
+                            "transient op")
+    if FATAL.search(text):
+        raise RetentionError(f"{name}: ngspice reported an error, see {log}")
+    values = parse_printed(text)
+    absent = [vector for vector in vectors if vector not in values]
+    if absent:
+        raise RetentionError(f"{name}: no value for {', '.join(absent[:4])}")
+    try:
+        check_control(die, values, retention, name)
+    except RetentionError as error:
+        stepped = " after gmin stepping" if STEPPED.search(text) else ""
+        raise ControlLost(f"{error}{stepped}") from None
+    check_ladder(die, values, name)
+    return values
 
 
 def check_control(die, values, retention, name):
@@ -425,8 +569,23 @@ def check_ladder(die, values, name):
         raise RetentionError(f"{name}: ladder taps out of order")
 
 
+def check_periphery(die, values, name, held_low=HELD_LOW, latched=LATCHED):
+    """Word lines, precharge and write enable low, every latch output at a rail.
+
+    A latch left on its metastable point by the operating point would draw a
+    crowbar current that the whole macro's figure would count.
+    """
+    low, high = 0.1 * die.vdd, 0.9 * die.vdd
+    raised = [net for net in held_low if values[f"v({net})"] > low]
+    if raised:
+        raise RetentionError(f"{name}: {', '.join(raised[:4])} not low with CLK stopped")
+    floating = [net for net in latched if low < values[f"v({net})"] < high]
+    if floating:
+        raise RetentionError(f"{name}: {', '.join(floating[:4])} between the rails, a latch left metastable")
+
+
 def solve(session, code):
-    """Retention operating point at one code, at the lowest gmin from the session's own upward."""
+    """Retention operating point at one code, moving gmin a decade up where Newton iteration fails."""
     session.set_code(code)
     while True:
         try:
@@ -438,33 +597,89 @@ def solve(session, code):
             if not larger:
                 raise
             session.set_gmin(larger[0])
+    return OperatingPoint(code, session.pattern, session.gmin, values, lost_cells(values, session.pattern, code))
+
+
+def lost_cells(values, pattern, code):
     nodes = {key[2:-1]: value for key, value in values.items() if key.startswith("v(xcore.")}
     try:
-        failed = failing_cells(nodes, session.pattern, values["v(vvdd)"], values["v(vvss)"], ROWS, COLUMNS)
+        return failing_cells(nodes, pattern, values["v(vvdd)"], values["v(vvss)"], ROWS, COLUMNS)
     except IntactError as error:
-        raise RetentionError(f"code {code}, pattern {session.pattern}: {error}") from None
-    return OperatingPoint(code, session.pattern, session.gmin, values, failed)
+        raise RetentionError(f"code {code}, pattern {pattern}: {error}") from None
 
 
-def gmin_shift(session, point):
-    """Largest rail move, in volts, when the point is solved again one decade lower in gmin.
+def shifted_guess(die, point, code):
+    """Rails at another code, moved from a solved point by the ladder's tap difference."""
+    taps = ladder_guess(die.netlist, die.vdd)
+    up = taps[f"p{code}"] - taps[f"p{point.code}"]
+    down = taps[f"n{code}"] - taps[f"n{point.code}"]
+    return max(point.vvdd + up, 0.2 * die.vdd), max(point.vvss + down, 0.0)
 
-    None where the lower gmin gives no operating point, which is why the larger one was used.
+
+def solve_intact(session, code, log=print, near=None):
+    """Operating point at a code, seeded again once where the control or the cells came out lost.
+
+    Newton iteration from a session's starting guess can end on the metastable
+    point of every cell although each cell is still bistable there, and gmin
+    stepping can clear the control flop. A fresh deck then starts at this
+    code's own mux outputs, with the rails of the failed solution where the
+    control held, or else those of a solved point nearby (near) moved by the
+    tap difference. Its answer stands, whichever it is, and a second loss of
+    control fails the run. The first session is closed before the second
+    starts. Returns the point and the open session.
+    """
+    die, pattern, say = session.die, session.pattern, session.say
+    try:
+        point = solve(session, code)
+        if point.intact:
+            return point, session
+        guess = (point.vvdd, point.vvss)
+        say(f"code {code} pattern {pattern}: {len(point.failed)} cells lost, seeding again from "
+            f"{guess[0]:.3f} V and {guess[1]:.3f} V")
+    except ControlLost as error:
+        guess = shifted_guess(die, near, code) if near is not None else None
+        say(f"{error}; seeding again at code {code}")
+    gmin, retention, kind = session.gmin, session.retention, session.kind
+    session.close()
+    again = Session(die, pattern, gmin, say, retention=retention, guess=guess, tag=f"_seed{code}",
+                    first_code=code, kind=kind)
+    try:
+        point = solve(again, code)
+    except ControlLost as error:
+        again.close()
+        raise RetentionError(f"{error}, again after seeding the code's own state") from None
+    except Exception:
+        again.close()
+        raise
+    point.reseeded = True
+    return point, again
+
+
+def gmin_shift(session, points):
+    """Largest rail move, in volts, when each point is solved again one decade lower in gmin.
+
+    None where gmin is at its floor. A lower decade that gives no operating
+    point fails, since the figures would then rest on gmin.
     """
     used = session.gmin
-    session.set_gmin(point.gmin / 10)
-    session.set_code(point.code)
-    try:
-        values = session.operating_point()
-    except NoConvergence as error:
-        session.say(f"no rail move one decade lower: {error}")
+    if used <= GMIN_FLOOR:
         return None
+    session.set_gmin(used / 10)
+    worst = 0.0
+    try:
+        for point in points:
+            session.set_code(point.code)
+            try:
+                values = session.operating_point()
+            except NoConvergence as error:
+                raise RetentionError(f"one decade below gmin {used:g} there is no operating point: {error}") from None
+            worst = max(worst, abs(values["v(vvdd)"] - point.vvdd), abs(values["v(vvss)"] - point.vvss))
     finally:
         session.set_gmin(used)
-    return max(abs(values["v(vvdd)"] - point.vvdd), abs(values["v(vvss)"] - point.vvss))
+    return worst
 
 
-def search(die, gmin=GMIN_STEPS[0], log=print):
+def search(die, gmin=GMIN_FLOOR, log=print):
     """Solve codes from 7 down for the checkerboard until its first failing code, then for the inverse.
 
     The inverse needs no code below the checkerboard's first failure, since
@@ -475,16 +690,18 @@ def search(die, gmin=GMIN_STEPS[0], log=print):
     outcomes, points, lowest = {}, {}, 0
     for pattern in PATTERNS:
         session = Session(die, pattern, gmin, log=log)
+        near = None
         try:
             for code in CODES:
                 if code < lowest:
                     break
-                point, session = solve_intact(session, code, log)
+                point, session = solve_intact(session, code, log, near)
+                near = point
                 outcomes[(code, pattern)] = point.intact
                 points[(code, pattern)] = point
                 state = "intact" if point.intact else f"{len(point.failed)} cells lost"
                 log(f"code {code} pattern {pattern}: VVDD {point.vvdd:.4f} V, VVSS {point.vvss:.4f} V, "
-                    f"cell {point.vvdd - point.vvss:.4f} V, {state}, gmin {point.gmin:g}")
+                    f"cell {point.cell:.4f} V, {state}, gmin {point.gmin:g}")
                 if not point.intact:
                     lowest = max(lowest, code)
                     break
@@ -508,59 +725,76 @@ def _storage_end(path):
 def currents(session, code):
     """Supply currents from a short transient that starts at the operating point.
 
-    Every current is what flows out of a block's VSS into ground: the core
-    (cells, replica column, header, footer, clamps, decoupling), the ladder
-    and the mux. Follower and switch currents are device probes.
+    Every block has an ammeter on its VSS, and current out of a block reads
+    positive. Follower and switch currents are device probes. Returns
+    {"supply": amperes, "vss": {block: amperes}, "probes": {name: amperes},
+    "vvdd", "vvss"}.
     """
     die, retention = session.die, session.retention
     title = "retention" if retention else "ungated"
-    name = f"{title} transient, code {code}"
+    name = f"{session.name} transient, code {code}"
     session.set_code(code)
-    storage = f"storage_{title}_{code}.txt"
+    storage = f"storage_{session.name}_{code}.txt"
     commands = [f"tran {TRAN_STEP_NS}n {TRAN_STOP_NS}n"]
-    for key, vector in [("i_core", "i(vss_core)"), ("i_ladder", "i(vss_ladder)"),
-                        ("i_mux", "i(vss_mux)")] + list(PROBES.items()):
+    keys = {"supply": "i(vsupply)"}
+    for block in session.blocks:
+        keys[f"vss_{block}"] = f"i(vss_meas_{block})"
+    for probe, vector in PROBES.items():
+        keys[f"probe_{probe}"] = vector
+    for key, vector in keys.items():
         commands.append(f"meas tran {key} avg {vector} from={TRAN_FROM_NS}n to={TRAN_STOP_NS}n")
     for node in ("vvdd", "vvss", "slp"):
         commands.append(f"meas tran end_{node} find v({node}) at={TRAN_STOP_NS}n")
     commands.append(f"wrdata {storage} " + " ".join(storage_nodes()))
-    text = session.run(commands)
+    text = session.run(commands, check=False)
     if FALLBACK.search(text) or SINGULAR.search(text):
         raise NoConvergence(f"{name}: the transient's operating point was singular or fell back to a transient op")
+    if FATAL.search(text):
+        raise RetentionError(f"{name}: ngspice reported an error, see {session.log.name}")
     values = parse_printed(text)
-    needed = ["i_core", "i_ladder", "i_mux", "end_vvdd", "end_vvss", "end_slp"] + list(PROBES)
+    needed = list(keys) + ["end_vvdd", "end_vvss", "end_slp"]
     absent = [key for key in needed if key not in values]
     if absent:
-        raise RetentionError(f"{name}: no measure for {', '.join(absent)}")
+        raise RetentionError(f"{name}: no measure for {', '.join(absent[:4])}")
 
     slp = values["end_slp"]
     if retention and slp < 0.9 * die.vdd or not retention and slp > 0.1 * die.vdd:
-        raise RetentionError(f"{name}: SLP at {slp:.3f} V, not in the {title} state")
+        raise ControlLost(f"{name}: SLP at {slp:.3f} V, not in the {title} state")
 
     nodes = _storage_end(die.folder / storage)
-    failed = failing_cells(nodes, 0, values["end_vvdd"], values["end_vvss"], ROWS, COLUMNS)
+    failed = failing_cells(nodes, session.pattern, values["end_vvdd"], values["end_vvss"], ROWS, COLUMNS)
     if failed:
-        stepped = " after gmin stepping" if "gmin stepping" in text.lower() else ""
+        stepped = " after gmin stepping" if STEPPED.search(text) else ""
         raise CellsLost(f"{name}: {len(failed)} cells lost their bit in the transient{stepped}")
 
-    # ammeters run from each VSS node to ground, so current out of a block reads positive
+    # the supply source reads negative while it delivers current
     result = {
-        "core": values["i_core"],
-        "ladder": values["i_ladder"],
-        "mux": values["i_mux"],
-        "vvdd": values["end_vvdd"],
-        "vvss": values["end_vvss"],
+        "supply": -values["supply"],
+        "vss": {block: values[f"vss_{block}"] for block in session.blocks},
         # ngspice gives [id] positive in each device's own conducting direction,
         # VDD to VVDD for vclamp and header, VVSS to VSS for gclamp and footer
-        "vclamp": values["vclamp"],
-        "header": values["header"],
-        "gclamp": values["gclamp"],
-        "footer": values["footer"],
+        "probes": {probe: values[f"probe_{probe}"] for probe in PROBES},
+        "vvdd": values["end_vvdd"],
+        "vvss": values["end_vvss"],
     }
-    for key in ("core", "ladder", "mux"):
-        if not math.isfinite(result[key]) or result[key] <= 0:
-            raise RetentionError(f"{name}: {key} current {result[key]:.3g} A has the wrong sign")
+    for block in ("core", "ladder", "trimmux"):
+        if block not in result["vss"]:
+            raise RetentionError(f"{name}: the macro has no block {block}")
+        amperes = result["vss"][block]
+        if not math.isfinite(amperes) or amperes <= 0:
+            raise RetentionError(f"{name}: {block} current {amperes:.3g} A has the wrong sign")
+    if not math.isfinite(result["supply"]) or result["supply"] <= 0:
+        raise RetentionError(f"{name}: the supply current {result['supply']:.3g} A has the wrong sign")
+
+    # ngspice reads a probe of a device that is not in the netlist as exactly zero
+    silent = [probe for probe, amperes in result["probes"].items() if amperes == 0.0 or not math.isfinite(amperes)]
+    if silent:
+        raise RetentionError(f"{name}: probes {', '.join(silent[:4])} read exactly zero; is the device in the netlist?")
     return result
+
+
+def vclamp_current(probes):
+    return sum(probes[f"vclamp{k}"] for k in range(VCLAMP_FINGERS))
 
 
 def follower_share(follower, switch):
@@ -597,28 +831,3 @@ def search_die(die, log=print):
     code, error = run_search(outcomes, die.folder / "search")
     log(f"search kept code {code}, error flag {error}")
     return code, error, outcomes, points
-
-
-def solve_intact(session, code, log=print):
-    """Operating point at a code, solved again from its own rails where cells look lost.
-
-    Newton iteration from the general starting guess can end on the
-    metastable point of every cell although each cell is still bistable
-    there. A second deck starts the pattern at the failed solution's rails,
-    and its answer stands, whichever it is. The first session is closed
-    before the second starts. Returns the point and the open session.
-    """
-    point = solve(session, code)
-    if point.intact:
-        return point, session
-    guess = (point.vvdd, point.vvss)
-    log(f"code {code} pattern {point.pattern}: {len(point.failed)} cells lost, "
-        f"solving again from {guess[0]:.3f} V and {guess[1]:.3f} V")
-    die, pattern, say = session.die, session.pattern, session.say
-    session.close()
-    again = Session(die, pattern, point.gmin, say, guess=guess, tag=f"_from_code{code}", first_code=code)
-    try:
-        return solve(again, code), again
-    except Exception:
-        again.close()
-        raise
