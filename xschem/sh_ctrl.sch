@@ -201,7 +201,7 @@ C {lab_pin.sym} 1140 1360 0 0 {name=l99 lab=VDD}
 C {lab_pin.sym} 1140 1400 0 0 {name=l100 lab=WLEN}
 C {lab_pin.sym} 1260 1360 0 0 {name=l101 lab=RPD}
 T {replica of a predecoder, RWL rises only in a read} 1300 1350 0 0 0.15 0.15 {}
-T {copy of sh_wldrv, so RWL rises as a WL does} 100 1980 0 0 0.15 0.15 {}
+T {copy of sh_wldrv, hvt pull-up included, so RWL rises as a WL does} 100 1980 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 2040 0 0 {name=MPRA W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 120 2010 0 0 {name=l102 lab=VDD}
@@ -226,7 +226,7 @@ C {lab_pin.sym} 1020 2010 0 0 {name=l114 lab=RNS}
 C {lab_pin.sym} 980 2040 0 0 {name=l115 lab=VDD}
 C {lab_pin.sym} 1020 2070 0 0 {name=l116 lab=VSS}
 C {lab_pin.sym} 1020 2040 0 0 {name=l117 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 2040 0 0 {name=MPRW W=3.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1300 2040 0 0 {name=MPRW W=4.0 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1320 2010 0 0 {name=l118 lab=VDD}
 C {lab_pin.sym} 1280 2040 0 0 {name=l119 lab=RNB}

@@ -10,11 +10,11 @@ T {precharge, matches MPBL} 160 1690 0 0 0.15 0.15 {}
 T {precharge, half width, stands in for the equalize device on a bit line} 680 1690 0 0 0.15 0.15 {}
 T {junction of the write driver, held off} 1200 1690 0 0 0.15 0.15 {}
 T {stands in for the sense amplifier latch seen through its isolation} 1720 1690 0 0 0.15 0.15 {}
-T {RBL detector, trips near VDD/2} 2240 1690 0 0 0.15 0.15 {}
+T {RBL detector, trips near VDD/2. hvt, off in retention} 2240 1690 0 0 0.15 0.15 {}
 T {RBL detector} 2760 1690 0 0 0.15 0.15 {}
 T {stage gain of about 3} 160 1860 0 0 0.15 0.15 {}
 T {stage gain of about 3} 680 1860 0 0 0.15 0.15 {}
-T {SAE driver into 16 sense tails and wire, about 130 fF} 1200 1860 0 0 0.15 0.15 {}
+T {SAE driver into 16 sense tails and wire, about 130 fF. hvt, since SAE is low in retention: W=8 matches the drive of a 6 um standard pfet at ss and leaks 0.8 nA at ff, 125 C instead of 1.0 uA} 1200 1860 0 0 0.15 0.15 {}
 T {SAE driver pull-down} 1720 1860 0 0 0.15 0.15 {}
 C {ipin.sym} -400 -130 0 0 {name=p1 lab=RWL}
 C {iopin.sym} -400 -110 0 0 {name=p2 lab=RBL}
@@ -190,7 +190,7 @@ C {lab_pin.sym} 1680 1670 0 0 {name=l253 lab=VSS}
 C {lab_pin.sym} 1640 1700 0 0 {name=l254 lab=RBL}
 C {lab_pin.sym} 1680 1730 0 0 {name=l255 lab=VSS}
 C {lab_pin.sym} 1680 1700 0 0 {name=l256 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2180 1700 0 0 {name=MPS1 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2180 1700 0 0 {name=MPS1 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 2200 1670 0 0 {name=l257 lab=VDD}
 C {lab_pin.sym} 2160 1700 0 0 {name=l258 lab=RBL}
@@ -214,7 +214,7 @@ C {lab_pin.sym} 640 1840 0 0 {name=l269 lab=RS2}
 C {lab_pin.sym} 600 1870 0 0 {name=l270 lab=RS1}
 C {lab_pin.sym} 640 1900 0 0 {name=l271 lab=VSS}
 C {lab_pin.sym} 640 1870 0 0 {name=l272 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1140 1870 0 0 {name=MPS3 W=6.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1140 1870 0 0 {name=MPS3 W=8.0 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1160 1840 0 0 {name=l273 lab=VDD}
 C {lab_pin.sym} 1120 1870 0 0 {name=l274 lab=RS2}

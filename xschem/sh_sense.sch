@@ -74,14 +74,14 @@ C {lab_pin.sym} 80 340 0 0 {name=l34 lab=SAE}
 C {lab_pin.sym} 120 370 0 0 {name=l35 lab=VSS}
 C {lab_pin.sym} 120 340 0 0 {name=l36 lab=VSS}
 T {local SAE inverter} 160 330 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 620 340 0 0 {name=MPGLA W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 620 340 0 0 {name=MPGLA W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 640 310 0 0 {name=l37 lab=VDD}
 C {lab_pin.sym} 600 340 0 0 {name=l38 lab=SAEB}
 C {lab_pin.sym} 640 370 0 0 {name=l39 lab=PGL}
 C {lab_pin.sym} 640 340 0 0 {name=l40 lab=VDD}
 T {gate, the latch can set DOUT only while SAE is high, never in a write} 680 330 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1140 340 0 0 {name=MPGLB W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1140 340 0 0 {name=MPGLB W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1160 310 0 0 {name=l41 lab=PGL}
 C {lab_pin.sym} 1120 340 0 0 {name=l42 lab=SL}
@@ -102,14 +102,14 @@ C {lab_pin.sym} 80 510 0 0 {name=l50 lab=SAEB}
 C {lab_pin.sym} 120 540 0 0 {name=l51 lab=VSS}
 C {lab_pin.sym} 120 510 0 0 {name=l52 lab=VSS}
 T {gate} 160 500 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 620 510 0 0 {name=MPGRA W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 620 510 0 0 {name=MPGRA W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 640 480 0 0 {name=l53 lab=VDD}
 C {lab_pin.sym} 600 510 0 0 {name=l54 lab=SAEB}
 C {lab_pin.sym} 640 540 0 0 {name=l55 lab=PGR}
 C {lab_pin.sym} 640 510 0 0 {name=l56 lab=VDD}
 T {matches MPGLA, equal load on SL and SR} 680 500 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1140 510 0 0 {name=MPGRB W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1140 510 0 0 {name=MPGRB W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1160 480 0 0 {name=l57 lab=PGR}
 C {lab_pin.sym} 1120 510 0 0 {name=l58 lab=SR}
@@ -130,14 +130,14 @@ C {lab_pin.sym} 80 680 0 0 {name=l66 lab=SAEB}
 C {lab_pin.sym} 120 710 0 0 {name=l67 lab=VSS}
 C {lab_pin.sym} 120 680 0 0 {name=l68 lab=VSS}
 T {gate} 160 670 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 620 680 0 0 {name=MPMA W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 620 680 0 0 {name=MPMA W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 640 650 0 0 {name=l69 lab=VDD}
 C {lab_pin.sym} 600 680 0 0 {name=l70 lab=RR}
 C {lab_pin.sym} 640 710 0 0 {name=l71 lab=PM}
 C {lab_pin.sym} 640 680 0 0 {name=l72 lab=VDD}
-T {NOR latch, holds DOUT until the next read} 680 670 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1140 680 0 0 {name=MPMB W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {NOR latch, holds DOUT until the next read. Its pfets, the gate stacks and MPO are hvt because one of each pair is off in retention, and a standard pfet there leaks about 0.18 uA/um at ff, 125 C} 680 670 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1140 680 0 0 {name=MPMB W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1160 650 0 0 {name=l73 lab=PM}
 C {lab_pin.sym} 1120 680 0 0 {name=l74 lab=N}
@@ -158,14 +158,14 @@ C {lab_pin.sym} 80 850 0 0 {name=l82 lab=N}
 C {lab_pin.sym} 120 880 0 0 {name=l83 lab=VSS}
 C {lab_pin.sym} 120 850 0 0 {name=l84 lab=VSS}
 T {NOR latch} 160 840 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 620 850 0 0 {name=MPNA W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 620 850 0 0 {name=MPNA W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 640 820 0 0 {name=l85 lab=VDD}
 C {lab_pin.sym} 600 850 0 0 {name=l86 lab=RL}
 C {lab_pin.sym} 640 880 0 0 {name=l87 lab=PN}
 C {lab_pin.sym} 640 850 0 0 {name=l88 lab=VDD}
 T {NOR latch} 680 840 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1140 850 0 0 {name=MPNB W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1140 850 0 0 {name=MPNB W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1160 820 0 0 {name=l89 lab=PN}
 C {lab_pin.sym} 1120 850 0 0 {name=l90 lab=M}
@@ -186,13 +186,13 @@ C {lab_pin.sym} 80 1020 0 0 {name=l98 lab=M}
 C {lab_pin.sym} 120 1050 0 0 {name=l99 lab=VSS}
 C {lab_pin.sym} 120 1020 0 0 {name=l100 lab=VSS}
 T {NOR latch} 160 1010 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 620 1020 0 0 {name=MPO W=1.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 620 1020 0 0 {name=MPO W=1.0 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 640 990 0 0 {name=l101 lab=VDD}
 C {lab_pin.sym} 600 1020 0 0 {name=l102 lab=M}
 C {lab_pin.sym} 640 1050 0 0 {name=l103 lab=DOUT}
 C {lab_pin.sym} 640 1020 0 0 {name=l104 lab=VDD}
-T {DOUT driver, a flop input and short wire within 0.8 ns} 680 1010 0 0 0.15 0.15 {}
+T {DOUT driver, hvt, a flop input and short wire within 0.8 ns} 680 1010 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1140 1020 0 0 {name=MNO W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1160 990 0 0 {name=l105 lab=DOUT}

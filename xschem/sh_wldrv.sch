@@ -38,13 +38,13 @@ C {lab_pin.sym} 600 170 0 0 {name=l14 lab=B}
 C {lab_pin.sym} 640 200 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 640 170 0 0 {name=l16 lab=VSS}
 T {matches MNA} 680 160 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 340 0 0 {name=MPW W=3.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 100 340 0 0 {name=MPW W=4.0 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 120 310 0 0 {name=l17 lab=VDD}
 C {lab_pin.sym} 80 340 0 0 {name=l18 lab=NB}
 C {lab_pin.sym} 120 370 0 0 {name=l19 lab=WL}
 C {lab_pin.sym} 120 340 0 0 {name=l20 lab=VDD}
-T {WL rise below 0.5 ns at ss into 34 pass gates and wire, about 40 fF} 160 330 0 0 0.15 0.15 {}
+T {hvt, off in retention: 0.4 nA at ff, 125 C against 0.55 uA for a 3 um standard pfet. W=4 keeps WL rise below 0.5 ns at ss into 34 pass gates and wire, about 40 fF} 160 330 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 620 340 0 0 {name=MNW W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 640 310 0 0 {name=l21 lab=WL}
