@@ -3,11 +3,12 @@
 SHELL := /bin/bash
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory'
+XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC)
 CONFIG := signoff/scarlet_hold.toml
 
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
+LEVELS := build/levels/sh_ctrl.spice build/levels/sh_retctl.spice
 GENERATED := spice/sh_core.spice spice/sh_macro.spice
 STIMULI := benches/array_stimulus.spice benches/rowcol_stimulus.spice
 
@@ -24,12 +25,19 @@ build/deps.stamp:
 	@touch $@
 
 # leaf netlists
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) $(LEVELS)
 
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
-	$(XSCHEM) -o build/xschem $<
+	$(XSCHEM) --tcl 'set undo_type memory' -o build/xschem $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+# Netlist the schematics that hold kit standard cells as plain subcircuits, so that decks
+# include them as levels and signoff gives the kit cells inside their extracted layout.
+build/levels/%.spice: xschem/%.sch
+	@mkdir -p build/levels $(HOME)/.xschem
+	$(XSCHEM) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/levels $<
+	@grep -q '^\.subckt ' $@ || { echo "xschem wrote no subcircuit for $<"; exit 1; }
 
 # typed-out levels
 spice: $(GENERATED) $(STIMULI)

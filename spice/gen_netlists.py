@@ -105,7 +105,8 @@ def write(name, lines, includes):
 
 def main():
     write("sh_core", core(), [])
-    write("sh_macro", macro(), ["sh_rowdec.spice", "sh_core.spice"])
+    write("sh_macro", macro(), ["sh_rowdec.spice", "sh_core.spice",
+                                "../build/levels/sh_ctrl.spice", "../build/levels/sh_retctl.spice"])
 
 
 if __name__ == "__main__":
