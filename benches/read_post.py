@@ -27,13 +27,18 @@ def main(bench):
     print(f"read_post: reading {bench}_dout.txt at {vdd} V", flush=True)
     times, douts = stimulus.waveforms(folder / f"{bench}_dout.txt", stimulus.BITS)
 
-    # count bits and take the slowest access
+    # count bits
     correct, counted = stimulus.check_reads(operations, times, douts, vdd, live)
-    accesses = stimulus.access_times_ns(operations, times, douts, vdd, live, sections={"checkerboard"})
     print(f"bits_correct = {correct.get('checkerboard', 0)}")
     print(f"bits_checked = {counted.get('checkerboard', 0)}")
     if bench == "array":
         print(f"address_bits_correct = {correct.get('address', 0)}")
+
+    # take the slowest access; a dead or late read fails the run
+    try:
+        accesses = stimulus.access_times_ns(operations, times, douts, vdd, live, sections={"checkerboard"})
+    except stimulus.ReadError as error:
+        raise SystemExit(f"read_post: {error}") from None
     print(f"t_access_ns = {max(accesses):.4f}")
 
 

@@ -166,29 +166,67 @@ def check_reads(operations, times, douts, vdd, live=lambda address, bit: True, s
     return correct, counted
 
 
+class ReadError(ValueError):
+    """A live DOUT bit that did not reach its value inside the read's window."""
+
+
+def last_crossing(times, values, level, start, stop):
+    """Time and direction (True for rising) of the last crossing of level between start and stop, or None."""
+    found = None
+    for index in range(1, len(times)):
+        if times[index] < start:
+            continue
+        if times[index - 1] > stop:
+            break
+        before, after = values[index - 1] - level, values[index] - level
+        if (before < 0) == (after < 0):
+            continue
+        share = before / (before - after)
+        when = times[index - 1] + share * (times[index] - times[index - 1])
+        if start <= when <= stop:
+            found = (when, after >= 0)
+    return found
+
+
 def access_times_ns(operations, times, douts, vdd, live=lambda address, bit: True, sections=None):
-    """Clock edge to the last live DOUT bit crossing half the supply, for every read of the sections."""
+    """Clock edge to the last live DOUT bit crossing half the supply, for every read that moves DOUT.
+
+    Each live bit must end the window (edge to sample) within 10% of its rail, and a bit
+    that starts the read on the wrong side must cross in the right direction inside it.
+    Anything else raises ReadError, so that a dead or late read can never give an access time.
+    """
     found = []
     for cycle, edge, sample in sample_times_ns(operations):
         _, address, expect, section = operations[cycle]
         if sections is not None and section not in sections:
             continue
-        latest = 0.0
+        latest = None
         for bit in range(BITS):
             if not live(address, bit):
                 continue
-            want = expect >> bit & 1
-            crossing = None
-            for index in range(1, len(times)):
-                if not edge * 1e-9 <= times[index] <= sample * 1e-9:
-                    continue
-                before, after = douts[bit][index - 1] - vdd / 2, douts[bit][index] - vdd / 2
-                if (before < 0 <= after and want) or (before > 0 >= after and not want):
-                    share = before / (before - after)
-                    crossing = times[index - 1] + share * (times[index] - times[index - 1])
-            if crossing is not None:
-                latest = max(latest, crossing * 1e9 - edge)
-        found.append(latest)
+            want = bool(expect >> bit & 1)
+            where = f"read of word {address} in cycle {cycle}, DOUT{bit}"
+
+            # level at the sample
+            final = value_at(times, douts[bit], sample * 1e-9)
+            if not (final > 0.9 * vdd if want else final < 0.1 * vdd):
+                raise ReadError(f"{where} is at {final:.3f} V at {sample:.1f} ns, not at {int(want)}")
+
+            # crossing inside the window
+            crossing = last_crossing(times, douts[bit], vdd / 2, edge * 1e-9, sample * 1e-9)
+            started_right = (value_at(times, douts[bit], edge * 1e-9) > vdd / 2) == want
+            if crossing is None:
+                if not started_right:
+                    raise ReadError(f"{where} never crosses {vdd / 2:.3f} V after the edge at {edge:.1f} ns")
+                continue
+            if crossing[1] != want:
+                raise ReadError(f"{where} last crosses {vdd / 2:.3f} V in the wrong direction")
+            delay = crossing[0] * 1e9 - edge
+            latest = delay if latest is None else max(latest, delay)
+        if latest is not None:
+            found.append(latest)
+    if not found:
+        raise ReadError("no read moved a live DOUT bit, so there is no access time")
     return found
 
 
