@@ -25,6 +25,7 @@ module search_memory #(
   int              ret_cycles = 0;
   int              shortest_dwell = 1 << 30;
   int              unknown_entries = 0;
+  int              visits [8];
   logic            sleeping = 1'b0;
   logic [2:0]      sleep_code;
 
@@ -40,6 +41,7 @@ module search_memory #(
     end
     if (outcomes.len() != 16)
       $fatal(1, "search_memory: the outcomes holds %0d entries, not 16", outcomes.len());
+    foreach (visits[code]) visits[code] = 0;
   endtask
 
   function automatic logic [BITS-1:0] checkerboard(input int address, input logic invert);
@@ -54,6 +56,7 @@ module search_memory #(
     int pattern;
     pattern = words[0] == checkerboard(0, 1'b0) ? 0 : words[0] == checkerboard(0, 1'b1) ? 1 : -1;
     if (ret_cycles < shortest_dwell) shortest_dwell = ret_cycles;
+    visits[sleep_code]++;
     if (pattern < 0) begin
       $display("search_memory: the array held neither pattern at entry");
       unknown_entries++;

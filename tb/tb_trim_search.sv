@@ -82,6 +82,19 @@ module tb_trim_search;
     run_case("fail at code 0",    "FFPPPPPPPPPPPPPP", 4, 0, 2, 0);
     run_case("guard reaches 7",   "XXXXXXXXXXFFPPPP", 4, 0, 7, 0);
 
+    // the inverse fails where the checkerboard passed, at the first code below 7
+    run_case("pattern 1 fails first", "XXXXXXXXXXXXPFPP", 4, 0, 7, 1);
+    expect_equal("pattern 1 fails first, retentions at code 6", memory.visits[6], 2);
+
+    // the search stops at the first failing code and tries nothing below it
+    run_case("only code 7 passes", "FFFFFFFFFFFFFFPP", 4, 0, 7, 1);
+    expect_equal("only code 7 passes, retentions at code 6", memory.visits[6], 1);
+    expect_equal("only code 7 passes, retentions at code 5", memory.visits[5], 0);
+
+    // both patterns are tried at code 0, and the guard step keeps code 1
+    run_case("code 0 passes",     "PPPPPPPPPPPPPPPP", 4, 0, 1, 0);
+    expect_equal("code 0 passes, retentions at code 0", memory.visits[0], 2);
+
     // a dwell shorter than the array's loss time passes codes that lose data later
     run_case("short dwell",       "FFFFFFPPPPPPPPPP", 8, 50, 1, 0);
     run_case("long dwell",        "FFFFFFPPPPPPPPPP", 64, 50, 4, 0);
