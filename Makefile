@@ -12,7 +12,7 @@ LEVELS := build/levels/sh_ctrl.spice build/levels/sh_retctl.spice
 GENERATED := spice/sh_core.spice spice/sh_macro.spice
 STIMULI := benches/array_stimulus.spice benches/rowcol_stimulus.spice
 
-.PHONY: all deps netlists spice symbols sim test rtl-test sweep entry signoff clean
+.PHONY: all deps netlists spice symbols sim test rtl-test sweep entry crossings crossings-periphery crossings-retention signoff clean
 
 all: deps netlists spice
 
@@ -74,6 +74,35 @@ sweep: netlists
 # retention entry transients at 125 C, about 25 minutes
 entry: all
 	$(PYTHON) benches/entry.py
+
+# Crossings of the ranges, outside CI: each block's shortest bench once per crossing,
+# as BENCH:CORNER or BENCH:CORNER:SETTING. Corners other than the five are in benches/crossings.toml.
+CROSSINGS := benches/crossings.toml
+PERIPHERY_CROSSINGS := column:ss column:ff_low_supply column:ff_high_passives column:ss_low_passives \
+	standby:ff_low_supply standby:ff_high_passives
+RETENTION_CROSSINGS := retention:ss retention:ff_low_supply retention:ff_high_passives retention:ss_low_passives \
+	retention:ss:temp=125 retention:sf retention:sf:temp=125 \
+	wake:ss wake:ff_low_supply
+
+crossings: crossings-periphery crossings-retention
+
+crossings-periphery: all
+	@$(call run_crossings,$(PERIPHERY_CROSSINGS))
+
+crossings-retention: all
+	@$(call run_crossings,$(RETENTION_CROSSINGS))
+
+# Run each crossing into its own folder under build/crossings and fail at the end if any run did.
+define run_crossings
+	mkdir -p build/crossings; failed=0; for run in $(1); do \
+	  IFS=: read -r bench corner setting <<< "$$run"; \
+	  folder=build/crossings/$$bench.$$corner$${setting:+.$${setting/=/_}}; \
+	  echo "crossings: $$bench at $$corner $$setting"; \
+	  signoff sim $(CROSSINGS) $$bench --corner $$corner --samples 0 $${setting:+--at $$setting} --out $$folder \
+	    > $$folder.log 2>&1 || { failed=1; echo "crossings: $$bench at $$corner $$setting failed, see $$folder.log"; }; \
+	  grep '^row ' $$folder.log || true; \
+	done; exit $$failed
+endef
 
 signoff: all
 	signoff run $(CONFIG)

@@ -24,6 +24,8 @@ Large mismatch decks blew up
 Periphery
 ---------
 
+The figures of the first three notes below came from a development column deck that the column bench has since replaced, and no committed run reproduces them.
+
 Output latch offset
    A NAND SR latch on the sense amplifier outputs gave a 34 mV offset toward the previous DOUT, because the NAND input capacitance depends on the latch state. Both outputs now see a load that is the same in every state.
 
@@ -31,10 +33,16 @@ StrongARM offset too large
    With its input pair on the bitlines, a StrongARM sense amplifier showed about 30 mV sigma in tt_mm, and one seed passed 40 mV even with a 4/0.5 um pair. With its inputs near VDD the pair has little gain, so latch mismatch dominates. The sense amplifier is now an isolated latch with 2.0/0.5 um latch nfets, at 7.1 mV sigma over 20 seeds.
 
 Write enable late
-   PCHB from one o21a_4 with WEN derived from it made WEN rise 0.25 ns after the word line at ss, and the write took 0.96 ns. PCHB now comes from o21ai_2 and inv_6, and WEN from nor2_4 with the WE flop's inverted output. WEN still rises 0.04 ns after the word line at ss, -40 C, which is accepted because a write's word line lasts until CLK falls.
+   PCHB from one o21a_4 with WEN derived from it made WEN rise 0.25 ns after the word line at ss, and the write took 0.96 ns. PCHB now comes from o21ai_2 and inv_6, and WEN from nor2_4 with the WE flop's inverted output. With the kit cells on their extracted layout, WEN rises 0.11 ns before the word line at ss, -40 C (``signoff sim signoff/scarlet_hold.toml column --corner ss``).
 
 Full-swing reads
-   Not fixed. A 16-cell bitline discharges in 0.2 to 0.3 ns, faster than the SAE path and the word line turn-off, so one bitline of every column ends near 0 V in each read, and ending the word line at SAE cannot limit the swing. That is about 0.7 pC per read at 1.8 V into VVSS, which the rail decoupling and the footer must take.
+   Not fixed. A 16-cell bit line discharges faster than the SAE path and the word line turn-off, so the split is 1.39 to 1.71 V when SAE rises (``signoff sim signoff/scarlet_hold.toml column --corner CORNER`` at each corner), and ending the word line at SAE cannot limit the swing. By estimate, 16 bit lines of about 25 fF at 1.8 V put about 0.7 pC per read into VVSS, which the rail decoupling and the footer must take.
+
+Off-state pull-ups leaked in retention
+   Each WL driver's pull-up (pfet_01v8, W = 3 um, L = 0.15 um) leaked 0.55 uA at ff, 1.98 V, 125 C with its WL low, the SAE driver's pull-up (W = 6 um) about 1.0 uA, and each sense amplifier's output latch and DOUT driver about 0.26 uA. The periphery drew 14.4 uA in retention, several times the gated array. Every pfet that is off in retention is now pfet_01v8_hvt, as in the kit's own cells, and the periphery draws 0.16 uA (``signoff sim signoff/scarlet_hold.toml standby --corner ff``). Long L would have cut the leakage as far, but hvt keeps the gate area small.
+
+Kit cells inside a listed cell stayed plain
+   With ``parasitics = "c"`` on the kit cells, signoff still simulated the flip-flops of sh_ctrl and sh_retctl from the kit's plain netlists, because a cell in library.cells hides the layout of the kit cells inside it. sh_ctrl and sh_retctl are now netlisted as plain subcircuits into build/levels and included by the decks, so every kit cell runs from its extracted layout. Internal node names of the extracted cells drop the '#' of the plain netlists (a_1108_47 for a_1108_47#).
 
 Retention rails
 ---------------
@@ -86,6 +94,12 @@ Cold rails sit closer together
 
 Benches
 -------
+
+Dead reads measured 0 ns
+   The access measurement skipped a bit that never crossed VDD/2 and started its maximum at 0 ns, so a stuck or late DOUT gave a short access time and passed. Every live bit must now end the window within 10 % of its rail, and a bit that starts on the wrong side must cross in its own direction inside the window, or the post script fails the run. tests/test_stimulus.py covers a stuck, a late and a slow bit placed first and last.
+
+Development column deck went stale
+   When the replica cells moved into sh_core, the development column deck still instantiated the old sh_replica with its cells inside and failed every check, while no row depended on it. It is replaced by the column bench, whose rows column_sae_split and column_function run at every corner.
 
 Wake read showed no edge
    The wake bench first set DOUT opposite to the expected read with a nodeset on the DOUT pin, but the output driver of sh_sense overrides it, so at ff several bits already held their read value and the measure found no crossing. The bench now starts the DOUT latch itself (the cross-coupled NOR nodes M and N) opposite to the read.
