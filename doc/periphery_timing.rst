@@ -86,6 +86,8 @@ Read access
 
 The read access time is measured from CLK at 50 % to DOUT at 50 %. Every live bit of a read must cross in its own direction between the clock edge and the sample taken 0.1 ns before the next edge, and must sit within 10 % of its rail at the sample, or the run fails. The specification limits the access to 8 ns at ss, 1.62 V, at -40 C and 125 C, and the rowcol bench judges it on the whole macro.
 
+On the whole schematic macro, ``signoff sim signoff/scarlet_hold.toml rowcol --corner ss`` gives 4.32 ns at -40 C and 3.81 ns at 125 C, with all 62 bits of the critical row and column correct, in about 520 s of CPU a run.
+
 The column bench gives the slowest of its six reads and the smallest bit line split when SAE rises, from ``signoff sim signoff/scarlet_hold.toml column --corner CORNER`` (``--at temp=125`` for the second ss line), on the schematic.
 
 .. list-table::
