@@ -14,7 +14,7 @@ T {RBL detector, trips near VDD/2. hvt, off in retention} 2240 1690 0 0 0.15 0.1
 T {RBL detector} 2760 1690 0 0 0.15 0.15 {}
 T {stage gain of about 3} 160 1860 0 0 0.15 0.15 {}
 T {stage gain of about 3} 680 1860 0 0 0.15 0.15 {}
-T {SAE driver into 16 sense tails and wire, about 130 fF. hvt, since SAE is low in retention: W=8 matches the drive of a 6 um standard pfet at ss and leaks 0.8 nA at ff, 125 C instead of 1.0 uA} 1200 1860 0 0 0.15 0.15 {}
+T {SAE driver into 16 sense tails and wire, about 130 fF. hvt, since SAE is low in retention: W=8 gives about the drive of a 6 um standard pfet at ss and leaks 0.8 nA at ff, 125 C instead of 1.0 uA} 1200 1860 0 0 0.15 0.15 {}
 T {SAE driver pull-down} 1720 1860 0 0 0.15 0.15 {}
 C {ipin.sym} -400 -130 0 0 {name=p1 lab=RWL}
 C {iopin.sym} -400 -110 0 0 {name=p2 lab=RBL}
