@@ -3,6 +3,7 @@
 SHELL := /bin/bash
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory'
 CONFIG := signoff/scarlet_hold.toml
 
@@ -11,7 +12,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 GENERATED := spice/sh_core.spice spice/sh_macro.spice
 STIMULI := benches/array_stimulus.spice benches/rowcol_stimulus.spice
 
-.PHONY: all deps netlists spice symbols sim test rtl-test sweep entry signoff clean
+.PHONY: all deps netlists spice symbols layout sim test rtl-test sweep entry signoff clean
 
 all: deps netlists spice
 
@@ -39,6 +40,15 @@ $(GENERATED) &: spice/gen_netlists.py
 
 $(STIMULI) &: benches/stimulus.py
 	$(PYTHON) benches/stimulus.py
+
+# drawn core
+layout: build/layout/sh_core.gds
+
+build/layout/sh_core.gds: layout/sh_core.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/sh_core.tcl </dev/null
+	@test -s $@ || { echo "magic wrote no layout of sh_core"; exit 1; }
 
 # symbols from the schematics' pins
 symbols:
