@@ -12,9 +12,9 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 GENERATED := spice/sh_core.spice spice/sh_macro.spice
 STIMULI := benches/array_stimulus.spice benches/rowcol_stimulus.spice
 
-.PHONY: all deps netlists spice symbols layout sim test rtl-test sweep entry signoff clean
+.PHONY: all deps netlists spice symbols layout layout-plot sim test rtl-test sweep entry signoff clean
 
-all: deps netlists spice
+all: deps netlists spice layout
 
 # Python packages that the tools and benches import
 deps: build/deps.stamp
@@ -49,6 +49,10 @@ build/layout/sh_core.gds: layout/sh_core.tcl
 	@rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/sh_core.tcl </dev/null
 	@test -s $@ || { echo "magic wrote no layout of sh_core"; exit 1; }
+
+# picture of the drawn core for the docs
+layout-plot: build/layout/sh_core.gds
+	klayout -zz -r layout/plot_core.py -rd gds=build/layout/sh_core.gds -rd png=doc/plots/sh_core.png
 
 # symbols from the schematics' pins
 symbols:
