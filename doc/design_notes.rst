@@ -101,3 +101,21 @@ Each analysis ran twice
 
 Array bench limited to 20 ps steps
    The first array deck gave .tran a 20 ps step and no maximum, and ngspice then never stepped further than 20 ps. The whole macro took 186 s of analysis for 35 ns, so the 1.9 us run would have needed more than 2.5 hours. The benches now give a 2 ns maximum step and KLU, which cut the same 35 ns to 30 s at the same number of Newton iterations per point.
+
+Core layout
+-----------
+
+Jumper via lost between grid points
+   A met2 jumper placed a quarter of the column pitch (1.3475 um) from a strap put both edges of its via1 between 5 nm grid points. Magic rounded them inward, and the GDS writer then found no room for a cut, which shows as a CIF error in ``gds write`` and as no DRC marker. Every coordinate is now snapped to the grid before it is painted.
+
+Tap contacts of mirrored neighbours
+   The substrate tap contacts of the tap row cell ran to its edges, so two mirrored neighbours put their outer contacts less than 0.17 um apart (licon.2, mcon.2). The contact rows now stop 0.2 um inside the cell.
+
+Metal 2 flush with its via
+   KLayout's m2.5 wants 0.085 um of met2 beyond via1 on two opposite sides, and the jumpers and port lines started flush with their via. They now start 0.03 um below it.
+
+Core configuration without a bench
+   The first core configuration held only the area row. signoff fails the specification of a configuration of kind analog whose rows are all sizes, so the core got a bench of its own (core_wake) beside the area row.
+
+Rails restore slower than the wake budget
+   Not fixed. The core_wake bench releases the switches through 200 ohm from retention at code 1. The extracted core brings its cell voltage within 5% of VDD 10.1 to 11.7 ns after SLP falls (``signoff run signoff/scarlet_hold_core.toml``), against the plan's 10 ns. The schematic core takes 10.2 ns at tt, so the layout adds nothing. VVDD is back in 7.9 ns at tt, and VVSS is last. The rail decoupling lifts VVSS as the header pulls VVDD up, and the 8 um footer, sized for retention leakage, must then discharge the 9 pF alone. The first access edge comes about 19 ns after RET falls, so the wake row keeps its margin. A wider footer would mend it at a cost in retention leakage.
