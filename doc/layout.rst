@@ -143,3 +143,5 @@ The rowcol bench runs the whole macro and checks word 15 and bit 15. The table c
      - 210.7
 
 The core's wiring adds 1.2 pF in all: about 0.9 fF on each storage node, 24 fF on each word line, 4.6 fF on each bit line, and the rest on the four supplies. It costs 5 to 9% of active power. A run on the extracted core took 11.3 minutes of CPU against 7.4 on the schematic, with three runs sharing two cores.
+
+The array bench now runs on the extracted core as well. At tt it read 512 of 512 checkerboard bits and 256 of 256 address bits, at 205.9 uW of active power and 14.6 minutes of CPU (``signoff sim signoff/scarlet_hold.toml array --corner tt``).
