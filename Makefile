@@ -3,6 +3,7 @@
 SHELL := /bin/bash
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC)
 CONFIG := signoff/scarlet_hold.toml
 
@@ -12,9 +13,9 @@ LEVELS := build/levels/sh_ctrl.spice build/levels/sh_retctl.spice
 GENERATED := spice/sh_core.spice spice/sh_macro.spice
 STIMULI := benches/array_stimulus.spice benches/rowcol_stimulus.spice
 
-.PHONY: all deps netlists spice symbols sim test rtl-test sweep entry crossings crossings-periphery crossings-retention signoff clean
+.PHONY: all deps netlists spice symbols layout layout-plot sim test rtl-test sweep entry crossings crossings-periphery crossings-retention signoff clean
 
-all: deps netlists spice
+all: deps netlists spice layout
 
 # Python packages that the tools and benches import
 deps: build/deps.stamp
@@ -47,6 +48,19 @@ $(GENERATED) &: spice/gen_netlists.py
 
 $(STIMULI) &: benches/stimulus.py
 	$(PYTHON) benches/stimulus.py
+
+# drawn core
+layout: build/layout/sh_core.gds
+
+build/layout/sh_core.gds: layout/sh_core.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/sh_core.tcl </dev/null
+	@test -s $@ || { echo "magic wrote no layout of sh_core"; exit 1; }
+
+# picture of the drawn core for the docs
+layout-plot: build/layout/sh_core.gds
+	klayout -zz -r layout/plot_core.py -rd gds=build/layout/sh_core.gds -rd png=doc/plots/sh_core.png
 
 # symbols from the schematics' pins
 symbols:
