@@ -3,17 +3,19 @@
 SHELL := /bin/bash
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory'
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC)
 CONFIG := signoff/scarlet_hold.toml
 
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
+LEVELS := build/levels/sh_ctrl.spice build/levels/sh_retctl.spice
 GENERATED := spice/sh_core.spice spice/sh_macro.spice
 STIMULI := benches/array_stimulus.spice benches/rowcol_stimulus.spice
 
-.PHONY: all deps netlists spice symbols sim test rtl-test sweep entry signoff clean
+.PHONY: all deps netlists spice symbols layout layout-plot sim test rtl-test sweep entry crossings crossings-periphery crossings-retention signoff clean
 
-all: deps netlists spice
+all: deps netlists spice layout
 
 # Python packages that the tools and benches import
 deps: build/deps.stamp
@@ -24,12 +26,19 @@ build/deps.stamp:
 	@touch $@
 
 # leaf netlists
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) $(LEVELS)
 
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
-	$(XSCHEM) -o build/xschem $<
+	$(XSCHEM) --tcl 'set undo_type memory' -o build/xschem $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+# Netlist the schematics that hold kit standard cells as plain subcircuits, so that decks
+# include them as levels and signoff gives the kit cells inside their extracted layout.
+build/levels/%.spice: xschem/%.sch
+	@mkdir -p build/levels $(HOME)/.xschem
+	$(XSCHEM) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/levels $<
+	@grep -q '^\.subckt ' $@ || { echo "xschem wrote no subcircuit for $<"; exit 1; }
 
 # typed-out levels
 spice: $(GENERATED) $(STIMULI)
@@ -39,6 +48,19 @@ $(GENERATED) &: spice/gen_netlists.py
 
 $(STIMULI) &: benches/stimulus.py
 	$(PYTHON) benches/stimulus.py
+
+# drawn core
+layout: build/layout/sh_core.gds
+
+build/layout/sh_core.gds: layout/sh_core.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/sh_core.tcl </dev/null
+	@test -s $@ || { echo "magic wrote no layout of sh_core"; exit 1; }
+
+# picture of the drawn core for the docs
+layout-plot: build/layout/sh_core.gds
+	klayout -zz -r layout/plot_core.py -rd gds=build/layout/sh_core.gds -rd png=doc/plots/sh_core.png
 
 # symbols from the schematics' pins
 symbols:
@@ -66,6 +88,35 @@ sweep: netlists
 # retention entry transients at 125 C, about 25 minutes
 entry: all
 	$(PYTHON) benches/entry.py
+
+# Crossings of the ranges, outside CI: each block's shortest bench once per crossing,
+# as BENCH:CORNER or BENCH:CORNER:SETTING. Corners other than the five are in benches/crossings.toml.
+CROSSINGS := benches/crossings.toml
+PERIPHERY_CROSSINGS := column:ss column:ff_low_supply column:ff_high_passives column:ss_low_passives \
+	standby:ff_low_supply standby:ff_high_passives
+RETENTION_CROSSINGS := retention:ss retention:ff_low_supply retention:ff_high_passives retention:ss_low_passives \
+	retention:ss:temp=125 retention:sf retention:sf:temp=125 \
+	wake:ss wake:ff_low_supply
+
+crossings: crossings-periphery crossings-retention
+
+crossings-periphery: all
+	@$(call run_crossings,$(PERIPHERY_CROSSINGS))
+
+crossings-retention: all
+	@$(call run_crossings,$(RETENTION_CROSSINGS))
+
+# Run each crossing into its own folder under build/crossings and fail at the end if any run did.
+define run_crossings
+	mkdir -p build/crossings; failed=0; for run in $(1); do \
+	  IFS=: read -r bench corner setting <<< "$$run"; \
+	  folder=build/crossings/$$bench.$$corner$${setting:+.$${setting/=/_}}; \
+	  echo "crossings: $$bench at $$corner $$setting"; \
+	  signoff sim $(CROSSINGS) $$bench --corner $$corner --samples 0 $${setting:+--at $$setting} --out $$folder \
+	    > $$folder.log 2>&1 || { failed=1; echo "crossings: $$bench at $$corner $$setting failed, see $$folder.log"; }; \
+	  grep '^row ' $$folder.log || true; \
+	done; exit $$failed
+endef
 
 signoff: all
 	signoff run $(CONFIG)
