@@ -15,6 +15,7 @@ if str(ROOT) not in sys.path:
 from tools.intact import IntactError, failing_cells, pattern_bit  # noqa: E402
 
 MACRO = ROOT / "spice" / "sh_macro.spice"
+LEVELS = [ROOT / "build" / "levels" / "sh_retctl.spice", ROOT / "build" / "levels" / "sh_ctrl.spice"]
 ROWS = COLUMNS = 16
 BITS = 16
 CODES = range(7, -1, -1)
@@ -68,10 +69,9 @@ SINGULAR = re.compile(r"singular matrix", re.I)
 PRINTED = re.compile(r"^\s*([^\s=]+)\s*=\s*([-+0-9.eE]+)(?:\s|$)", re.M)
 
 # Slave and master latch of the retention flop in the state that a clock edge with
-# RET high leaves behind (kit netlist of sky130_fd_sc_hd__dfrtp_1)
+# RET high leaves behind (extracted layout of sky130_fd_sc_hd__dfrtp_1)
 FLOP = "xretctl.xflop"
-FLOP_STATE = {"a_1108_47#": 1, "a_1270_413#": 1, "a_1283_21#": 0, "a_448_47#": 0, "a_543_47#": 0,
-              "a_761_289#": 1}
+FLOP_STATE = {"a_1108_47": 1, "a_1270_413": 1, "a_1283_21": 0, "a_448_47": 0, "a_543_47": 0, "a_761_289": 1}
 
 # Follower and switch currents, each finger of the vclamp on its own
 VCLAMP_FINGERS = 16
@@ -149,7 +149,7 @@ class Die:
             seed=os.environ.get("SIGNOFF_SEED", ""),
             corner=os.environ.get("SIGNOFF_CORNER", ""),
         )
-        for path in (die.header, die.netlist, MACRO):
+        for path in (die.header, die.netlist, MACRO, *LEVELS):
             if not path.is_file():
                 raise RetentionError(f"{path} is missing")
         die.folder.mkdir(parents=True, exist_ok=True)
@@ -357,6 +357,7 @@ def deck(die, pattern, gmin, retention=True, guess=None, first_code=7, kind="mac
         f".include {die.header}",
         *die.condition_lines,
         f".include {die.netlist}",
+        *(f".include {path}" for path in LEVELS),
         f".include {ROOT / 'spice' / 'sh_rowdec.spice'}",
         f".include {ROOT / 'spice' / 'sh_core.spice'}",
         f".option gmin={gmin:g} reltol={RELTOL:g} klu itl1=400",
@@ -403,6 +404,10 @@ def deck(die, pattern, gmin, retention=True, guess=None, first_code=7, kind="mac
     lines += ["", "* ladder taps and mux outputs, starting guess only",
               ".nodeset " + " ".join(f"v({tap})={volts:.4g}" for tap, volts in taps.items()),
               f".nodeset v(vgp)={taps[f'p{first_code}']:.4g} v(vgn)={taps[f'n{first_code}']:.4g}"]
+    # The DOUT latches hold the last read; without a guess Newton iteration leaves them metastable
+    if kind == "macro":
+        lines += ["", "* DOUT latches holding 0",
+                  ".nodeset " + " ".join(f"v(xsense{bit}.m)={die.vdd:g}" for bit in range(BITS))]
     if retention:
         supply = f"{die.vdd:g}"
         lines += ["", "* retention state of the control flop",
