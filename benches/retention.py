@@ -62,11 +62,10 @@ def main():
     # search in DC at the search conditions, both patterns from the same die
     code, error, outcomes, points = lib.search_die(die, log=say)
 
-    # hold the kept code at the corner: the checkerboard on the whole macro with its currents,
-    # the inverse on the array deck
+    # hold the kept code at the corner, both patterns, with the currents from the checkerboard
     found = {}
 
-    def macro_extra(session, point):
+    def currents_extra(session, point):
         found["currents"] = lib.currents(session, code)
         return session
 
@@ -79,11 +78,21 @@ def main():
         return session
 
     holds, shifts = {}, {}
-    holds[0], shifts[0] = hold(die, code, points, 0, "macro", macro_extra)
     holds[1], shifts[1] = hold(die, code, points, 1, "array", inverse_extra)
+    holds[0], shifts[0] = hold(die, code, points, 0, "array", currents_extra)
     weakest = min(holds.values(), key=lambda point: point.cell)
     gmin = max(point.gmin for point in [*points.values(), *holds.values()])
     retention = found["currents"]
+
+    # whole macro at the fast corner, driven by its own control with CLK stopped
+    macro = None
+    if die.corner == REFERENCE_CORNER:
+        found.clear()
+        point, _ = hold(die, code, points, 0, "macro", currents_extra)
+        macro = found["currents"]
+        if abs(point.vvdd - holds[0].vvdd) > lib.GMIN_SHIFT_LIMIT_V or abs(point.vvss - holds[0].vvss) > lib.GMIN_SHIFT_LIMIT_V:
+            raise lib.RetentionError(f"the macro holds the rails at {point.vvdd:.4f} and {point.vvss:.4f} V, the array deck "
+                                     f"at {holds[0].vvdd:.4f} and {holds[0].vvss:.4f} V")
 
     # ungated reference at the fast corner only
     ungated = None
@@ -111,10 +120,9 @@ def main():
         f"gclamp {probes['gclamp'] * 1e9:.3f} nA against footer {probes['footer'] * 1e9:.4f} nA")
 
     # whole macro, its VDD pin and each block's VSS
-    macro_vdd = retention["supply"]
-    macro_vss = sum(retention["vss"].values())
-    say(f"macro: VDD {macro_vdd * 1e9:.2f} nA, VSS by block: " + ", ".join(
-        f"{block} {amperes * 1e9:.2f} nA" for block, amperes in retention["vss"].items()))
+    if macro is not None:
+        say(f"macro: VDD {macro['supply'] * 1e9:.2f} nA, VSS by block: " + ", ".join(
+            f"{block} {amperes * 1e9:.2f} nA" for block, amperes in macro["vss"].items()))
 
     # hold butterfly at the smaller cell voltage of the two patterns
     snm = butterfly(die, weakest, "hold_kept", gmin)
@@ -138,9 +146,7 @@ def main():
         ("i_ladder_ua", ladder * 1e6),
         ("i_ladder_as_run_ua", retention["vss"]["ladder"] * 1e6),
         ("i_mux_ua", mux * 1e6),
-        ("i_macro_vdd_ua", macro_vdd * 1e6),
-        ("i_macro_vss_ua", macro_vss * 1e6),
-        *((f"i_vss_{block}_ua", amperes * 1e6) for block, amperes in retention["vss"].items()),
+
         ("vvdd_ret_v", weakest.vvdd),
         ("vvss_ret_v", weakest.vvss),
         ("cell_ret_v", weakest.cell),
@@ -150,6 +156,9 @@ def main():
         ("gclamp_share", lib.follower_share(probes["gclamp"], probes["footer"])),
         ("gmin_used", gmin),
     ]
+    if macro is not None:
+        figures += [("i_macro_vdd_ua", macro["supply"] * 1e6), ("i_macro_vss_ua", sum(macro["vss"].values()) * 1e6)]
+        figures += [(f"i_macro_vss_{block}_ua", amperes * 1e6) for block, amperes in macro["vss"].items()]
     if ungated is not None:
         figures += [("ret_ratio", ungated["vss"]["core"] / i_ret), ("i_ungated_ua", ungated["vss"]["core"] * 1e6)]
     if rail_shift is not None:

@@ -26,9 +26,10 @@ PATTERNS = (0, 1)
 SEARCH_VDD = 1.62
 SEARCH_TEMP = 125.0
 
-# Lowest gmin first. A point that does not converge moves one decade up; at the
-# floor gmin is far below the femtoampere leakage of a cold cell
-GMIN_STEPS = (1e-20, 1e-19, 1e-18, 1e-17, 1e-16, 1e-15, 1e-14, 1e-13, 1e-12)
+# Lowest gmin first. A point whose Newton iteration fails moves one decade up; at
+# the floor gmin is far below the femtoampere leakage of a cold cell. The steps stop
+# at 1e-18, since 1e-16 already moved the rails at -40 C by hundreds of millivolts
+GMIN_STEPS = (1e-20, 1e-19, 1e-18)
 GMIN_FLOOR = GMIN_STEPS[0]
 
 # Largest move of a judged voltage when gmin is one decade lower
@@ -82,6 +83,9 @@ PROBES = {
     "footer": "@m.xcore.xfooter.xmftt.msky130_fd_pr__nfet_01v8[id]",
 }
 
+# Input flops of sh_ctrl (kit dfxtp_1 and dfxbp_1, slave node a_891_413 in their extracted layout)
+INPUT_FLOPS = ["xfen", "xfwe", *(f"xfa{bit}" for bit in range(4)), *(f"xfd{bit}" for bit in range(BITS))]
+
 # Nets that a stopped clock leaves low in the macro, and latch outputs that must sit at a rail
 HELD_LOW = [f"wl{row}" for row in range(ROWS)] + ["rwl", "wlen", "wen", "pchb"]
 LATCHED = ([f"dout{bit}" for bit in range(BITS)] + [f"dq{bit}" for bit in range(BITS)]
@@ -94,6 +98,10 @@ class RetentionError(RuntimeError):
 
 class NoConvergence(RetentionError):
     """An operating point that ngspice did not reach by Newton iteration."""
+
+
+class Singular(RetentionError):
+    """An operating point whose matrix ngspice found singular."""
 
 
 class ControlLost(RetentionError):
@@ -404,10 +412,12 @@ def deck(die, pattern, gmin, retention=True, guess=None, first_code=7, kind="mac
     lines += ["", "* ladder taps and mux outputs, starting guess only",
               ".nodeset " + " ".join(f"v({tap})={volts:.4g}" for tap, volts in taps.items()),
               f".nodeset v(vgp)={taps[f'p{first_code}']:.4g} v(vgn)={taps[f'n{first_code}']:.4g}"]
-    # The DOUT latches hold the last read; without a guess Newton iteration leaves them metastable
+    # The DOUT latches and the input flops hold their last values, which Newton iteration
+    # otherwise leaves metastable. Every input sits low, so each flop's slave node holds 0
     if kind == "macro":
-        lines += ["", "* DOUT latches holding 0",
-                  ".nodeset " + " ".join(f"v(xsense{bit}.m)={die.vdd:g}" for bit in range(BITS))]
+        lines += ["", "* DOUT latches and input flops holding 0",
+                  ".nodeset " + " ".join(f"v(xsense{bit}.m)={die.vdd:g}" for bit in range(BITS)),
+                  ".nodeset " + " ".join(f"v(xctrl.{flop}.a_891_413)=0" for flop in INPUT_FLOPS)]
     if retention:
         supply = f"{die.vdd:g}"
         lines += ["", "* retention state of the control flop",
@@ -530,11 +540,15 @@ class Session:
 def judge_point(die, text, vectors, retention, name, gmin, log="the log"):
     """Values of an operating point's log, or the error that voids it.
 
-    A singular matrix or ngspice's fallback to a transient op is no
-    convergence, which a larger gmin may mend; any other error fails.
+    ngspice's fallback to a transient op is no convergence, which a larger
+    gmin may mend. A singular matrix fails at once: at -40 C the stack node
+    of the retention flop's slave latch is singular at every gmin that leaves
+    the rails alone, and each try costs a minute.
     """
     if SINGULAR.search(text):
-        raise NoConvergence(f"{name}: singular matrix at gmin {gmin:g}")
+        node = re.search(r"singular matrix:\s*check node (\S+)", text, re.I)
+        where = f" at node {node.group(1)}" if node else ""
+        raise Singular(f"{name}: singular matrix{where} at gmin {gmin:g}")
     if FALLBACK.search(text):
         raise NoConvergence(f"{name}: Newton iteration failed at gmin {gmin:g} and ngspice fell back to a "
                             "transient op")

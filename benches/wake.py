@@ -1,4 +1,4 @@
-"""Wake bench: search on the nominal die, then wake from retention into a read."""
+"""Wake bench: search on the nominal die, then wake from retention and read every word."""
 
 import re
 import subprocess
@@ -21,14 +21,21 @@ FIRST_EDGE_NS = 10.0
 EDGE_NS = 0.1
 SOURCE_OHMS = 100
 
-# RET falls 1 ns after the second rising edge, the first read rides the next edge
+# RET falls 1 ns after the second rising edge; the next edge reads word 15, the critical
+# row, and the following edges read words 0 to 14
 RET_FALL_NS = FIRST_EDGE_NS + PERIOD_NS + 1.0
 READ_EDGE_NS = FIRST_EDGE_NS + 2 * PERIOD_NS
-FIRST_WORD = WORDS - 1
-SECOND_WORD = 0
-STOP_NS = FIRST_EDGE_NS + 4 * PERIOD_NS
-CHECK_NS = STOP_NS - 1.0
+READ_ORDER = [WORDS - 1] + list(range(WORDS - 1))
+STOP_NS = READ_EDGE_NS + (len(READ_ORDER) + 1) * PERIOD_NS + 10.0
 START_CHECK_NS = 1.0
+CHECK_NS = STOP_NS - 1.0
+
+# Rails must be back within this share of VDD before the cells are judged against VDD and VSS
+RAIL_BAND = 0.05
+
+# DOUT is sampled just before the next edge, the capture flop's Q 5 ns after it
+DOUT_SAMPLE_NS = PERIOD_NS - 1.0
+CAPTURE_SAMPLE_NS = PERIOD_NS + 5.0
 
 
 class WakeError(RuntimeError):
@@ -66,10 +73,22 @@ def clock():
     return points
 
 
+def address_points(bit):
+    """Address bit for each read, changed 1 ns after the edge that took the previous address."""
+    points = [(0.0, READ_ORDER[0] >> bit & 1)]
+    for index, address in enumerate(READ_ORDER[1:]):
+        at = READ_EDGE_NS + index * PERIOD_NS + 1.0
+        points += [(at, points[-1][1]), (at + EDGE_NS, address >> bit & 1)]
+    return points
+
+
+def read_edge(index):
+    return READ_EDGE_NS + index * PERIOD_NS
+
+
 def deck(die, code, rails, gmin, pattern=0):
-    """The whole macro held in retention at its DC state, then RET falls and two reads follow."""
+    """The whole macro held in retention at its DC state, then RET falls and every word is read."""
     vvdd, vvss = rails
-    address_change_ns = READ_EDGE_NS + 1.0
     lines = [
         f"* wake from retention, code {code}",
         f".include {die.header}",
@@ -87,8 +106,7 @@ def deck(die, code, rails, gmin, pattern=0):
     lines += source("en", step(0, 1, RET_FALL_NS))
     lines += source("we", [(0.0, 0)])
     for bit in range(4):
-        first, second = FIRST_WORD >> bit & 1, SECOND_WORD >> bit & 1
-        lines += source(f"addr{bit}", step(first, second, address_change_ns))
+        lines += source(f"addr{bit}", address_points(bit))
     for bit in range(BITS):
         lines += source(f"din{bit}", [(0.0, 0)])
     for bit in range(3):
@@ -102,23 +120,23 @@ def deck(die, code, rails, gmin, pattern=0):
 
     # retention state: the pattern at its rails, the control flop set, DOUT opposite to the first read
     lines += ["", "* retention state"]
-    lines += [f".nodeset v(xmacro.vvdd)={vvdd:.4g} v(xmacro.vvss)={vvss:.4g}"]
-    for row in range(WORDS):
-        for bit in range(BITS):
-            q, qb = (vvdd, vvss) if pattern_bit(row, bit, pattern) else (vvss, vvdd)
-            lines.append(f".nodeset v(xmacro.xcore.q_{row}_{bit})={q:.4g} v(xmacro.xcore.qb_{row}_{bit})={qb:.4g}")
+    lines += [".nodeset " + line[len(".nodeset "):].replace("v(", "v(xmacro.")
+              for line in lib.pattern_nodesets(pattern, vvdd, vvss)]
     guess = lib.ladder_guess(die.netlist, die.vdd)
     lines.append(".nodeset " + " ".join(f"v(xmacro.{tap})={volts:.4g}" for tap, volts in guess.items()))
     lines.append(f".nodeset v(xmacro.vgp)={guess[f'p{code}']:.4g} v(xmacro.vgn)={guess[f'n{code}']:.4g}")
-    high, flop = f"{die.vdd:g}", "xmacro.xretctl.xflop"
-    lines += [f".nodeset v({flop}.a_1108_47#)={high} v({flop}.a_1270_413#)={high} v({flop}.a_1283_21#)=0",
-              f".nodeset v({flop}.a_448_47#)=0 v({flop}.a_543_47#)=0 v({flop}.a_761_289#)={high}",
-              f".nodeset v(xmacro.xretctl.slpq)={high} v(xmacro.slp)={high} v(xmacro.slpb)=0"]
-    # Start each DOUT latch (cross-coupled NORs M and N, DOUT = not M) opposite to the first read
-    first = word(FIRST_WORD, pattern)
+    high = f"{die.vdd:g}"
+    lines.append(".nodeset " + " ".join(f"v(xmacro.{lib.FLOP}.{node})={high if level else '0'}"
+                                        for node, level in lib.FLOP_STATE.items()))
+    lines.append(f".nodeset v(xmacro.xretctl.slpq)={high} v(xmacro.slp)={high} v(xmacro.slpb)=0")
+    lines.append(".nodeset " + " ".join(f"v(xmacro.xctrl.{flop}.a_891_413)=0" for flop in lib.INPUT_FLOPS))
+
+    # Start each DOUT latch (cross-coupled NORs M and N, DOUT = not M) and capture flop opposite to the first read
+    first = word(READ_ORDER[0], pattern)
     for bit in range(BITS):
-        m, n = (die.vdd, 0) if first >> bit & 1 else (0, die.vdd)
-        lines.append(f".nodeset v(xmacro.xsense{bit}.m)={m:g} v(xmacro.xsense{bit}.n)={n:g} v(dout{bit})={die.vdd - m:g}")
+        m = die.vdd if first >> bit & 1 else 0
+        lines.append(f".nodeset v(xmacro.xsense{bit}.m)={m:g} v(xmacro.xsense{bit}.n)={die.vdd - m:g} "
+                     f"v(dout{bit})={die.vdd - m:g} v(xcapture{bit}.a_891_413)={die.vdd - m:g}")
 
     # measures
     lines += ["", ".control", f"tran 0.05n {STOP_NS:g}n 0 0.5n"]
@@ -127,7 +145,11 @@ def deck(die, code, rails, gmin, pattern=0):
     for bit in range(BITS):
         edge = "rise" if first >> bit & 1 else "fall"
         lines.append(f"meas tran t_dout{bit} when v(dout{bit})={die.vdd / 2:g} {edge}=1 from={READ_EDGE_NS:g}n")
-        lines.append(f"meas tran second_dout{bit} find v(dout{bit}) at={STOP_NS - 0.2:g}n")
+    for index in range(len(READ_ORDER)):
+        for bit in range(BITS):
+            lines.append(f"meas tran dout_{index}_{bit} find v(dout{bit}) at={read_edge(index) + DOUT_SAMPLE_NS:g}n")
+            lines.append(f"meas tran capture_{index}_{bit} find v(capture{bit}) "
+                         f"at={read_edge(index) + CAPTURE_SAMPLE_NS:g}n")
     for when, tag in ((START_CHECK_NS, "start"), (CHECK_NS, "end")):
         for row in range(WORDS):
             for bit in range(BITS):
@@ -148,22 +170,19 @@ def parse(text):
 
 
 def run(die, code, rails, gmin):
-    """Run the wake transient, raising gmin a decade at a time where the operating point fails."""
-    for value in [step for step in lib.GMIN_STEPS if step >= gmin]:
-        path = die.folder / f"wake_gmin{value:g}.sp"
-        path.write_text(deck(die, code, rails, value))
-        log = path.with_suffix(".log")
-        with open(log, "w") as handle:
-            done = subprocess.run(["ngspice", "-b", path.name], cwd=die.folder, stdout=handle,
-                                  stderr=subprocess.STDOUT, env=lib.spice_environment(die))
-        text = log.read_text()
-        if lib.FATAL.search(text) or done.returncode != 0:
-            raise WakeError(f"ngspice failed on {path.name}, see {log}")
-        if lib.FALLBACK.search(text) or lib.SINGULAR.search(text):
-            say(f"the operating point was singular or fell back to a transient op at gmin {value:g}")
-            continue
-        return parse(text), value
-    raise WakeError("no gmin gives the retention operating point by Newton iteration")
+    """Run the wake transient at one gmin; a failed operating point fails the run."""
+    path = die.folder / "wake.sp"
+    path.write_text(deck(die, code, rails, gmin))
+    log = path.with_suffix(".log")
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=die.folder, stdout=handle,
+                              stderr=subprocess.STDOUT, env=lib.spice_environment(die))
+    text = log.read_text()
+    if lib.SINGULAR.search(text) or lib.FALLBACK.search(text):
+        raise WakeError(f"the retention operating point was singular or fell back to a transient op, see {log}")
+    if lib.FATAL.search(text) or done.returncode != 0:
+        raise WakeError(f"ngspice failed on {path.name}, see {log}")
+    return parse(text)
 
 
 def storage(values, tag):
@@ -171,27 +190,48 @@ def storage(values, tag):
             for row in range(WORDS) for bit in range(BITS) for kind in ("q", "qb")}
 
 
+def cells_after_wake(nodes, vdd, vvdd, vvss, pattern=0):
+    """Cells holding their bit against VDD and VSS, or none while a rail is not back within 5% of VDD."""
+    if vvdd < (1 - RAIL_BAND) * vdd or vvss > RAIL_BAND * vdd:
+        return 0
+    return WORDS * BITS - len(failing_cells(nodes, pattern, vdd, 0.0, WORDS, BITS))
+
+
+def bits_read(values, vdd, pattern=0, prefix="dout"):
+    """Bits of every read that sit at their level, 0 below 10% and 1 above 90% of VDD."""
+    correct = 0
+    for index, address in enumerate(READ_ORDER):
+        expected = word(address, pattern)
+        for bit in range(BITS):
+            level = values[f"{prefix}_{index}_{bit}"]
+            correct += level > 0.9 * vdd if expected >> bit & 1 else level < 0.1 * vdd
+    return correct
+
+
 def main():
     die = lib.Die.from_environment()
-    say(f"VDD {die.vdd} V, {die.temp} C, seed '{die.seed}', folder {die.folder}")
+    say(f"{die.corner or 'corner'}: VDD {die.vdd} V, {die.temp} C, seed '{die.seed}', folder {die.folder}")
     if die.seed:
         raise WakeError("the wake bench runs the nominal die only")
 
     # search at the search conditions, then the retention rails at the corner
     code, error, _, points = lib.search_die(die, log=say)
-    session = lib.Session(die, 0, lib.GMIN_STEPS[0], log=say, tag="_own", first_code=code)
+    searched = points.get((code, 0))
+    session = lib.Session(die, 0, lib.GMIN_FLOOR, log=say, tag="_hold", first_code=code,
+                          guess=(searched.vvdd, searched.vvss) if searched else None)
     try:
-        point, session = lib.solve_intact(session, code, say)
+        point, session = lib.solve_intact(session, code, say, near=searched)
     finally:
         session.close()
     if point.failed:
         raise WakeError(f"the kept code {code} loses {len(point.failed)} cells at {die.vdd} V, {die.temp} C")
-    gmin = max([point.gmin, *(other.gmin for other in points.values())])
 
     # wake transient
-    values, gmin = run(die, code, (point.vvdd, point.vvss), gmin)
+    values = run(die, code, (point.vvdd, point.vvss), point.gmin)
     needed = ["t_ret_fall", "slp_start", "start_vvdd", "start_vvss", "end_vvdd", "end_vvss"]
-    needed += [f"t_dout{bit}" for bit in range(BITS)] + [f"second_dout{bit}" for bit in range(BITS)]
+    needed += [f"t_dout{bit}" for bit in range(BITS)]
+    needed += [f"{kind}_{index}_{bit}" for kind in ("dout", "capture") for index in range(len(READ_ORDER))
+               for bit in range(BITS)]
     absent = [name for name in needed if name not in values]
     if absent:
         raise WakeError(f"no measure for {', '.join(absent[:4])}")
@@ -203,24 +243,26 @@ def main():
     if lost_before:
         raise WakeError(f"{len(lost_before)} cells lost in the retention operating point before wake")
 
-    # first read, second read, and every cell after wake
+    # first read, every word through DOUT and the capture flops, every cell against VDD and VSS
     t_wake = max(values[f"t_dout{bit}"] for bit in range(BITS)) * 1e9 - values["t_ret_fall"] * 1e9
-    second = word(SECOND_WORD, 0)
-    second_correct = sum(
-        (values[f"second_dout{bit}"] > 0.9 * die.vdd) if second >> bit & 1 else (values[f"second_dout{bit}"] < 0.1 * die.vdd)
-        for bit in range(BITS))
-    lost_after = failing_cells(storage(values, "end"), 0, values["end_vvdd"], values["end_vvss"])
+    intact = cells_after_wake(storage(values, "end"), die.vdd, values["end_vvdd"], values["end_vvss"])
+    read = bits_read(values, die.vdd)
+    captured = bits_read(values, die.vdd, prefix="capture")
 
+    # a bit counts only if its cell holds it and both DOUT and the capture flop read it
     print(f"t_wake_ns = {t_wake:.4f}")
-    print(f"wake_bits_correct = {WORDS * BITS - len(lost_after)}")
-    print(f"second_read_bits_correct = {second_correct}")
+    print(f"wake_bits_correct = {min(intact, read, captured)}")
+    print(f"wake_cells_intact = {intact}")
+    print(f"wake_read_bits_correct = {read}")
+    print(f"wake_capture_bits_correct = {captured}")
     print(f"trim_code = {code}")
     print(f"trim_error = {error}")
     print(f"vvdd_ret_v = {point.vvdd:.6g}")
     print(f"vvss_ret_v = {point.vvss:.6g}")
     print(f"vvdd_after_wake_v = {values['end_vvdd']:.6g}")
     print(f"vvss_after_wake_v = {values['end_vvss']:.6g}")
-    print(f"gmin_used = {gmin:g}")
+    print(f"gmin_used = {point.gmin:g}")
+    say("done")
     return 0
 
 

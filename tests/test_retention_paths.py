@@ -1,0 +1,247 @@
+"""Failure paths of the retention operating points and currents."""
+
+import pytest
+
+from benches import retention_lib as lib
+from tools.intact import pattern_bit
+
+VDD = 1.8
+RAIL_HIGH, RAIL_LOW = 0.5, 0.05
+
+
+class FakeDie:
+    vdd = VDD
+
+
+def point_values(slp=VDD, slpb=0.0, lost=(), vvdd=RAIL_HIGH, vvss=RAIL_LOW):
+    """Printed values of a retention point with the checkerboard held, except the cells in lost."""
+    values = {"v(vvdd)": vvdd, "v(vvss)": vvss, "v(vgp)": 0.2, "v(vgn)": 0.1, "v(slp)": slp, "v(slpb)": slpb}
+    for k in range(8):
+        values[f"v(p{k})"] = 0.01 + 0.2 * k
+        values[f"v(n{k})"] = 0.15 - 0.02 * k
+    for row in range(lib.ROWS):
+        for column in range(lib.COLUMNS):
+            bit = pattern_bit(row, column, 0)
+            if (row, column) in lost:
+                bit = 1 - bit
+            values[f"v(xcore.q_{row}_{column})"] = vvdd if bit else vvss
+            values[f"v(xcore.qb_{row}_{column})"] = vvss if bit else vvdd
+    return values
+
+
+VECTORS = lib.RAILS + lib.TAPS + lib.storage_nodes()
+
+
+def log_text(values, extra=""):
+    return extra + "\n".join(f"{name} = {value:.6e}" for name, value in values.items()) + "\n"
+
+
+def test_good_point_is_read_back():
+    print("a converged retention point gives every printed value")
+    values = lib.judge_point(FakeDie, log_text(point_values()), VECTORS, True, "good", 1e-20)
+    assert values["v(vvdd)"] == pytest.approx(RAIL_HIGH)
+    assert lib.lost_cells(values, 0, 1) == []
+
+
+def test_fallback_to_transient_op_is_no_convergence():
+    print("ngspice's transient op fallback is refused, even with values printed")
+    text = log_text(point_values(), "Note: Transient op started\nNote: Transient op finished successfully\n")
+    with pytest.raises(lib.NoConvergence):
+        lib.judge_point(FakeDie, text, VECTORS, True, "fallback", 1e-20)
+
+
+def test_singular_matrix_fails_and_names_the_node():
+    print("a singular matrix fails at once with its node, and is not a case for more gmin")
+    text = log_text(point_values(), "Warning: singular matrix:  check node xretctl.xflop.a_1217_47\n")
+    with pytest.raises(lib.Singular, match="a_1217_47"):
+        lib.judge_point(FakeDie, text, VECTORS, True, "singular", 1e-20)
+    assert not issubclass(lib.Singular, lib.NoConvergence)
+
+
+def test_lost_control_both_ways():
+    print("SLP low in retention, or high with RET low, is lost control; gmin stepping is named")
+    with pytest.raises(lib.ControlLost, match="after gmin stepping"):
+        text = log_text(point_values(slp=0.0, slpb=VDD), "Note: Starting dynamic gmin stepping\n")
+        lib.judge_point(FakeDie, text, VECTORS, True, "cleared", 1e-20)
+    with pytest.raises(lib.ControlLost):
+        lib.judge_point(FakeDie, log_text(point_values()), VECTORS, False, "set with RET low", 1e-20)
+    lib.judge_point(FakeDie, log_text(point_values(slp=0.0, slpb=VDD)), VECTORS, False, "active", 1e-20)
+
+
+def test_missing_vector_fails():
+    print("a vector that ngspice did not print fails the point")
+    values = point_values()
+    del values["v(xcore.qb_15_15)"]
+    with pytest.raises(lib.RetentionError, match="no value"):
+        lib.judge_point(FakeDie, log_text(values), VECTORS, True, "missing", 1e-20)
+
+
+def test_error_line_fails():
+    print("any error line of ngspice voids the point")
+    with pytest.raises(lib.RetentionError):
+        lib.judge_point(FakeDie, log_text(point_values(), "Error: no such vector v(foo)\n"), VECTORS, True, "error", 1e-20)
+
+
+def test_lost_cells_are_counted():
+    print("two flipped cells of 256 are found, no more")
+    values = point_values(lost=[(3, 4), (15, 0)])
+    assert sorted(lib.lost_cells(values, 0, 1)) == [(3, 4), (15, 0)]
+    assert len(lib.lost_cells(values, 1, 1)) == 254
+
+
+def test_periphery_levels():
+    print("a word line up or a latch between the rails fails the point")
+    values = {"v(wl0)": 0.0, "v(dout0)": VDD, "v(dout1)": 0.0}
+    lib.check_periphery(FakeDie, values, "good", ["wl0"], ["dout0", "dout1"])
+    with pytest.raises(lib.RetentionError, match="wl0"):
+        lib.check_periphery(FakeDie, {**values, "v(wl0)": 0.5}, "word line", ["wl0"], ["dout0"])
+    with pytest.raises(lib.RetentionError, match="metastable"):
+        lib.check_periphery(FakeDie, {**values, "v(dout1)": 0.9}, "latch", ["wl0"], ["dout0", "dout1"])
+
+
+class FakeSession:
+    """Stands for an ngspice session in the currents transient: run() answers with canned text."""
+
+    def __init__(self, tmp_path, values, cells=None, retention=True, extra=""):
+        self.die = lib.Die(header=tmp_path / "h", netlist=tmp_path / "n", folder=tmp_path, vdd=VDD, temp=125.0)
+        self.values, self.extra, self.retention = values, extra, retention
+        self.pattern, self.name, self.blocks = 0, "fake", ["core", "ladder", "trimmux", "ctrl"]
+        self.cells = cells or point_values()
+        self.log = type("Log", (), {"name": "fake.log"})()
+
+    def set_code(self, code):
+        self.code = code
+
+    def run(self, commands, check=True):
+        names = [name[2:-1] for name in lib.storage_nodes()]
+        row = []
+        for name in names:
+            row += ["1e-7", f"{self.cells[f'v({name})']:.6e}"]
+        storage = next(word for word in commands if word.startswith("wrdata")).split()[1]
+        (self.die.folder / storage).write_text(" ".join(row) + "\n")
+        return self.extra + "\n".join(f"{key} = {value:.6e}" for key, value in self.values.items()) + "\n"
+
+
+def transient_values(**changes):
+    values = {"supply": -400e-9, "vss_core": 40e-9, "vss_ladder": 170e-9, "vss_trimmux": 1e-9, "vss_ctrl": 80e-9,
+              "end_vvdd": RAIL_HIGH, "end_vvss": RAIL_LOW, "end_slp": VDD}
+    values.update({f"probe_{probe}": 1e-9 for probe in lib.PROBES})
+    values.update(changes)
+    return values
+
+
+def test_currents_good_and_signs(tmp_path):
+    print("block currents come back positive, the supply's sign turned")
+    result = lib.currents(FakeSession(tmp_path, transient_values()), 1)
+    assert result["supply"] == pytest.approx(400e-9)
+    assert result["vss"]["core"] == pytest.approx(40e-9)
+    assert lib.vclamp_current(result["probes"]) == pytest.approx(lib.VCLAMP_FINGERS * 1e-9)
+
+
+@pytest.mark.parametrize("key, value", [("vss_core", -40e-9), ("vss_ladder", -1e-9), ("supply", 400e-9)])
+def test_currents_wrong_sign_fails(tmp_path, key, value):
+    print(f"{key} of the wrong sign fails")
+    with pytest.raises(lib.RetentionError, match="wrong sign"):
+        lib.currents(FakeSession(tmp_path, transient_values(**{key: value})), 1)
+
+
+def test_currents_missing_measure_fails(tmp_path):
+    print("a measure that failed is missing and fails the run")
+    values = transient_values()
+    del values["vss_trimmux"]
+    with pytest.raises(lib.RetentionError, match="no measure"):
+        lib.currents(FakeSession(tmp_path, values), 1)
+
+
+def test_currents_silent_probe_fails(tmp_path):
+    print("a probe of a device that is not there reads exactly zero and fails")
+    with pytest.raises(lib.RetentionError, match="exactly zero"):
+        lib.currents(FakeSession(tmp_path, transient_values(probe_gclamp=0.0)), 1)
+
+
+def test_currents_fallback_and_lost_cells(tmp_path):
+    print("a transient op fallback, a cleared flop and flipped cells each fail")
+    with pytest.raises(lib.NoConvergence):
+        lib.currents(FakeSession(tmp_path, transient_values(), extra="Note: Transient op started\n"), 1)
+    with pytest.raises(lib.ControlLost):
+        lib.currents(FakeSession(tmp_path, transient_values(end_slp=0.0)), 1)
+    with pytest.raises(lib.CellsLost):
+        lib.currents(FakeSession(tmp_path, transient_values(), cells=point_values(lost=[(0, 0)])), 1)
+
+
+class StubSession:
+    """A session whose operating points fail as listed, one entry per call."""
+
+    def __init__(self, outcomes, gmin=lib.GMIN_FLOOR):
+        self.outcomes, self.gmin, self.pattern, self.code = list(outcomes), gmin, 0, None
+        self.gmins, self.said = [], []
+
+    def set_code(self, code):
+        self.code = code
+
+    def set_gmin(self, gmin):
+        self.gmin = gmin
+        self.gmins.append(gmin)
+
+    def say(self, text):
+        self.said.append(text)
+
+    def operating_point(self):
+        outcome = self.outcomes.pop(0)
+        if isinstance(outcome, Exception):
+            raise outcome
+        return outcome
+
+
+def test_solve_moves_gmin_up_only_on_no_convergence():
+    print("no convergence moves gmin one decade at a time; the last step gives up")
+    session = StubSession([lib.NoConvergence("a"), point_values()])
+    point = lib.solve(session, 1)
+    assert session.gmins == [1e-19] and point.gmin == 1e-19 and point.intact
+    session = StubSession([lib.NoConvergence("a")] * len(lib.GMIN_STEPS))
+    with pytest.raises(lib.NoConvergence):
+        lib.solve(session, 1)
+    session = StubSession([lib.Singular("s"), point_values()])
+    with pytest.raises(lib.Singular):
+        lib.solve(session, 1)
+    assert session.gmins == []
+
+
+def test_gmin_shift_at_the_floor_and_above():
+    print("no check at the floor; a lower decade that gives no answer fails; the shift is the larger rail move")
+    point = lib.OperatingPoint(1, 0, lib.GMIN_FLOOR, point_values())
+    assert lib.gmin_shift(StubSession([], gmin=lib.GMIN_FLOOR), [point]) is None
+    raised = lib.OperatingPoint(1, 0, 1e-19, point_values())
+    with pytest.raises(lib.RetentionError, match="no operating point"):
+        lib.gmin_shift(StubSession([lib.NoConvergence("n")], gmin=1e-19), [raised])
+    moved = point_values(vvdd=RAIL_HIGH + 0.002, vvss=RAIL_LOW - 0.0005)
+    session = StubSession([moved], gmin=1e-19)
+    assert lib.gmin_shift(session, [raised]) == pytest.approx(0.002)
+    assert session.gmin == 1e-19
+
+
+def test_macro_lines_split_the_grounds(tmp_path):
+    print("each block's VSS gets its own net, capacitors go to node 0, other lines fail")
+    path = tmp_path / "macro.spice"
+    path.write_text("\n".join([
+        ".subckt sh_macro CLK RET DOUT0 VDD VSS",
+        "xcore A B VDD VSS sh_core",
+        "xsense0 A",
+        "+ B DOUT0 VDD VSS sh_sense",
+        "xsense1 A B DOUT1 VDD VSS sh_sense",
+        "xprecharge0 P A B VDD sh_precharge",
+        "cwire A VSS 10f",
+        ".ends sh_macro",
+    ]) + "\n")
+    lines, blocks, ports = lib.macro_lines(path)
+    assert blocks == ["core", "sense"]
+    assert lines[0] == "xcore a b vdd vss_core sh_core"
+    assert lines[1] == "xsense0 a b dout0 vdd vss_sense sh_sense"
+    assert lines[-1] == "cwire a 0 10f"
+    assert ports == ["clk", "ret", "dout0", "vdd", "vss"]
+    path.write_text(".subckt sh_macro VDD VSS\nrwire A VSS 1k\n.ends sh_macro\n")
+    with pytest.raises(lib.RetentionError, match="can't place"):
+        lib.macro_lines(path)
+    path.write_text(".subckt other VDD VSS\n.ends other\n")
+    with pytest.raises(lib.RetentionError):
+        lib.macro_lines(path)
