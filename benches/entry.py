@@ -321,7 +321,7 @@ def entry_deck(case, code, header, leaves):
         "",
         "* checkerboard in the active state",
     ]
-    lines += lib.pattern_nodesets(0, vdd, retention=False)
+    lines += lib.pattern_nodesets(0, vdd, 0.0)
     guess = lib.ladder_guess(leaves, vdd)
     lines += ["", "* ladder taps, starting guess only",
               ".nodeset " + " ".join(f"v({tap})={volts:.4g}" for tap, volts in guess.items())]

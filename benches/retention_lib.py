@@ -15,6 +15,7 @@ if str(ROOT) not in sys.path:
 from tools.intact import IntactError, failing_cells, pattern_bit  # noqa: E402
 
 MACRO = ROOT / "spice" / "sh_macro.spice"
+CORE = ROOT / "spice" / "sh_core.spice"
 LEVELS = [ROOT / "build" / "levels" / "sh_retctl.spice", ROOT / "build" / "levels" / "sh_ctrl.spice"]
 ROWS = COLUMNS = 16
 BITS = 16
@@ -674,24 +675,45 @@ def solve_intact(session, code, log=print, near=None):
     return point, again
 
 
-def gmin_shift(session, points):
+def lower_decade_again(session, point, gmin, error):
+    """The point one decade lower in gmin, from a fresh deck that starts at the point's own rails.
+
+    The session's starting guess belongs to its first code, and at -40 C Newton
+    iteration from it can fail where it succeeds from the solved rails.
+    """
+    session.say(f"{error}; seeding the lower decade from the point's own rails")
+    again = Session(session.die, session.pattern, gmin, session.say, retention=session.retention,
+                    guess=(point.vvdd, point.vvss), tag=f"_decade{point.code}", first_code=point.code,
+                    kind=session.kind)
+    try:
+        again.set_code(point.code)
+        return again.operating_point()
+    except (NoConvergence, ControlLost, Singular) as failure:
+        raise RetentionError(f"one decade below gmin {gmin * 10:g} there is no operating point: {failure}") from None
+    finally:
+        again.close()
+
+
+def gmin_shift(session, points, again=lower_decade_again):
     """Largest rail move, in volts, when each point is solved again one decade lower in gmin.
 
     None where gmin is at its floor. A lower decade that gives no operating
-    point fails, since the figures would then rest on gmin.
+    point, even when seeded from the point's rails, fails, since the figures
+    would then rest on gmin.
     """
     used = session.gmin
     if used <= GMIN_FLOOR:
         return None
-    session.set_gmin(used / 10)
+    lower = used / 10
+    session.set_gmin(lower)
     worst = 0.0
     try:
         for point in points:
             session.set_code(point.code)
             try:
                 values = session.operating_point()
-            except NoConvergence as error:
-                raise RetentionError(f"one decade below gmin {used:g} there is no operating point: {error}") from None
+            except (NoConvergence, ControlLost) as error:
+                values = again(session, point, lower, error)
             worst = max(worst, abs(values["v(vvdd)"] - point.vvdd), abs(values["v(vvss)"] - point.vvss))
     finally:
         session.set_gmin(used)

@@ -212,8 +212,15 @@ def test_gmin_shift_at_the_floor_and_above():
     point = lib.OperatingPoint(1, 0, lib.GMIN_FLOOR, point_values())
     assert lib.gmin_shift(StubSession([], gmin=lib.GMIN_FLOOR), [point]) is None
     raised = lib.OperatingPoint(1, 0, 1e-19, point_values())
+
+    def refused(session, point, gmin, error):
+        raise lib.RetentionError(f"one decade below gmin {gmin * 10:g} there is no operating point: {error}")
+
     with pytest.raises(lib.RetentionError, match="no operating point"):
-        lib.gmin_shift(StubSession([lib.NoConvergence("n")], gmin=1e-19), [raised])
+        lib.gmin_shift(StubSession([lib.NoConvergence("n")], gmin=1e-19), [raised], again=refused)
+    seeded = lib.gmin_shift(StubSession([lib.NoConvergence("n")], gmin=1e-19), [raised],
+                            again=lambda session, point, gmin, error: point_values(vvss=RAIL_LOW + 0.0003))
+    assert seeded == pytest.approx(0.0003)
     moved = point_values(vvdd=RAIL_HIGH + 0.002, vvss=RAIL_LOW - 0.0005)
     session = StubSession([moved], gmin=1e-19)
     assert lib.gmin_shift(session, [raised]) == pytest.approx(0.002)
