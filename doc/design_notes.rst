@@ -89,6 +89,21 @@ Control flop cleared at ss, 125 C
 Singular matrix at -40 C
    At ss, -40 C and gmin 1e-20, a stack node inside the retention control flop with both of its devices off left the matrix singular for some mismatch dice, and the bench stopped on ngspice's warning. Such a point is now solved again at the next larger gmin, as a point that fell back to a transient op is, and the bench prints the gmin that it used.
 
+Nodesets scale with the whole deck
+   A nodeset makes ngspice clear the node's matrix row on every iteration until the first convergence, by a search of every node of the deck. On the whole macro (12,670 equations) the 256 cell nodesets raised an iteration from 24 to 160 ms, and an operating point took 12 to 28 s. The search therefore runs on the array deck (about 6,800 equations), and each cell gets one nodeset, on Q, which gave the same rails to 1 uV as Q and QB together in 45 % less time.
+
+Ammeters on every VDD broke convergence
+   With a 0 V ammeter on the VDD of every block, the retention operating point at code 7 fell to gmin stepping and came out with the control flop cleared, although each ammeter alone converged in 40 iterations. The benches now measure each block's VSS and the supply source, which sees the whole VDD pin.
+
+Periphery latches left metastable
+   On the whole macro with the kit cells extracted, Newton iteration left several DOUT latches and input flops between the rails, which would have drawn a crowbar current into the macro's figure. The macro deck now seeds each DOUT latch and each input flop's slave node at 0, and every solution checks that the word lines, PCHB, WEN and WLEN are low and that every latch output sits at a rail.
+
+Whole macro failed at fs
+   At fs, 1.98 V, 125 C the whole macro's operating point at code 3 fell to gmin stepping, which cleared the control flop, both from the searched rails and after seeding the code's own state. The array deck converged at once. The holds, the currents and the search therefore run on the array deck, and the whole macro runs at ff alone, for its supply current, where it must hold the array deck's rails within 1 mV.
+
+Cold operating point singular with extracted kit cells
+   Not fixed. Since the kit cells moved to their extracted layout, the stack node a_1217_47 of the retention flop's slave latch (X1 passing a high to it, X24 off) is singular at -40 C at gmin 1e-20 and 1e-19 on the ss nominal die, and Newton iteration fails there up to 1e-16 (array and macro decks, KLU). Sparse with pivtol = 1e-30 is not singular there but still falls to gmin stepping, which clears the flop. A gmin of 1e-15 converges and moves VVDD at code 1 from about 0.46 to 0.96 V. A DC sweep of the temperature from 125 C held the state down to 70 C and then jumped to every cell metastable. With the flop's outputs from a source the array deck converges at -40 C only from a good guess of the rails (0.55 V and 0.10 V gave VVDD 0.465 V and VVSS 0.058 V at ss, code 1), while 0.46/0.055 and 0.50/0.03 put every cell on its metastable point. The bench fails a cold die whose lower gmin decade gives no answer, as the gmin bound requires, so ss and sf do not sign off yet.
+
 Cold rails sit closer together
    Not fixed. The plan expected the rails to drift outward at -40 C. At sf, code 1, VVSS sits at 0.203 V cold against 0.078 V at the 125 C search, so the cell has 0.355 V and the nominal die only 51 mV of hold SNM. The code found hot is therefore one step short cold at sf, and retention_hold_snm is open until the tap spacing or the guard is reworked.
 

@@ -23,8 +23,8 @@ Blocks
      - two nfet_01v8 gates, W = 84 um, L = 7 um, gate on VVDD, source and drain on VVSS, body on VSS
      - About 9 pF at 1.8 V (6.7 pF at 0.5 V). One read or write of a row moves about 0.1 pC, or about 11 mV.
    * - sh_vclamp
-     - nfet_03v3_nvt, W = 5 um, L = 0.7 um, drain VDD, gate VGP, source VVDD, body VSS
-     - The native device has a negative threshold, so VVDD sits 0 to 0.4 V above VGP at 27 C. The model bins stop at L = 0.9 um.
+     - 16 parallel nfet_03v3_nvt, each W = 0.42 um, L = 0.8 um, drain VDD, gate VGP, source VVDD, body VSS
+     - The native device has a negative threshold, so VVDD sits 0 to 0.4 V above VGP. W = 0.42, L = 0.8 is a characterised bin of the kit's binned library, which refuses W = 5, L = 0.7. Sixteen fingers hold VVDD within 10 to 40 mV of the former single device from 1 nA to 1 uA, where a W = 4, L = 0.5 device would sit 250 mV higher and leave no low code.
    * - sh_gclamp
      - pfet_01v8_lvt, W = 4 um, L = 0.5 um, source and n-well on VVSS, drain VSS
      - With the well on its source the follower has no body effect.
@@ -301,45 +301,55 @@ The followers carry the array's current where the core current exceeds the switc
 Ladder temperature coefficient
 ------------------------------
 
-The kit's res_xhigh_po body has tc1 = -1.47e-3 - 5e-7 * Rs per kelvin (Rs in ohm per square) and tc2 = 2.7e-6 per square kelvin, so tc1 lies between -2.3e-3 and -2.6e-3 over the resistor corners. ngspice runs the model without them, so the ladder current that a run prints is low when hot and high when cold. At ff, 125 C (Rs = 1700) the real current is 1.26 times the printed one, and at -40 C it is 0.85 times. The retention bench prints both (i_ladder_ua as simulated and i_ladder_tc_ua with the kit's coefficients). The ladder was sized so that the corrected current stays near 0.21 uA at ff, 1.98 V, 125 C.
+The kit's res_xhigh_po body has tc1 = -1.47e-3 - 5e-7 * Rs per kelvin (Rs in ohm per square) and tc2 = 2.7e-6 per square kelvin, so tc1 lies between -2.3e-3 and -2.6e-3 over the resistor corners. ngspice runs the model without them, so the ladder current that a run prints is low when hot and high when cold. At ff, 125 C (Rs = 1700) the real current is 1.26 times the printed one, and at -40 C it is 0.85 times. The retention bench applies the coefficients in i_ladder_ua, and so in i_ret_ua and ret_ratio, and prints the current as run beside it (i_ladder_as_run_ua). The ladder was sized so that the corrected current stays near 0.21 uA at ff, 1.98 V, 125 C.
 
 Retention bench
 ---------------
 
 ``python3 benches/retention.py`` runs one die, as signoff hands it over. The reusable steps are in benches/retention_lib.py.
 
-1. Two ngspice processes in pipe mode hold the whole core with the ladder, mux and control, the row drivers (A and B low) and the precharge (PCHB low). One has the checkerboard as .nodeset on every q_r_c and qb_r_c, the other the inverse. Both have the same netlist, so they draw the same die, which the bench checks on the ladder taps.
-2. For each code from 7 down, both processes solve the operating point. A cell is intact only if each storage node lies within 10% of the cell voltage from its own rail (tools/intact.py). The search stops after the first code with a lost cell. A fall back to a transient operating point is a failure, and gmin is then raised a decade. SLP and SLPB are checked in every solution, and every ladder tap must lie inside the supply and in order. The taps also get a starting guess from the resistor lengths, because Newton iteration failed at some codes without one.
-3. A code that loses cells is solved again by a new process whose pattern starts at the failed solution's rails. At sf, -40 C the first solution of codes 1 to 4 put every cell on its metastable point, while the second found every cell intact (a single cell at those rails has 100 mV of hold SNM). The second answer stands.
-4. rtl/trim_search.sv runs in Icarus on those outcomes (tools/run_search.py) and returns the kept code.
-5. A 100 ns transient, started from the operating point of a process whose pattern starts at the kept code's rails, gives the currents. The kept code is also solved one decade lower in gmin. A process with RET low gives the ungated current, and gmin is raised a decade while the pattern is lost there (at sf, -40 C gmin stepping put every cell on its metastable point at 1e-20 and 1e-19).
-6. benches/butterfly.py gives the hold SNM of one cell at the kept code's rails and one code lower.
+The bench has two decks. The array deck holds sh_core, the ladder, the mux, sh_retctl, the word line drivers, the precharge and sh_replica, with PCHB and the driver inputs at the low level that a stopped CLK gives them in the macro. The macro deck is sh_macro one level down, so that each block's VSS gets its own ammeter, driven by its own sh_ctrl and row decoder with CLK stopped low through the bench source impedance, every input low and DOUT unloaded. A nodeset costs a search of every node of the deck on each Newton iteration, and the macro has 12,670 equations against about 6,800, so the 16 points of a search run on the array deck.
+
+1. Two ngspice processes in pipe mode, one per pattern, hold the array deck at 1.62 V and 125 C. The pattern is a nodeset on Q of each cell, at a guess of the rails. Both draw the same die, which the bench checks on the ladder taps.
+2. For each code from 7 down both processes solve the operating point, and the search stops after the first code with a lost cell. A cell is intact only if each storage node lies within 10% of the cell voltage from its own rail (tools/intact.py). Every solution must also keep SLP and SLPB in the retention state, the ladder taps inside the supply and in order, the word lines low and every latch output at a rail.
+3. A fall back to a transient op moves gmin up one decade, to 1e-18 at most. A singular matrix fails at once. A solution with lost control or lost cells is solved again once by a new process that starts at the code's own mux outputs and at the failed solution's rails, or at a nearby code's rails moved by the tap difference where the control was lost. That second answer stands.
+4. rtl/trim_search.sv runs in Icarus on the outcomes (tools/run_search.py) and returns the kept code.
+5. The kept code is held at the corner's own supply and temperature on the array deck, the inverse first and then the checkerboard, each in a process that starts at the searched rails. A 100 ns transient from the checkerboard's operating point gives the currents.
+6. Where gmin is above 1e-20, each hold is solved again one decade lower, from a fresh deck at the point's own rails if the session's guess fails. A rail move above 1 mV, or no answer, fails the run.
+7. At ff alone, a process with RET low gives the ungated current, and the macro deck holds the checkerboard and gives the whole macro's currents. The macro must hold the same rails as the array deck within 1 mV.
+8. benches/butterfly.py gives the hold SNM of one cell between the rails of the pattern with the smaller cell voltage, at the run's gmin.
+9. On the nominal die only, the bench also gives the SNM gain to one code lower and the hold SNM at 1.62 V at the corner's temperature.
 
 .. list-table:: Figures
    :header-rows: 1
-   :widths: 22 78
+   :widths: 24 76
 
    * - Figure
      - Definition
+   * - hold_snm_mv
+     - Hold SNM at the kept code between the rails of the pattern with the smaller cell voltage
    * - i_ret_ua
-     - Current out of the VSS of the core, the ladder and the mux, averaged from 50 to 100 ns. This is every current that the core (cells, replica column, switches, followers, decoupling), the ladder and the mux draw, including bitline leakage through the pass gates.
-   * - i_ungated_ua
-     - Current out of the core's VSS with RET low, same code and pattern
-   * - ret_ratio
-     - i_ungated_ua / i_ret_ua
-   * - i_ladder_ua, i_ladder_tc_ua
-     - Ladder current as simulated, and with the kit's temperature coefficients
+     - Current out of the VSS of the core, the ladder and the mux, averaged from 50 to 100 ns, with the ladder's share scaled by the kit's tc1 and tc2. The core's share includes the bitline leakage through the pass gates.
+   * - i_core_ua, i_ladder_ua, i_ladder_as_run_ua, i_mux_ua
+     - The parts of i_ret_ua, and the ladder current as ngspice runs it
+   * - ret_ratio, i_ungated_ua
+     - At ff only: current out of the core's VSS with RET low over i_ret_ua
+   * - i_macro_vdd_ua, i_macro_vss_ua, i_macro_vss_BLOCK_ua
+     - At ff only: the whole macro's VDD pin, its VSS pin, and the VSS of each block (ctrl, retctl, rowdec, core, replica, ladder, trimmux, wdrv, sense)
    * - vclamp_share, gclamp_share
      - Follower drain current over follower plus switch current on the same rail, from device probes
-   * - hold_snm_mv, snm_gain_mv_per_step
-     - Hold SNM at the kept code, and its difference to one code lower
-   * - gmin_used, gmin_rail_shift_mv
-     - Largest gmin that any operating point needed, and the rail move when the kept code is solved one decade lower
+   * - cell_ret_checkerboard_v, cell_ret_inverse_v
+     - Cell voltage of each pattern at the kept code at the corner
+   * - gmin_used, gmin_rail_shift_mv, gmin_snm_shift_mv
+     - Largest gmin that any point needed, and the moves one decade lower where that is above 1e-20
+   * - snm_gain_mv_per_step, hold_snm_low_supply_mv
+     - Nominal die only: hold SNM at the kept code less that one code lower, and hold SNM at 1.62 V
 
 Known limits
 ------------
 
-* gmin = 1e-16 still moved the rails at sf, -40 C by up to 250 mV and made every code pass. The bench starts at 1e-20, where 1e-18 and 1e-20 agree within 2 mV.
+* gmin = 1e-16 still moved the rails at sf, -40 C by up to 250 mV and made every code pass. The bench starts at 1e-20 and goes no higher than 1e-18.
+* At -40 C the extracted retention flop leaves the matrix singular at 1e-20 on some dice, and the array deck then falls to gmin stepping, which clears the flop or puts every cell on its metastable point. The bench fails such a die plainly, so the cold corners do not sign off until the operating point can be found at the gmin floor (see the design notes).
 * Code 0 gives 0.34 V at tt rather than 0.25 V, because VGP cannot go below VSS and the native follower sits 0.39 V above it at 6 pA.
 * The steps are about 150 mV at 1.8 V and 27 C. At 1.62 V the low steps come close to 140 mV.
 * At -40 C the cells carry attoamperes. The butterfly breaks the cell loop with a 1 Tohm resistor on the open side, which then carries more current than the cell and gives a single lobe where the cell holds 115 mV (ss, code 0). The hold SNM at ss and sf needs that resistor far larger (1e20 ohm gave the 115 mV).
