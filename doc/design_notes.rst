@@ -125,6 +125,36 @@ Runs killed by stray processes
 CPU time
    The array bench takes about 15 minutes of CPU, a rowcol run about 8, a retention run 2.5 to 6.5 (100 runs), a wake run 3 to 5, and the whole sign-off about an hour on 8 cores. Most of a retention run goes to the 512 nodesets, which slow each Newton iteration twentyfold, and to starting seven ngspice sessions of 1.5 GB each. A retention deck of the array alone, without the periphery that holds the bitlines and word lines, and fewer sessions would cut it.
 
+Retention runs cut from 140 to 480 s to about 90 s
+   One retention operating point was profiled before any cut, at tt, 1.62 V, 125 C, code 1, on one core (tables below, ``ngspice -b`` on the bench's own decks with ``rusage all``). Nodesets, not the solver, set the cost: the matrix load took 95 % of each iteration and factor and solve under 2 %. The cuts taken were one nodeset per cell, one ngspice process per pattern for the whole search, the ungated reference and the whole macro at ff alone, the SNM gain and the low-supply hold on the nominal die alone, no decade check at the gmin floor, and re-seeding instead of raising gmin for a lost control state. Mismatch stays on and every code is still solved. At fs the 20 mismatch dice took 86 s of CPU each on average with four runs on four cores (``signoff sim signoff/scarlet_hold.toml retention --corner fs --samples 20``: 9 minutes of wall time, 29 CPU-minutes). The nominal dice took 98 s at tt, 142 s at ff (ungated reference and whole macro included) and 115 s at fs. A cold die (ss, sf) fails after 140 to 290 s, as the note on the cold operating point says.
+
+   .. list-table:: One operating point of the array deck (6,791 equations), 36 or 37 Newton iterations
+      :header-rows: 1
+
+      * - Nodesets, solver, mismatch
+        - Analysis
+        - Per iteration
+      * - Q and QB, KLU, off
+        - 3.04 s
+        - 84 ms
+      * - Q only, KLU, off
+        - 1.72 s
+        - 48 ms
+      * - Q only, KLU, on (tt_mm, seed 3)
+        - 1.81 s
+        - 49 ms
+      * - Q only, Sparse, off (with KLU beside it at 2.71 s under the same load)
+        - 10.3 s
+        - 290 ms
+      * - Q only, Sparse, on
+        - 11.4 s
+        - 310 ms
+
+   Set-up of the array deck took 6.9 s (5.1 s of subcircuit and parameter expansion, 1.6 s of parsing), the same with mismatch on. The whole macro (12,670 equations) took 14 s to set up, and one operating point took 28.2 s in 172 iterations with nodesets at code 7's guesses, 12.2 s in 75 iterations with guesses at the solved code, 2.1 s in 74 iterations without cell nodesets, and 41 s in 93 iterations with Sparse.
+
+CI time of the retention rows
+   By the runs above, the 100 retention runs of a whole sign-off come to about 150 CPU-minutes: 20 ff runs at about 2.3 minutes, 40 tt and fs runs at about 1.5, and 40 cold runs that fail after 2.5 to 5. That is about 19 minutes of the 8 cores, against 357 CPU-minutes before. The whole sign-off was not run here.
+
 Each analysis ran twice
    The array and rowcol decks had a .tran card and a .control block that called run. ngspice in batch mode ran the transient once for the card and again for the block, which doubled the CPU time, and the second pass broke the power measure. The transient is now started from the control block alone, which ends with quit.
 
