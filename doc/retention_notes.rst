@@ -345,6 +345,26 @@ The bench has two decks. The array deck holds sh_core, the ladder, the mux, sh_r
    * - snm_gain_mv_per_step, hold_snm_low_supply_mv
      - Nominal die only: hold SNM at the kept code less that one code lower, and hold SNM at 1.62 V
 
+Wake bench
+----------
+
+``python3 benches/wake.py`` searches the nominal die as the retention bench does, holds the kept code on the array deck at the corner, and then runs the whole sh_macro from that retention state as nodesets, with CLK running at 50 MHz through 100 ohm and every DOUT loaded by a sky130_fd_sc_hd__dfxtp_1 capture flop. RET falls 1 ns after a rising edge. The next edge reads word 15, and the 15 edges after it read words 0 to 14.
+
+.. list-table:: Figures
+   :header-rows: 1
+   :widths: 26 74
+
+   * - Figure
+     - Definition
+   * - t_wake_ns
+     - RET falling at VDD/2 to the last DOUT bit of the first read crossing VDD/2
+   * - wake_cells_intact
+     - Cells whose Q and QB lie within 10% of VDD from VDD and VSS at the end of the run, or 0 if VVDD is below 95% of VDD or VVSS above 5% of VDD
+   * - wake_read_bits_correct, wake_capture_bits_correct
+     - Bits of the 16 reads at their level (below 10% or above 90% of VDD) on DOUT 1 ns before the next edge, and on each capture flop's Q 5 ns after it
+   * - wake_bits_correct
+     - The smallest of the three counts above, which the wake_data_intact row judges
+
 Known limits
 ------------
 
