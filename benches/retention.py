@@ -126,12 +126,10 @@ def main():
 
     # hold butterfly at the smaller cell voltage of the two patterns
     snm = butterfly(die, weakest, "hold_kept", gmin)
-    snm_shift = None
-    if gmin > lib.GMIN_FLOOR:
-        snm_shift = abs(butterfly(die, weakest, "hold_kept_lower_gmin", gmin / 10) - snm)
-    rail_shift = max((shift for shift in shifts.values() if shift is not None), default=None)
+    snm_shift = abs(butterfly(die, weakest, "hold_kept_lower_gmin", gmin / 10) - snm)
+    rail_shift = max(shifts.values())
     for what, shift in (("rails", rail_shift), ("hold SNM", snm_shift)):
-        if shift is not None and shift > lib.GMIN_SHIFT_LIMIT_V:
+        if shift > lib.GMIN_SHIFT_LIMIT_V:
             raise lib.RetentionError(f"the {what} move {shift * 1e3:.2f} mV with gmin one decade below {gmin:g}")
 
     figures = [
@@ -161,10 +159,7 @@ def main():
         figures += [(f"i_macro_vss_{block}_ua", amperes * 1e6) for block, amperes in macro["vss"].items()]
     if ungated is not None:
         figures += [("ret_ratio", ungated["vss"]["core"] / i_ret), ("i_ungated_ua", ungated["vss"]["core"] * 1e6)]
-    if rail_shift is not None:
-        figures.append(("gmin_rail_shift_mv", rail_shift * 1e3))
-    if snm_shift is not None:
-        figures.append(("gmin_snm_shift_mv", snm_shift * 1e3))
+    figures += [("gmin_rail_shift_mv", rail_shift * 1e3), ("gmin_snm_shift_mv", snm_shift * 1e3)]
 
     # figures that no row judges, on the nominal die only
     if die.nominal:

@@ -40,6 +40,12 @@ GMIN_SHIFT_LIMIT_V = 1e-3
 # which is as large as the gmin bound, so the points are solved tighter
 RELTOL = 1e-5
 
+# At -40 C the stack nodes of the control flop between off devices carry about 1e-20 S,
+# and Newton iteration moves them by tens of microvolts to the end, so they never meet the
+# default 1 uV. An absolute tolerance of 0.1 mV is still a tenth of the gmin bound
+VNTOL = 1e-4
+ITERATIONS = 400
+
 # Bench source impedance on every driven input
 SOURCE_OHMS = 1000
 
@@ -369,7 +375,7 @@ def deck(die, pattern, gmin, retention=True, guess=None, first_code=7, kind="mac
         *(f".include {path}" for path in LEVELS),
         f".include {ROOT / 'spice' / 'sh_rowdec.spice'}",
         f".include {ROOT / 'spice' / 'sh_core.spice'}",
-        f".option gmin={gmin:g} reltol={RELTOL:g} klu itl1=400",
+        f".option gmin={gmin:g} reltol={RELTOL:g} vntol={VNTOL:g} klu itl1={ITERATIONS}",
         "",
         "* supply, an ammeter on each block's VSS",
         "vsupply vdd 0 {vdd}",
@@ -420,13 +426,22 @@ def deck(die, pattern, gmin, retention=True, guess=None, first_code=7, kind="mac
                   ".nodeset " + " ".join(f"v(xsense{bit}.m)={die.vdd:g}" for bit in range(BITS)),
                   ".nodeset " + " ".join(f"v(xctrl.{flop}.a_891_413)=0" for flop in INPUT_FLOPS)]
     if retention:
-        supply = f"{die.vdd:g}"
-        lines += ["", "* retention state of the control flop",
-                  ".nodeset " + " ".join(f"v({FLOP}.{node})={supply if level else '0'}"
-                                         for node, level in FLOP_STATE.items()),
-                  f".nodeset v(xretctl.slpq)={supply} v(slp)={supply} v(slpb)=0"]
+        lines += ["", "* retention state of the control flop"]
+        lines += _nodeset_lines(flop_levels(die.vdd))
     lines += [".end"]
     return "\n".join(lines) + "\n", blocks
+
+
+def flop_levels(vdd):
+    """The retention state of the control flop and its drivers as logic levels."""
+    levels = {f"{FLOP}.{node}": vdd if level else 0.0 for node, level in FLOP_STATE.items()}
+    levels.update({"xretctl.slpq": vdd, "slp": vdd, "slpb": 0.0})
+    return levels
+
+
+def _nodeset_lines(volts, per_line=8):
+    items = [f"v({node})={value:.7g}" for node, value in volts.items()]
+    return [".nodeset " + " ".join(items[index:index + per_line]) for index in range(0, len(items), per_line)]
 
 
 def spice_environment(die):
@@ -697,13 +712,12 @@ def lower_decade_again(session, point, gmin, error):
 def gmin_shift(session, points, again=lower_decade_again):
     """Largest rail move, in volts, when each point is solved again one decade lower in gmin.
 
-    None where gmin is at its floor. A lower decade that gives no operating
-    point, even when seeded from the point's rails, fails, since the figures
-    would then rest on gmin.
+    The check runs at the floor too, at 1e-21, because at -40 C the rails
+    rest on currents near gmin itself. A lower decade that gives no
+    operating point, even when seeded from the point's rails, fails, since
+    the figures would then rest on gmin.
     """
     used = session.gmin
-    if used <= GMIN_FLOOR:
-        return None
     lower = used / 10
     session.set_gmin(lower)
     worst = 0.0

@@ -208,9 +208,12 @@ def test_solve_moves_gmin_up_only_on_no_convergence():
 
 
 def test_gmin_shift_at_the_floor_and_above():
-    print("no check at the floor; a lower decade that gives no answer fails; the shift is the larger rail move")
+    print("the floor is checked a decade lower too; a lower decade that gives no answer fails; "
+          "the shift is the larger rail move")
     point = lib.OperatingPoint(1, 0, lib.GMIN_FLOOR, point_values())
-    assert lib.gmin_shift(StubSession([], gmin=lib.GMIN_FLOOR), [point]) is None
+    floor = StubSession([point_values(vvdd=RAIL_HIGH - 0.0004)], gmin=lib.GMIN_FLOOR)
+    assert lib.gmin_shift(floor, [point]) == pytest.approx(0.0004)
+    assert floor.gmins == [lib.GMIN_FLOOR / 10, lib.GMIN_FLOOR]
     raised = lib.OperatingPoint(1, 0, 1e-19, point_values())
 
     def refused(session, point, gmin, error):
