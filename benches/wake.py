@@ -1,9 +1,11 @@
-"""Wake bench: search on the nominal die, then wake from retention into a read."""
+"""Wake bench"""
 
 import re
+import resource
 import subprocess
 import sys
 import time
+from dataclasses import dataclass, field
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -16,19 +18,43 @@ from tools.run_search import SearchError  # noqa: E402
 
 MACRO = ROOT / "spice" / "sh_macro.spice"
 BITS = WORDS = 16
+PATTERN = 0
 PERIOD_NS = 20.0
 FIRST_EDGE_NS = 10.0
 EDGE_NS = 0.1
 SOURCE_OHMS = 100
 
-# RET falls 1 ns after the second rising edge, the first read rides the next edge
-RET_FALL_NS = FIRST_EDGE_NS + PERIOD_NS + 1.0
-READ_EDGE_NS = FIRST_EDGE_NS + 2 * PERIOD_NS
-FIRST_WORD = WORDS - 1
-SECOND_WORD = 0
-STOP_NS = FIRST_EDGE_NS + 4 * PERIOD_NS
-CHECK_NS = STOP_NS - 1.0
+# RET falls 1 ns after a rising edge, and the next edge carries the first read
+RET_FALL_NS = FIRST_EDGE_NS + 1.0
+FIRST_READ_NS = FIRST_EDGE_NS + PERIOD_NS
+
+# Word 15 first, then 0 to 14. Row parity alternates, so every DOUT bit of the
+# checkerboard flips on every read and each read shows its own edge
+READ_ORDER = [WORDS - 1] + list(range(WORDS - 1))
+
+# A read's DOUT is captured on the next edge and Q is sampled this long after it
+SAMPLE_NS = 5.0
+
+# Rails count as restored within this share of VDD from VDD and VSS
+RAIL_SHARE = 0.05
+
+# Logic levels of DOUT and the capture flops' Q
+HIGH_SHARE, LOW_SHARE = 0.9, 0.1
+
 START_CHECK_NS = 1.0
+
+
+def read_edge(index):
+    return FIRST_READ_NS + index * PERIOD_NS
+
+
+def sample_time(index):
+    return read_edge(index) + PERIOD_NS + SAMPLE_NS
+
+
+EN_FALL_NS = read_edge(WORDS - 1) + 1.0
+CHECK_NS = sample_time(WORDS - 1)
+STOP_NS = CHECK_NS + 0.5
 
 
 class WakeError(RuntimeError):
@@ -42,34 +68,52 @@ def say(text):
     print(f"wake: [{time.monotonic() - START:6.1f} s] {text}", file=sys.stderr, flush=True)
 
 
-def word(address, pattern):
+def cpu_seconds():
+    """CPU time of this script and of the ngspice runs that it has waited for."""
+    return sum(resource.getrusage(who).ru_utime + resource.getrusage(who).ru_stime
+               for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
+
+
+def word(address, pattern=PATTERN):
     return sum(pattern_bit(address, bit, pattern) << bit for bit in range(BITS))
 
 
 def source(name, points):
     """A PWL input through the bench source impedance, points as (ns, share of vdd)."""
-    text = " ".join(f"{time:.3f}n {{{level}*vdd}}" for time, level in points)
+    text = " ".join(f"{at:.3f}n {{{level}*vdd}}" for at, level in points)
     return [f"v{name}_source {name}_source 0 pwl({text})", f"r{name}_source {name}_source {name} {SOURCE_OHMS}"]
 
 
-def step(level_before, level_after, at_ns):
-    return [(0.0, level_before), (at_ns, level_before), (at_ns + EDGE_NS, level_after)]
+def levels(first, changes):
+    """PWL points of a logic input that starts at first and moves at each (ns, level)."""
+    points, level = [(0.0, first)], first
+    for at, after in changes:
+        if after != level:
+            points += [(at, level), (at + EDGE_NS, after)]
+            level = after
+    return points
+
+
+def clock_edges():
+    count = int((STOP_NS - FIRST_EDGE_NS) // PERIOD_NS) + 1
+    return [FIRST_EDGE_NS + index * PERIOD_NS for index in range(count)]
 
 
 def clock():
     points = [(0.0, 0)]
-    edge = FIRST_EDGE_NS
-    while edge < STOP_NS + PERIOD_NS:
+    for edge in clock_edges():
         rise = edge - EDGE_NS / 2
         points += [(rise, 0), (rise + EDGE_NS, 1), (rise + PERIOD_NS / 2, 1), (rise + PERIOD_NS / 2 + EDGE_NS, 0)]
-        edge += PERIOD_NS
     return points
 
 
-def deck(die, code, rails, gmin, pattern=0):
-    """The whole macro held in retention at its DC state, then RET falls and two reads follow."""
+def cell_nodes():
+    return [f"xmacro.xcore.{kind}_{row}_{bit}" for row in range(WORDS) for bit in range(BITS) for kind in ("q", "qb")]
+
+
+def deck(die, code, rails, gmin):
+    """The whole macro held in retention at its DC state, then RET falls and every word is read."""
     vvdd, vvss = rails
-    address_change_ns = READ_EDGE_NS + 1.0
     lines = [
         f"* wake from retention, code {code}",
         f".include {die.header}",
@@ -83,68 +127,242 @@ def deck(die, code, rails, gmin, pattern=0):
         "* inputs",
     ]
     lines += source("clk", clock())
-    lines += source("ret", step(1, 0, RET_FALL_NS))
-    lines += source("en", step(0, 1, RET_FALL_NS))
+    lines += source("ret", levels(1, [(RET_FALL_NS, 0)]))
+    lines += source("en", levels(0, [(RET_FALL_NS, 1), (EN_FALL_NS, 0)]))
     lines += source("we", [(0.0, 0)])
     for bit in range(4):
-        first, second = FIRST_WORD >> bit & 1, SECOND_WORD >> bit & 1
-        lines += source(f"addr{bit}", step(first, second, address_change_ns))
+        changes = [(read_edge(index) + 1.0, address >> bit & 1) for index, address in enumerate(READ_ORDER[1:])]
+        lines += source(f"addr{bit}", levels(READ_ORDER[0] >> bit & 1, changes))
     for bit in range(BITS):
         lines += source(f"din{bit}", [(0.0, 0)])
     for bit in range(3):
         lines += source(f"trim{bit}", [(0.0, code >> bit & 1)])
 
-    # macro and the capture flops that load DOUT
+    # macro and the capture flops on DOUT
     pins = " ".join(["clk", "en", "we"] + [f"addr{bit}" for bit in range(4)] + [f"din{bit}" for bit in range(BITS)]
                     + [f"dout{bit}" for bit in range(BITS)] + ["ret", "trim0", "trim1", "trim2", "vdd", "0"])
     lines += ["", f"xmacro {pins} sh_macro", "vcapture vddc 0 {vdd}"]
     lines += [f"xcapture{bit} clk dout{bit} 0 0 vddc vddc capture{bit} sky130_fd_sc_hd__dfxtp_1" for bit in range(BITS)]
 
-    # retention state: the pattern at its rails, the control flop set, DOUT opposite to the first read
-    lines += ["", "* retention state"]
-    lines += [f".nodeset v(xmacro.vvdd)={vvdd:.4g} v(xmacro.vvss)={vvss:.4g}"]
+    # hold the pattern at the retention rails
+    lines += ["", "* retention state", f".nodeset v(xmacro.vvdd)={vvdd:.4g} v(xmacro.vvss)={vvss:.4g}"]
     for row in range(WORDS):
-        for bit in range(BITS):
-            q, qb = (vvdd, vvss) if pattern_bit(row, bit, pattern) else (vvss, vvdd)
-            lines.append(f".nodeset v(xmacro.xcore.q_{row}_{bit})={q:.4g} v(xmacro.xcore.qb_{row}_{bit})={qb:.4g}")
+        lines.append(".nodeset " + " ".join(
+            f"v(xmacro.xcore.q_{row}_{bit})={vvdd if pattern_bit(row, bit, PATTERN) else vvss:.4g}"
+            for bit in range(BITS)))
+
+    # seed the ladder, the mux and the retention flop
     guess = lib.ladder_guess(die.netlist, die.vdd)
     lines.append(".nodeset " + " ".join(f"v(xmacro.{tap})={volts:.4g}" for tap, volts in guess.items()))
     lines.append(f".nodeset v(xmacro.vgp)={guess[f'p{code}']:.4g} v(xmacro.vgn)={guess[f'n{code}']:.4g}")
-    high, flop = f"{die.vdd:g}", "xmacro.xretctl.xflop"
-    lines += [f".nodeset v({flop}.a_1108_47#)={high} v({flop}.a_1270_413#)={high} v({flop}.a_1283_21#)=0",
-              f".nodeset v({flop}.a_448_47#)=0 v({flop}.a_543_47#)=0 v({flop}.a_761_289#)={high}",
-              f".nodeset v(xmacro.xretctl.slpq)={high} v(xmacro.slp)={high} v(xmacro.slpb)=0"]
-    # Start each DOUT latch (cross-coupled NORs M and N, DOUT = not M) opposite to the first read
-    first = word(FIRST_WORD, pattern)
+    high = f"{die.vdd:g}"
+    lines.append(".nodeset " + " ".join(f"v(xmacro.{lib.FLOP}.{node})={high if level else '0'}"
+                                        for node, level in lib.FLOP_STATE.items()))
+    lines.append(f".nodeset v(xmacro.xretctl.slpq)={high} v(xmacro.slp)={high} v(xmacro.slpb)=0")
+
+    # Start each DOUT latch (NOR pair M and N, DOUT = not M) opposite to the first read so
+    # that every bit of it must cross
+    first = word(READ_ORDER[0])
     for bit in range(BITS):
         m, n = (die.vdd, 0) if first >> bit & 1 else (0, die.vdd)
-        lines.append(f".nodeset v(xmacro.xsense{bit}.m)={m:g} v(xmacro.xsense{bit}.n)={n:g} v(dout{bit})={die.vdd - m:g}")
+        lines.append(f".nodeset v(xmacro.xsense{bit}.m)={m:g} v(xmacro.xsense{bit}.n)={n:g}")
 
-    # measures
-    lines += ["", ".control", f"tran 0.05n {STOP_NS:g}n 0 0.5n"]
-    lines.append(f"meas tran t_ret_fall when v(ret)={die.vdd / 2:g} fall=1")
-    lines.append(f"meas tran slp_start find v(xmacro.slp) at={START_CHECK_NS:g}n")
-    for bit in range(BITS):
-        edge = "rise" if first >> bit & 1 else "fall"
-        lines.append(f"meas tran t_dout{bit} when v(dout{bit})={die.vdd / 2:g} {edge}=1 from={READ_EDGE_NS:g}n")
-        lines.append(f"meas tran second_dout{bit} find v(dout{bit}) at={STOP_NS - 0.2:g}n")
-    for when, tag in ((START_CHECK_NS, "start"), (CHECK_NS, "end")):
-        for row in range(WORDS):
-            for bit in range(BITS):
-                for kind in ("q", "qb"):
-                    node = f"xmacro.xcore.{kind}_{row}_{bit}"
-                    lines.append(f"meas tran {tag}_{kind}_{row}_{bit} find v({node}) at={when:g}n")
-        lines.append(f"meas tran {tag}_vvdd find v(xmacro.vvdd) at={when:g}n")
-        lines.append(f"meas tran {tag}_vvss find v(xmacro.vvss) at={when:g}n")
+    # saved vectors
+    saved = ["v(ret)", "v(xmacro.slp)", "v(xmacro.vvdd)", "v(xmacro.vvss)"]
+    saved += [f"v(dout{bit})" for bit in range(BITS)] + [f"v(capture{bit})" for bit in range(BITS)]
+    saved += [f"v({node})" for node in cell_nodes()]
+    lines += ["", ".control"]
+    lines += [f"save {' '.join(saved[index:index + 16])}" for index in range(0, len(saved), 16)]
+    lines.append(f"tran 0.05n {STOP_NS:g}n 0 0.5n")
+    lines += measures(die.vdd)
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-PRINTED = re.compile(r"^\s*([a-z_0-9]+)\s*=\s*([-+0-9.eE]+)(?:\s|$)", re.M)
+def measures(vdd):
+    half = vdd / 2
+    lines = [f"meas tran t_ret_fall when v(ret)={half:g} fall=1",
+             f"meas tran slp_start find v(xmacro.slp) at={START_CHECK_NS:g}n",
+             f"meas tran t_vvdd_back when v(xmacro.vvdd)={(1 - RAIL_SHARE) * vdd:g} rise=last "
+             f"from={RET_FALL_NS:g}n to={FIRST_READ_NS:g}n",
+             f"meas tran t_vvss_back when v(xmacro.vvss)={RAIL_SHARE * vdd:g} fall=last "
+             f"from={RET_FALL_NS:g}n to={FIRST_READ_NS:g}n"]
+
+    # each read: rails at its edge and over its cycle, DOUT edges, captured Q
+    for index, address in enumerate(READ_ORDER):
+        edge, expected = read_edge(index), word(address)
+        lines += [f"meas tran vvdd_read{index} find v(xmacro.vvdd) at={edge:g}n",
+                  f"meas tran vvss_read{index} find v(xmacro.vvss) at={edge:g}n",
+                  f"meas tran vvdd_low{index} min v(xmacro.vvdd) from={edge:g}n to={edge + PERIOD_NS:g}n",
+                  f"meas tran vvss_high{index} max v(xmacro.vvss) from={edge:g}n to={edge + PERIOD_NS:g}n"]
+        for bit in range(BITS):
+            direction = "rise" if expected >> bit & 1 else "fall"
+            lines += [f"meas tran t_dout{index}_{bit} when v(dout{bit})={half:g} {direction}=1 "
+                      f"from={edge:g}n to={edge + PERIOD_NS:g}n",
+                      f"meas tran q{index}_{bit} find v(capture{bit}) at={sample_time(index):g}n"]
+
+    # cells before and after wake
+    for when, tag in ((START_CHECK_NS, "start"), (CHECK_NS, "end")):
+        lines += [f"meas tran {tag}_vvdd find v(xmacro.vvdd) at={when:g}n",
+                  f"meas tran {tag}_vvss find v(xmacro.vvss) at={when:g}n"]
+        for node in cell_nodes():
+            lines.append(f"meas tran {tag}_{node.rsplit('.', 1)[1]} find v({node}) at={when:g}n")
+    return lines
+
+
+# Crossing measures may find no edge; every other measure must be printed
+OPTIONAL = re.compile(r"^t_dout\d+_\d+$|^t_vvdd_back$|^t_vvss_back$")
+MISSED = re.compile(r"^\s*error: measure\s+(\S+)\s+when\(when\)\s*:\s*out of interval\s*$", re.I | re.M)
+MISSED_TAIL = re.compile(r"^\s*meas tran (\S+) .* failed!\s*$", re.I | re.M)
 
 
 def parse(text):
-    return {name.lower(): float(value) for name, value in PRINTED.findall(text)}
+    """Measured values and the names of crossing measures that found no edge.
+
+    A measure that failed for any other reason, or any other error line, fails the run.
+    """
+    missed = {name.lower() for name in MISSED.findall(text)}
+    unexpected = sorted(name for name in missed if not OPTIONAL.match(name))
+    if unexpected:
+        raise WakeError(f"measures {', '.join(unexpected[:4])} found no value")
+    tails = {name.lower() for name in MISSED_TAIL.findall(text)}
+    if tails - missed:
+        raise WakeError(f"measures {', '.join(sorted(tails - missed)[:4])} failed")
+    kept = MISSED_TAIL.sub("", MISSED.sub("", text))
+    if lib.FATAL.search(kept):
+        raise WakeError(f"ngspice reported an error: {lib.FATAL.search(kept).group(0).strip()}")
+    values = lib.parse_printed(kept)
+    return {name: value for name, value in values.items() if name not in missed}, missed
+
+
+def required():
+    names = ["t_ret_fall", "slp_start"]
+    for index in range(WORDS):
+        names += [f"vvdd_read{index}", f"vvss_read{index}", f"vvdd_low{index}", f"vvss_high{index}"]
+        names += [f"q{index}_{bit}" for bit in range(BITS)]
+    for tag in ("start", "end"):
+        names += [f"{tag}_vvdd", f"{tag}_vvss"]
+        names += [f"{tag}_{node.rsplit('.', 1)[1]}" for node in cell_nodes()]
+    return names
+
+
+@dataclass
+class Read:
+    word: int
+    edge_ns: float
+    rails_restored: bool
+    bits_correct: int
+    settled_ns: float | None
+
+    @property
+    def correct(self):
+        return self.rails_restored and self.bits_correct == BITS and self.settled_ns is not None
+
+
+@dataclass
+class Wake:
+    reads: list
+    t_ret_fall_ns: float
+    cells_intact: int
+    figures: dict = field(default_factory=dict)
+
+    @property
+    def bits_correct(self):
+        return sum(read.bits_correct for read in self.reads if read.rails_restored)
+
+    @property
+    def first_correct(self):
+        return next((read for read in self.reads if read.correct), None)
+
+    @property
+    def t_wake_ns(self):
+        read = self.first_correct
+        return None if read is None else read.settled_ns - self.t_ret_fall_ns
+
+
+def logic(volts, vdd):
+    """1, 0, or None for a level between the logic thresholds."""
+    if volts >= HIGH_SHARE * vdd:
+        return 1
+    if volts <= LOW_SHARE * vdd:
+        return 0
+    return None
+
+
+def rails_restored(vvdd, vvss, vdd):
+    return vvdd >= (1 - RAIL_SHARE) * vdd and vvss <= RAIL_SHARE * vdd
+
+
+def storage(values, tag):
+    return {name: values[f"{tag}_{name}"] for name in (node.rsplit(".", 1)[1] for node in cell_nodes())}
+
+
+def judge(values, vdd):
+    """Reads, bits and cells of one wake run from its measured values (seconds and volts).
+
+    A bit counts when its capture flop holds it and the rails were back within
+    RAIL_SHARE of VDD and VSS at its read's edge. A read is correct when all of its
+    bits count and every DOUT bit crossed the right way inside its cycle.
+    """
+    absent = [name for name in required() if name not in values]
+    if absent:
+        raise WakeError(f"no value for {', '.join(absent[:4])}{' and more' if len(absent) > 4 else ''}")
+
+    # retention state before RET falls
+    if logic(values["slp_start"], vdd) != 1:
+        raise WakeError(f"SLP at {values['slp_start']:.3f} V before wake, so the macro was not in retention")
+    try:
+        lost = failing_cells(storage(values, "start"), PATTERN, values["start_vvdd"], values["start_vvss"])
+    except IntactError as error:
+        raise WakeError(f"cells before wake: {error}") from None
+    if lost:
+        raise WakeError(f"{len(lost)} cells lost in the retention state before wake")
+
+    # each read through DOUT and the capture flops
+    reads = []
+    for index, address in enumerate(READ_ORDER):
+        expected, edge = word(address), read_edge(index)
+        restored = rails_restored(values[f"vvdd_read{index}"], values[f"vvss_read{index}"], vdd)
+        correct = sum(logic(values[f"q{index}_{bit}"], vdd) == (expected >> bit & 1) for bit in range(BITS))
+        crossings = [values.get(f"t_dout{index}_{bit}") for bit in range(BITS)]
+        inside = all(time is not None and edge <= time * 1e9 <= edge + PERIOD_NS for time in crossings)
+        settled = max(time * 1e9 for time in crossings) if inside else None
+        reads.append(Read(address, edge, restored, correct, settled))
+
+    # cells against VDD and VSS after the reads
+    try:
+        cells = WORDS * BITS - len(failing_cells(storage(values, "end"), PATTERN, vdd, 0.0))
+    except IntactError as error:
+        raise WakeError(f"cells after wake: {error}") from None
+
+    wake = Wake(reads, values["t_ret_fall"] * 1e9, cells)
+    wake.figures = {
+        "vvdd_first_read_v": values["vvdd_read0"],
+        "vvss_first_read_v": values["vvss_read0"],
+        "vvdd_lowest_v": min(values[f"vvdd_low{index}"] for index in range(WORDS)),
+        "vvss_highest_v": max(values[f"vvss_high{index}"] for index in range(WORDS)),
+        "vvdd_after_wake_v": values["end_vvdd"],
+        "vvss_after_wake_v": values["end_vvss"],
+    }
+
+    # A rail inside its band at the first read with no entry into the band since RET fell
+    # was inside it all along, which happens to VVSS at low codes
+    if rails_restored(values["vvdd_read0"], values["vvss_read0"], vdd):
+        backs = [values.get(name, values["t_ret_fall"]) for name in ("t_vvdd_back", "t_vvss_back")]
+        wake.figures["t_rails_ns"] = max(backs) * 1e9 - wake.t_ret_fall_ns
+    return wake
+
+
+def report(wake):
+    """Figure lines of a judged run; a run with no correct read has no wake time and fails."""
+    lines = [f"wake_bits_correct = {wake.bits_correct}", f"reads_correct = {sum(read.correct for read in wake.reads)}",
+             f"cells_intact_after_wake = {wake.cells_intact}"]
+    lines += [f"{name} = {value:.6g}" for name, value in wake.figures.items()]
+    if "t_rails_ns" not in wake.figures:
+        lines.append("# VVDD or VVSS was not within 5% of its supply rail at the first read")
+    if wake.t_wake_ns is None:
+        return lines, "no read after wake gave its word through the capture flops with the rails restored"
+    return [f"t_wake_ns = {wake.t_wake_ns:.4f}"] + lines, None
 
 
 def run(die, code, rails, gmin):
@@ -153,12 +371,15 @@ def run(die, code, rails, gmin):
         path = die.folder / f"wake_gmin{value:g}.sp"
         path.write_text(deck(die, code, rails, value))
         log = path.with_suffix(".log")
+        say(f"wake transient to {STOP_NS:g} ns at gmin {value:g} ({path.name})")
+        begin = time.monotonic()
         with open(log, "w") as handle:
             done = subprocess.run(["ngspice", "-b", path.name], cwd=die.folder, stdout=handle,
                                   stderr=subprocess.STDOUT, env=lib.spice_environment(die))
         text = log.read_text()
-        if lib.FATAL.search(text) or done.returncode != 0:
-            raise WakeError(f"ngspice failed on {path.name}, see {log}")
+        say(f"ngspice took {time.monotonic() - begin:.0f} s")
+        if done.returncode != 0:
+            raise WakeError(f"ngspice exited with {done.returncode} on {path.name}, see {log}")
         if lib.FALLBACK.search(text) or lib.SINGULAR.search(text):
             say(f"the operating point was singular or fell back to a transient op at gmin {value:g}")
             continue
@@ -166,61 +387,43 @@ def run(die, code, rails, gmin):
     raise WakeError("no gmin gives the retention operating point by Newton iteration")
 
 
-def storage(values, tag):
-    return {f"{kind}_{row}_{bit}": values[f"{tag}_{kind}_{row}_{bit}"]
-            for row in range(WORDS) for bit in range(BITS) for kind in ("q", "qb")}
-
-
 def main():
     die = lib.Die.from_environment()
-    say(f"VDD {die.vdd} V, {die.temp} C, seed '{die.seed}', folder {die.folder}")
+    say(f"{die.corner or 'corner'}: VDD {die.vdd} V, {die.temp} C, seed '{die.seed}', folder {die.folder}")
     if die.seed:
         raise WakeError("the wake bench runs the nominal die only")
 
-    # search at the search conditions, then the retention rails at the corner
+    # search at the search conditions, then the kept code's rails at the corner
     code, error, _, points = lib.search_die(die, log=say)
-    session = lib.Session(die, 0, lib.GMIN_STEPS[0], log=say, tag="_own", first_code=code)
+    searched = points.get((code, PATTERN))
+    guess = (searched.vvdd, searched.vvss) if searched else None
+    session = lib.Session(die, PATTERN, lib.GMIN_FLOOR, log=say, guess=guess, tag="_wake", first_code=code)
     try:
-        point, session = lib.solve_intact(session, code, say)
+        point, session = lib.solve_intact(session, code, say, near=searched)
     finally:
         session.close()
     if point.failed:
         raise WakeError(f"the kept code {code} loses {len(point.failed)} cells at {die.vdd} V, {die.temp} C")
+    say(f"code {code} at the corner: VVDD {point.vvdd:.4f} V, VVSS {point.vvss:.4f} V")
     gmin = max([point.gmin, *(other.gmin for other in points.values())])
 
-    # wake transient
-    values, gmin = run(die, code, (point.vvdd, point.vvss), gmin)
-    needed = ["t_ret_fall", "slp_start", "start_vvdd", "start_vvss", "end_vvdd", "end_vvss"]
-    needed += [f"t_dout{bit}" for bit in range(BITS)] + [f"second_dout{bit}" for bit in range(BITS)]
-    absent = [name for name in needed if name not in values]
-    if absent:
-        raise WakeError(f"no measure for {', '.join(absent[:4])}")
+    # wake transient and its reads
+    (values, missed), gmin = run(die, code, (point.vvdd, point.vvss), gmin)
+    if missed:
+        say(f"{len(missed)} DOUT or rail edges not found: {', '.join(sorted(missed)[:8])}")
+    wake = judge(values, die.vdd)
+    for index, read in enumerate(wake.reads):
+        settled = "no edge" if read.settled_ns is None else f"settled {read.settled_ns - read.edge_ns:.2f} ns"
+        say(f"read {index} word {read.word:2d}: {read.bits_correct} bits, {settled}, "
+            f"rails {'restored' if read.rails_restored else 'not restored'}")
 
-    # retention state before RET falls
-    if values["slp_start"] < 0.9 * die.vdd:
-        raise WakeError(f"SLP at {values['slp_start']:.3f} V before wake, so the macro was not in retention")
-    lost_before = failing_cells(storage(values, "start"), 0, values["start_vvdd"], values["start_vvss"])
-    if lost_before:
-        raise WakeError(f"{len(lost_before)} cells lost in the retention operating point before wake")
-
-    # first read, second read, and every cell after wake
-    t_wake = max(values[f"t_dout{bit}"] for bit in range(BITS)) * 1e9 - values["t_ret_fall"] * 1e9
-    second = word(SECOND_WORD, 0)
-    second_correct = sum(
-        (values[f"second_dout{bit}"] > 0.9 * die.vdd) if second >> bit & 1 else (values[f"second_dout{bit}"] < 0.1 * die.vdd)
-        for bit in range(BITS))
-    lost_after = failing_cells(storage(values, "end"), 0, values["end_vvdd"], values["end_vvss"])
-
-    print(f"t_wake_ns = {t_wake:.4f}")
-    print(f"wake_bits_correct = {WORDS * BITS - len(lost_after)}")
-    print(f"second_read_bits_correct = {second_correct}")
-    print(f"trim_code = {code}")
-    print(f"trim_error = {error}")
-    print(f"vvdd_ret_v = {point.vvdd:.6g}")
-    print(f"vvss_ret_v = {point.vvss:.6g}")
-    print(f"vvdd_after_wake_v = {values['end_vvdd']:.6g}")
-    print(f"vvss_after_wake_v = {values['end_vvss']:.6g}")
-    print(f"gmin_used = {gmin:g}")
+    lines, failure = report(wake)
+    lines += [f"trim_code = {code}", f"trim_error = {error}", f"vvdd_ret_v = {point.vvdd:.6g}",
+              f"vvss_ret_v = {point.vvss:.6g}", f"gmin_used = {gmin:g}"]
+    print("\n".join(lines), flush=True)
+    if failure:
+        raise WakeError(failure)
+    say(f"done, {cpu_seconds():.0f} s of CPU")
     return 0
 
 
@@ -228,5 +431,5 @@ if __name__ == "__main__":
     try:
         sys.exit(main())
     except (lib.RetentionError, WakeError, SearchError, IntactError) as failure:
-        say(f"failed: {failure}")
+        say(f"failed after {cpu_seconds():.0f} s of CPU: {failure}")
         sys.exit(1)

@@ -1,42 +1,235 @@
-"""Wake bench deck and the search conditions of a die."""
+"""Wake bench: deck, measures and judgement"""
 
 import re
-from pathlib import Path
+
+import pytest
 
 from benches import retention_lib as lib
 from benches import wake
+from tools.intact import pattern_bit
+
+VDD = 1.8
+RET_FALL_S = 11.05e-9
+ACCESS_NS = 2.0
 
 
 def die(tmp_path):
     return lib.Die(header=tmp_path / "header.spice", netlist=tmp_path / "cells.spice", folder=tmp_path,
-                   vdd=1.98, temp=-40.0)
+                   vdd=VDD, temp=27.0)
 
 
-def test_first_word_is_the_checkerboard_of_row_15():
-    assert wake.word(15, 0) == 0x5555
-    assert wake.word(0, 0) == 0xAAAA
-    assert wake.word(15, 1) == 0xAAAA
+def good_values(vdd=VDD, rails=(0.5, 0.05)):
+    """Measures of a clean wake: every read 2 ns after its edge, rails back, cells at VDD and VSS."""
+    values = {"t_ret_fall": RET_FALL_S, "slp_start": vdd}
+    for tag, (high, low) in (("start", rails), ("end", (vdd, 0.0))):
+        values[f"{tag}_vvdd"], values[f"{tag}_vvss"] = high, low
+        for row in range(wake.WORDS):
+            for bit in range(wake.BITS):
+                one = pattern_bit(row, bit, wake.PATTERN)
+                values[f"{tag}_q_{row}_{bit}"] = high if one else low
+                values[f"{tag}_qb_{row}_{bit}"] = low if one else high
+    for index, address in enumerate(wake.READ_ORDER):
+        edge = wake.read_edge(index)
+        values[f"vvdd_read{index}"] = values[f"vvdd_low{index}"] = vdd
+        values[f"vvss_read{index}"] = values[f"vvss_high{index}"] = 0.0
+        for bit in range(wake.BITS):
+            values[f"t_dout{index}_{bit}"] = (edge + ACCESS_NS) * 1e-9
+            values[f"q{index}_{bit}"] = vdd if wake.word(address) >> bit & 1 else 0.0
+    values["t_vvdd_back"] = values["t_vvss_back"] = RET_FALL_S + 10e-9
+    return values
 
 
-def test_search_conditions_move_supply_and_temperature(tmp_path):
-    corner = die(tmp_path)
-    assert corner.condition_lines == []
-    searched = corner.at(lib.SEARCH_VDD, lib.SEARCH_TEMP, tmp_path / "search")
-    print(f"search conditions: {searched.condition_lines}")
-    assert searched.condition_lines == [".temp 125", ".param vdd=1.62"]
-    assert searched.header == corner.header and searched.folder.is_dir()
+def figure(lines, name):
+    found = [float(line.split("=")[1]) for line in lines if line.startswith(f"{name} =")]
+    assert len(found) == 1, f"{name} printed {len(found)} times"
+    return found[0]
 
 
-def test_dout_latch_starts_opposite_to_the_first_read(tmp_path, monkeypatch):
+def pwl_level(deck_text, name, at_ns):
+    """Share of VDD that the PWL source of an input holds at a time."""
+    points = re.search(rf"^v{name}_source {name}_source 0 pwl\((.*)\)$", deck_text, re.M)[1]
+    pairs = re.findall(r"([0-9.]+)n \{([0-9.]+)\*vdd\}", points)
+    level = None
+    for time, share in pairs:
+        if float(time) <= at_ns:
+            level = float(share)
+    return level
+
+
+def test_every_read_flips_every_dout_bit():
+    print("read order", wake.READ_ORDER)
+    assert sorted(wake.READ_ORDER) == list(range(wake.WORDS))
+    assert wake.READ_ORDER[0] == 15
+    assert wake.word(15) == 0x5555 and wake.word(0) == 0xAAAA
+    for before, after in zip(wake.READ_ORDER, wake.READ_ORDER[1:]):
+        assert wake.word(before) ^ wake.word(after) == 0xFFFF, (before, after)
+
+
+def test_deck_reads_every_word_once_after_ret_falls(tmp_path, monkeypatch):
     monkeypatch.setattr(lib, "ladder_guess", lambda netlist, vdd: {f"{side}{k}": 0.1 * k for side in "pn" for k in range(8)})
     text = wake.deck(die(tmp_path), 2, (0.6, 0.05), 1e-20)
-    first = wake.word(wake.FIRST_WORD, 0)
+
+    # check RET, EN and the address at each read edge
+    assert pwl_level(text, "ret", wake.RET_FALL_NS - 0.5) == 1
+    assert pwl_level(text, "ret", wake.RET_FALL_NS + 0.5) == 0
+    assert pwl_level(text, "en", wake.RET_FALL_NS - 0.5) == 0
+    for index, address in enumerate(wake.READ_ORDER):
+        edge = wake.read_edge(index)
+        assert wake.RET_FALL_NS < edge
+        assert pwl_level(text, "en", edge) == 1
+        read = sum(int(pwl_level(text, f"addr{bit}", edge)) << bit for bit in range(4))
+        assert read == address, f"read {index}"
+    assert pwl_level(text, "en", wake.read_edge(wake.WORDS)) == 0
+    print("RET falls at", wake.RET_FALL_NS, "ns, reads at", [wake.read_edge(k) for k in range(wake.WORDS)])
+
+    # check the first read's edge and the capture samples
+    edges_before = [edge for edge in wake.clock_edges() if edge < wake.RET_FALL_NS]
+    assert edges_before and 0 < wake.RET_FALL_NS - edges_before[-1] <= 1.0
+    assert wake.read_edge(0) in wake.clock_edges()
+    assert wake.read_edge(0) - wake.RET_FALL_NS < wake.PERIOD_NS
+    assert wake.sample_time(wake.WORDS - 1) <= wake.CHECK_NS < wake.STOP_NS
+
+    # check the DOUT latches start opposite to the first read
+    first = wake.word(wake.READ_ORDER[0])
     for bit in range(wake.BITS):
         m = float(re.search(rf"v\(xmacro\.xsense{bit}\.m\)=(\S+)", text)[1])
         assert (m > 1.0) == bool(first >> bit & 1), f"bit {bit}"
     assert "v(xmacro.vgp)=0.2" in text
+    assert "v(xmacro.xretctl.xflop.a_1108_47)=1.8" in text and "#" not in text.split(".control")[0].split("nodeset", 1)[1]
+
+    # check every judged measure is in the deck
+    measured = set(re.findall(r"^meas tran (\S+) ", text, re.M))
+    assert set(wake.required()) <= measured
+    assert {f"t_dout{index}_{bit}" for index in range(wake.WORDS) for bit in range(wake.BITS)} <= measured
 
 
-def test_ret_falls_just_after_an_edge_and_the_read_rides_the_next():
-    assert 0 < wake.RET_FALL_NS - (wake.FIRST_EDGE_NS + wake.PERIOD_NS) <= 1.0
-    assert wake.READ_EDGE_NS - wake.RET_FALL_NS < wake.PERIOD_NS
+def test_clean_wake_counts_every_bit():
+    found = wake.judge(good_values(), VDD)
+    lines, failure = wake.report(found)
+    print("\n".join(lines))
+    assert failure is None
+    assert figure(lines, "wake_bits_correct") == 256
+    assert figure(lines, "reads_correct") == 16
+    assert figure(lines, "cells_intact_after_wake") == 256
+    assert figure(lines, "t_wake_ns") == pytest.approx(wake.read_edge(0) + ACCESS_NS - RET_FALL_S * 1e9)
+    assert figure(lines, "t_wake_ns") == pytest.approx(20.95)
+    assert figure(lines, "t_rails_ns") == pytest.approx(10.0)
+
+
+def test_rails_that_never_recover_count_no_bit():
+    values = good_values()
+    for index in range(wake.WORDS):
+        values[f"vvdd_read{index}"], values[f"vvss_read{index}"] = 0.5, 0.05
+    for name in ("t_vvdd_back", "t_vvss_back"):
+        del values[name]
+    found = wake.judge(values, VDD)
+    lines, failure = wake.report(found)
+    print("\n".join(lines), "\n", failure)
+    assert figure(lines, "wake_bits_correct") == 0
+    assert figure(lines, "reads_correct") == 0
+    assert failure and "t_wake_ns = " not in "\n".join(lines)
+    assert any("not within 5%" in line for line in lines)
+
+
+def test_vvss_inside_its_band_all_along_gives_the_vvdd_time():
+    values = good_values()
+    del values["t_vvss_back"]
+    values["t_vvdd_back"] = RET_FALL_S + 8e-9
+    found = wake.judge(values, VDD)
+    print("rails back after", found.figures["t_rails_ns"], "ns")
+    assert found.figures["t_rails_ns"] == pytest.approx(8.0)
+    values["t_vvss_back"] = RET_FALL_S + 11e-9
+    assert wake.judge(values, VDD).figures["t_rails_ns"] == pytest.approx(11.0)
+
+
+def test_cells_at_the_retention_rails_fail_against_vdd_and_vss():
+    values = good_values()
+    for row in range(wake.WORDS):
+        for bit in range(wake.BITS):
+            one = pattern_bit(row, bit, wake.PATTERN)
+            values[f"end_q_{row}_{bit}"], values[f"end_qb_{row}_{bit}"] = (0.5, 0.05) if one else (0.05, 0.5)
+    found = wake.judge(values, VDD)
+    print("cells intact against VDD and VSS:", found.cells_intact)
+    assert found.cells_intact == 0
+
+
+def test_one_vvss_just_outside_five_percent_drops_that_read():
+    values = good_values()
+    values["vvss_read0"] = 0.051 * VDD
+    values["vvdd_read3"] = 0.949 * VDD
+    found = wake.judge(values, VDD)
+    print("bits", found.bits_correct, "first correct word", found.first_correct.word)
+    assert found.bits_correct == 256 - 32
+    assert found.first_correct is found.reads[1]
+    assert found.t_wake_ns == pytest.approx(wake.read_edge(1) + ACCESS_NS - RET_FALL_S * 1e9)
+
+
+def test_stuck_dout_bit_fails_the_run():
+    values = good_values()
+    for index in range(wake.WORDS):
+        del values[f"t_dout{index}_7"]
+        values[f"q{index}_7"] = 0.0
+    found = wake.judge(values, VDD)
+    lines, failure = wake.report(found)
+    print("\n".join(lines), "\n", failure)
+    assert figure(lines, "wake_bits_correct") == 256 - 8
+    assert figure(lines, "reads_correct") == 0
+    assert failure is not None
+
+
+def test_late_first_read_moves_the_wake_to_the_next_word():
+    values = good_values()
+    values["t_dout0_3"] = (wake.read_edge(1) + 0.5) * 1e-9
+    values["q0_3"] = VDD * 0.5
+    found = wake.judge(values, VDD)
+    print("late first read:", found.bits_correct, found.t_wake_ns)
+    assert found.bits_correct == 255
+    assert found.t_wake_ns == pytest.approx(wake.read_edge(1) + ACCESS_NS - RET_FALL_S * 1e9)
+
+
+def test_missing_measure_fails():
+    for name in ("q3_5", "vvss_read9", "end_qb_15_15", "t_ret_fall", "slp_start"):
+        values = good_values()
+        del values[name]
+        with pytest.raises(wake.WakeError, match=name):
+            wake.judge(values, VDD)
+        print("missing", name, "fails")
+
+
+def test_retention_state_not_held_fails():
+    values = good_values()
+    values["slp_start"] = 0.0
+    with pytest.raises(wake.WakeError, match="not in retention"):
+        wake.judge(values, VDD)
+    values = good_values()
+    values["start_q_0_1"], values["start_qb_0_1"] = 0.05, 0.5
+    with pytest.raises(wake.WakeError, match="1 cells lost"):
+        wake.judge(values, VDD)
+
+
+LOG = """No. of Data Rows : 7512
+t_ret_fall          =  3.105000e-08
+Error: measure  t_dout0_7  when(WHEN) : out of interval
+ meas tran t_dout0_7 when v(dout7)=0.9 rise=1 from=50n to=70n failed!
+q0_7                =  1.200000e-03
+vvdd_low0           =  1.790000e+00 at=  5.100000e-08
+"""
+
+
+def test_log_without_an_edge_marks_only_that_crossing():
+    values, missed = wake.parse(LOG)
+    print(values, missed)
+    assert missed == {"t_dout0_7"}
+    assert values == {"t_ret_fall": 3.105e-08, "q0_7": 1.2e-03, "vvdd_low0": 1.79}
+
+
+def test_log_with_a_failed_find_or_another_error_fails():
+    failed_find = LOG + "Error: measure  q3_5  find(AT) : out of interval\n meas tran q3_5 find v(capture5) at=1n failed!\n"
+    with pytest.raises(wake.WakeError, match="q3_5"):
+        wake.parse(failed_find)
+    no_vector = LOG + "Error: measure  t_dout1_1  when(WHEN) : no such vector as 'v(dout1)'\n"
+    with pytest.raises(wake.WakeError):
+        wake.parse(no_vector)
+    stale = LOG + "t_dout0_7           =  5.200000e-08\n"
+    values, missed = wake.parse(stale)
+    assert "t_dout0_7" not in values, "a value printed under a failed measure must not stand"
