@@ -4,6 +4,7 @@ import re
 import resource
 import subprocess
 import sys
+import threading
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -42,6 +43,12 @@ RAIL_SHARE = 0.05
 HIGH_SHARE, LOW_SHARE = 0.9, 0.1
 
 START_CHECK_NS = 1.0
+
+# The retention point is solved by Newton iteration alone. Without gmin and source
+# stepping, and with a 1 ns transient op that is then refused, a gmin that fails
+# costs about 30 s instead of minutes
+NEWTON_LIMIT = 150
+SHORT_OPTRAN = "optran 1 0 0 0.02n 1n 0"
 
 
 def read_edge(index):
@@ -119,7 +126,7 @@ def deck(die, code, rails, gmin):
         f".include {die.header}",
         f".include {die.netlist}",
         f".include {MACRO}",
-        f".option gmin={gmin:g} klu itl1=400",
+        f".option gmin={gmin:g} klu itl1={NEWTON_LIMIT}",
         "",
         "* supply",
         "vsupply vdd 0 {vdd}",
@@ -167,16 +174,19 @@ def deck(die, code, rails, gmin):
         m, n = (die.vdd, 0) if first >> bit & 1 else (0, die.vdd)
         lines.append(f".nodeset v(xmacro.xsense{bit}.m)={m:g} v(xmacro.xsense{bit}.n)={n:g}")
 
-    # saved vectors
-    saved = ["v(ret)", "v(xmacro.slp)", "v(xmacro.vvdd)", "v(xmacro.vvss)"]
-    saved += [f"v(dout{bit})" for bit in range(BITS)] + [f"v(capture{bit})" for bit in range(BITS)]
-    saved += [f"v({node})" for node in cell_nodes()]
-    lines += ["", ".control"]
-    lines += [f"save {' '.join(saved[index:index + 16])}" for index in range(0, len(saved), 16)]
-    lines.append(f"tran 0.05n {STOP_NS:g}n 0 0.5n")
-    lines += measures(die.vdd)
-    lines += ["quit", ".endc", ".end"]
+    lines.append(".end")
     return "\n".join(lines) + "\n"
+
+
+def saved():
+    vectors = ["v(ret)", "v(xmacro.slp)", "v(xmacro.slpb)", "v(xmacro.vvdd)", "v(xmacro.vvss)"]
+    vectors += [f"v(dout{bit})" for bit in range(BITS)] + [f"v(capture{bit})" for bit in range(BITS)]
+    vectors += [f"v({node})" for node in cell_nodes()]
+    return [f"save {' '.join(vectors[index:index + 16])}" for index in range(0, len(vectors), 16)]
+
+
+def transient(vdd):
+    return [f"tran 0.05n {STOP_NS:g}n 0 0.5n"] + measures(vdd)
 
 
 def measures(vdd):
@@ -365,26 +375,100 @@ def report(wake):
     return [f"t_wake_ns = {wake.t_wake_ns:.4f}"] + lines, None
 
 
-def run(die, code, rails, gmin):
-    """Run the wake transient, raising gmin a decade at a time where the operating point fails."""
+class Spice:
+    """One ngspice process in pipe mode on the wake deck."""
+
+    DONE = "@@wake done@@"
+
+    def __init__(self, die, path):
+        self.log = open(path.with_suffix(".log"), "w")
+        self.process = subprocess.Popen(
+            ["ngspice", "-p", path.name], cwd=die.folder, env=lib.spice_environment(die), text=True, bufsize=1,
+            stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+
+    def run(self, commands):
+        # Write from a thread of its own, because ngspice fills its output pipe while the
+        # measures still wait in the input pipe, and one writer would then deadlock
+        text = "\n".join(commands + [f"echo {self.DONE}"]) + "\n"
+        writer = threading.Thread(target=self._write, args=(text,), daemon=True)
+        writer.start()
+        lines = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.log.write("".join(lines))
+                raise WakeError(f"ngspice ended early, see {self.log.name}")
+            if line.strip() == self.DONE:
+                break
+            lines.append(line)
+        writer.join()
+        text = "".join(lines)
+        self.log.write(text)
+        self.log.flush()
+        return text
+
+    def _write(self, text):
+        self.process.stdin.write(text)
+        self.process.stdin.flush()
+
+    def close(self):
+        if self.process.poll() is None:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+            self.process.wait()
+        self.log.close()
+
+
+def retention_point(spice, die, gmin):
+    """Lowest gmin from gmin up at which Newton iteration reaches retention with the control set."""
     for value in [step for step in lib.GMIN_STEPS if step >= gmin]:
-        path = die.folder / f"wake_gmin{value:g}.sp"
-        path.write_text(deck(die, code, rails, value))
-        log = path.with_suffix(".log")
-        say(f"wake transient to {STOP_NS:g} ns at gmin {value:g} ({path.name})")
         begin = time.monotonic()
-        with open(log, "w") as handle:
-            done = subprocess.run(["ngspice", "-b", path.name], cwd=die.folder, stdout=handle,
-                                  stderr=subprocess.STDOUT, env=lib.spice_environment(die))
-        text = log.read_text()
-        say(f"ngspice took {time.monotonic() - begin:.0f} s")
-        if done.returncode != 0:
-            raise WakeError(f"ngspice exited with {done.returncode} on {path.name}, see {log}")
+        text = spice.run([f"option gmin={value:g}", "op", "print v(xmacro.slp) v(xmacro.vvdd) v(xmacro.vvss)"])
+        spent = time.monotonic() - begin
         if lib.FALLBACK.search(text) or lib.SINGULAR.search(text):
-            say(f"the operating point was singular or fell back to a transient op at gmin {value:g}")
+            say(f"gmin {value:g}: no operating point by Newton iteration ({spent:.0f} s)")
             continue
-        return parse(text), value
+        if lib.FATAL.search(text):
+            raise WakeError(f"ngspice reported an error at the operating point, see {spice.log.name}")
+        values = lib.parse_printed(text)
+        if "v(xmacro.slp)" not in values:
+            raise WakeError(f"no SLP printed at the operating point, see {spice.log.name}")
+        if logic(values["v(xmacro.slp)"], die.vdd) != 1:
+            say(f"gmin {value:g}: the control left retention (SLP {values['v(xmacro.slp)']:.3f} V)")
+            continue
+        say(f"gmin {value:g}: VVDD {values['v(xmacro.vvdd)']:.4f} V, VVSS {values['v(xmacro.vvss)']:.4f} V "
+            f"({spent:.0f} s)")
+        return value
     raise WakeError("no gmin gives the retention operating point by Newton iteration")
+
+
+def run(die, code, rails, gmin):
+    """Solve the retention point, then run the wake transient from it in the same process."""
+    path = die.folder / "wake.sp"
+    path.write_text(deck(die, code, rails, gmin))
+    say(f"wake deck {path.name}, code {code}, rails guessed at {rails[0]:.3f} V and {rails[1]:.3f} V")
+    spice = Spice(die, path)
+    try:
+        text = spice.run(saved() + [SHORT_OPTRAN])
+        if lib.FATAL.search(text):
+            raise WakeError(f"ngspice reported an error on loading, see {spice.log.name}")
+        gmin = retention_point(spice, die, gmin)
+        say(f"wake transient to {STOP_NS:g} ns")
+        begin = time.monotonic()
+        text = spice.run(transient(die.vdd))
+        say(f"transient took {time.monotonic() - begin:.0f} s")
+    finally:
+        spice.close()
+    if lib.FALLBACK.search(text) or lib.SINGULAR.search(text):
+        raise WakeError(f"the transient's own operating point failed at gmin {gmin:g}, see {path.with_suffix('.log')}")
+    return parse(text), gmin
+
+
+def guess_rails(die, code, searched):
+    """Retention rails at the corner's supply from the searched point, moved with the taps."""
+    taps = lib.ladder_guess(die.netlist, lib.SEARCH_VDD)
+    scale = die.vdd / lib.SEARCH_VDD - 1
+    return searched.vvdd + taps[f"p{code}"] * scale, max(searched.vvss + taps[f"n{code}"] * scale, 0.0)
 
 
 def main():
@@ -393,22 +477,15 @@ def main():
     if die.seed:
         raise WakeError("the wake bench runs the nominal die only")
 
-    # search at the search conditions, then the kept code's rails at the corner
+    # search at the search conditions
     code, error, _, points = lib.search_die(die, log=say)
     searched = points.get((code, PATTERN))
-    guess = (searched.vvdd, searched.vvss) if searched else None
-    session = lib.Session(die, PATTERN, lib.GMIN_FLOOR, log=say, guess=guess, tag="_wake", first_code=code)
-    try:
-        point, session = lib.solve_intact(session, code, say, near=searched)
-    finally:
-        session.close()
-    if point.failed:
-        raise WakeError(f"the kept code {code} loses {len(point.failed)} cells at {die.vdd} V, {die.temp} C")
-    say(f"code {code} at the corner: VVDD {point.vvdd:.4f} V, VVSS {point.vvss:.4f} V")
-    gmin = max([point.gmin, *(other.gmin for other in points.values())])
+    if searched is None:
+        raise WakeError(f"the search solved no checkerboard point at the kept code {code}")
+    gmin = max(point.gmin for point in points.values())
 
     # wake transient and its reads
-    (values, missed), gmin = run(die, code, (point.vvdd, point.vvss), gmin)
+    (values, missed), gmin = run(die, code, guess_rails(die, code, searched), gmin)
     if missed:
         say(f"{len(missed)} DOUT or rail edges not found: {', '.join(sorted(missed)[:8])}")
     wake = judge(values, die.vdd)
@@ -418,8 +495,8 @@ def main():
             f"rails {'restored' if read.rails_restored else 'not restored'}")
 
     lines, failure = report(wake)
-    lines += [f"trim_code = {code}", f"trim_error = {error}", f"vvdd_ret_v = {point.vvdd:.6g}",
-              f"vvss_ret_v = {point.vvss:.6g}", f"gmin_used = {gmin:g}"]
+    lines += [f"trim_code = {code}", f"trim_error = {error}", f"vvdd_ret_v = {values['start_vvdd']:.6g}",
+              f"vvss_ret_v = {values['start_vvss']:.6g}", f"gmin_used = {gmin:g}"]
     print("\n".join(lines), flush=True)
     if failure:
         raise WakeError(failure)
