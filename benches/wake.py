@@ -44,9 +44,9 @@ HIGH_SHARE, LOW_SHARE = 0.9, 0.1
 
 START_CHECK_NS = 1.0
 
-# The retention point is solved by Newton iteration alone. Without gmin and source
-# stepping, and with a 1 ns transient op that is then refused, a gmin that fails
-# costs about 30 s instead of minutes
+# Solve the retention point by Newton iteration alone. Without gmin and source stepping,
+# and with a 1 ns transient op that is then refused, a gmin that fails costs under a
+# minute instead of several, and stepping cannot clear the retention flop
 NEWTON_LIMIT = 150
 SHORT_OPTRAN = "optran 1 0 0 0.02n 1n 0"
 
