@@ -15,6 +15,7 @@ if str(ROOT) not in sys.path:
 from tools.intact import IntactError, failing_cells, pattern_bit  # noqa: E402
 
 MACRO = ROOT / "spice" / "sh_macro.spice"
+CORE = ROOT / "spice" / "sh_core.spice"
 LEVELS = [ROOT / "build" / "levels" / "sh_retctl.spice", ROOT / "build" / "levels" / "sh_ctrl.spice"]
 ROWS = COLUMNS = 16
 BITS = 16
@@ -26,9 +27,10 @@ PATTERNS = (0, 1)
 SEARCH_VDD = 1.62
 SEARCH_TEMP = 125.0
 
-# Lowest gmin first. A point that does not converge moves one decade up; at the
-# floor gmin is far below the femtoampere leakage of a cold cell
-GMIN_STEPS = (1e-20, 1e-19, 1e-18, 1e-17, 1e-16, 1e-15, 1e-14, 1e-13, 1e-12)
+# Lowest gmin first. A point whose Newton iteration fails moves one decade up; at
+# the floor gmin is far below the femtoampere leakage of a cold cell. The steps stop
+# at 1e-18, since 1e-16 already moved the rails at -40 C by hundreds of millivolts
+GMIN_STEPS = (1e-20, 1e-19, 1e-18)
 GMIN_FLOOR = GMIN_STEPS[0]
 
 # Largest move of a judged voltage when gmin is one decade lower
@@ -82,6 +84,9 @@ PROBES = {
     "footer": "@m.xcore.xfooter.xmftt.msky130_fd_pr__nfet_01v8[id]",
 }
 
+# Input flops of sh_ctrl (kit dfxtp_1 and dfxbp_1, slave node a_891_413 in their extracted layout)
+INPUT_FLOPS = ["xfen", "xfwe", *(f"xfa{bit}" for bit in range(4)), *(f"xfd{bit}" for bit in range(BITS))]
+
 # Nets that a stopped clock leaves low in the macro, and latch outputs that must sit at a rail
 HELD_LOW = [f"wl{row}" for row in range(ROWS)] + ["rwl", "wlen", "wen", "pchb"]
 LATCHED = ([f"dout{bit}" for bit in range(BITS)] + [f"dq{bit}" for bit in range(BITS)]
@@ -94,6 +99,10 @@ class RetentionError(RuntimeError):
 
 class NoConvergence(RetentionError):
     """An operating point that ngspice did not reach by Newton iteration."""
+
+
+class Singular(RetentionError):
+    """An operating point whose matrix ngspice found singular."""
 
 
 class ControlLost(RetentionError):
@@ -404,10 +413,12 @@ def deck(die, pattern, gmin, retention=True, guess=None, first_code=7, kind="mac
     lines += ["", "* ladder taps and mux outputs, starting guess only",
               ".nodeset " + " ".join(f"v({tap})={volts:.4g}" for tap, volts in taps.items()),
               f".nodeset v(vgp)={taps[f'p{first_code}']:.4g} v(vgn)={taps[f'n{first_code}']:.4g}"]
-    # The DOUT latches hold the last read; without a guess Newton iteration leaves them metastable
+    # The DOUT latches and the input flops hold their last values, which Newton iteration
+    # otherwise leaves metastable. Every input sits low, so each flop's slave node holds 0
     if kind == "macro":
-        lines += ["", "* DOUT latches holding 0",
-                  ".nodeset " + " ".join(f"v(xsense{bit}.m)={die.vdd:g}" for bit in range(BITS))]
+        lines += ["", "* DOUT latches and input flops holding 0",
+                  ".nodeset " + " ".join(f"v(xsense{bit}.m)={die.vdd:g}" for bit in range(BITS)),
+                  ".nodeset " + " ".join(f"v(xctrl.{flop}.a_891_413)=0" for flop in INPUT_FLOPS)]
     if retention:
         supply = f"{die.vdd:g}"
         lines += ["", "* retention state of the control flop",
@@ -530,11 +541,15 @@ class Session:
 def judge_point(die, text, vectors, retention, name, gmin, log="the log"):
     """Values of an operating point's log, or the error that voids it.
 
-    A singular matrix or ngspice's fallback to a transient op is no
-    convergence, which a larger gmin may mend; any other error fails.
+    ngspice's fallback to a transient op is no convergence, which a larger
+    gmin may mend. A singular matrix fails at once: at -40 C the stack node
+    of the retention flop's slave latch is singular at every gmin that leaves
+    the rails alone, and each try costs a minute.
     """
     if SINGULAR.search(text):
-        raise NoConvergence(f"{name}: singular matrix at gmin {gmin:g}")
+        node = re.search(r"singular matrix:\s*check node (\S+)", text, re.I)
+        where = f" at node {node.group(1)}" if node else ""
+        raise Singular(f"{name}: singular matrix{where} at gmin {gmin:g}")
     if FALLBACK.search(text):
         raise NoConvergence(f"{name}: Newton iteration failed at gmin {gmin:g} and ngspice fell back to a "
                             "transient op")
@@ -660,24 +675,45 @@ def solve_intact(session, code, log=print, near=None):
     return point, again
 
 
-def gmin_shift(session, points):
+def lower_decade_again(session, point, gmin, error):
+    """The point one decade lower in gmin, from a fresh deck that starts at the point's own rails.
+
+    The session's starting guess belongs to its first code, and at -40 C Newton
+    iteration from it can fail where it succeeds from the solved rails.
+    """
+    session.say(f"{error}; seeding the lower decade from the point's own rails")
+    again = Session(session.die, session.pattern, gmin, session.say, retention=session.retention,
+                    guess=(point.vvdd, point.vvss), tag=f"_decade{point.code}", first_code=point.code,
+                    kind=session.kind)
+    try:
+        again.set_code(point.code)
+        return again.operating_point()
+    except (NoConvergence, ControlLost, Singular) as failure:
+        raise RetentionError(f"one decade below gmin {gmin * 10:g} there is no operating point: {failure}") from None
+    finally:
+        again.close()
+
+
+def gmin_shift(session, points, again=lower_decade_again):
     """Largest rail move, in volts, when each point is solved again one decade lower in gmin.
 
     None where gmin is at its floor. A lower decade that gives no operating
-    point fails, since the figures would then rest on gmin.
+    point, even when seeded from the point's rails, fails, since the figures
+    would then rest on gmin.
     """
     used = session.gmin
     if used <= GMIN_FLOOR:
         return None
-    session.set_gmin(used / 10)
+    lower = used / 10
+    session.set_gmin(lower)
     worst = 0.0
     try:
         for point in points:
             session.set_code(point.code)
             try:
                 values = session.operating_point()
-            except NoConvergence as error:
-                raise RetentionError(f"one decade below gmin {used:g} there is no operating point: {error}") from None
+            except (NoConvergence, ControlLost) as error:
+                values = again(session, point, lower, error)
             worst = max(worst, abs(values["v(vvdd)"] - point.vvdd), abs(values["v(vvss)"] - point.vvss))
     finally:
         session.set_gmin(used)

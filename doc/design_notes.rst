@@ -89,6 +89,21 @@ Control flop cleared at ss, 125 C
 Singular matrix at -40 C
    At ss, -40 C and gmin 1e-20, a stack node inside the retention control flop with both of its devices off left the matrix singular for some mismatch dice, and the bench stopped on ngspice's warning. Such a point is now solved again at the next larger gmin, as a point that fell back to a transient op is, and the bench prints the gmin that it used.
 
+Nodesets scale with the whole deck
+   A nodeset makes ngspice clear the node's matrix row on every iteration until the first convergence, by a search of every node of the deck. On the whole macro (12,670 equations) the 256 cell nodesets raised an iteration from 24 to 160 ms, and an operating point took 12 to 28 s. The search therefore runs on the array deck (about 6,800 equations), and each cell gets one nodeset, on Q, which gave the same rails to 1 uV as Q and QB together in 45 % less time.
+
+Ammeters on every VDD broke convergence
+   With a 0 V ammeter on the VDD of every block, the retention operating point at code 7 fell to gmin stepping and came out with the control flop cleared, although each ammeter alone converged in 40 iterations. The benches now measure each block's VSS and the supply source, which sees the whole VDD pin.
+
+Periphery latches left metastable
+   On the whole macro with the kit cells extracted, Newton iteration left several DOUT latches and input flops between the rails, which would have drawn a crowbar current into the macro's figure. The macro deck now seeds each DOUT latch and each input flop's slave node at 0, and every solution checks that the word lines, PCHB, WEN and WLEN are low and that every latch output sits at a rail.
+
+Whole macro failed at fs
+   At fs, 1.98 V, 125 C the whole macro's operating point at code 3 fell to gmin stepping, which cleared the control flop, both from the searched rails and after seeding the code's own state. The array deck converged at once. The holds, the currents and the search therefore run on the array deck, and the whole macro runs at ff alone, for its supply current, where it must hold the array deck's rails within 1 mV.
+
+Cold operating point singular with extracted kit cells
+   Not fixed. Since the kit cells moved to their extracted layout, the stack node a_1217_47 of the retention flop's slave latch (X1 passing a high to it, X24 off) is singular at -40 C at gmin 1e-20 and 1e-19 on the ss nominal die, and Newton iteration fails there up to 1e-16 (array and macro decks, KLU). Sparse with pivtol = 1e-30 is not singular there but still falls to gmin stepping, which clears the flop. A gmin of 1e-15 converges and moves VVDD at code 1 from about 0.46 to 0.96 V. A DC sweep of the temperature from 125 C held the state down to 70 C and then jumped to every cell metastable. With the flop's outputs from a source the array deck converges at -40 C only from a good guess of the rails (0.55 V and 0.10 V gave VVDD 0.465 V and VVSS 0.058 V at ss, code 1), while 0.46/0.055 and 0.50/0.03 put every cell on its metastable point. The bench fails a cold die whose lower gmin decade gives no answer, as the gmin bound requires, so ss and sf do not sign off yet.
+
 Cold rails sit closer together
    Not fixed. The plan expected the rails to drift outward at -40 C. At sf, code 1, VVSS sits at 0.203 V cold against 0.078 V at the 125 C search, so the cell has 0.355 V and the nominal die only 51 mV of hold SNM. The code found hot is therefore one step short cold at sf, and retention_hold_snm is open until the tap spacing or the guard is reworked.
 
@@ -109,6 +124,36 @@ Runs killed by stray processes
 
 CPU time
    The array bench takes about 15 minutes of CPU, a rowcol run about 8, a retention run 2.5 to 6.5 (100 runs), a wake run 3 to 5, and the whole sign-off about an hour on 8 cores. Most of a retention run goes to the 512 nodesets, which slow each Newton iteration twentyfold, and to starting seven ngspice sessions of 1.5 GB each. A retention deck of the array alone, without the periphery that holds the bitlines and word lines, and fewer sessions would cut it.
+
+Retention runs cut from 140 to 480 s to about 90 s
+   One retention operating point was profiled before any cut, at tt, 1.62 V, 125 C, code 1, on one core (tables below, ``ngspice -b`` on the bench's own decks with ``rusage all``). Nodesets, not the solver, set the cost: the matrix load took 95 % of each iteration and factor and solve under 2 %. The cuts taken were one nodeset per cell, one ngspice process per pattern for the whole search, the ungated reference and the whole macro at ff alone, the SNM gain and the low-supply hold on the nominal die alone, no decade check at the gmin floor, and re-seeding instead of raising gmin for a lost control state. Mismatch stays on and every code is still solved. At fs the 20 mismatch dice took 86 s of CPU each on average with four runs on four cores (``signoff sim signoff/scarlet_hold.toml retention --corner fs --samples 20``: 9 minutes of wall time, 29 CPU-minutes). The nominal dice took 98 s at tt, 142 s at ff (ungated reference and whole macro included) and 115 s at fs. A cold die (ss, sf) fails after 140 to 290 s, as the note on the cold operating point says.
+
+   .. list-table:: One operating point of the array deck (6,791 equations), 36 or 37 Newton iterations
+      :header-rows: 1
+
+      * - Nodesets, solver, mismatch
+        - Analysis
+        - Per iteration
+      * - Q and QB, KLU, off
+        - 3.04 s
+        - 84 ms
+      * - Q only, KLU, off
+        - 1.72 s
+        - 48 ms
+      * - Q only, KLU, on (tt_mm, seed 3)
+        - 1.81 s
+        - 49 ms
+      * - Q only, Sparse, off (with KLU beside it at 2.71 s under the same load)
+        - 10.3 s
+        - 290 ms
+      * - Q only, Sparse, on
+        - 11.4 s
+        - 310 ms
+
+   Set-up of the array deck took 6.9 s (5.1 s of subcircuit and parameter expansion, 1.6 s of parsing), the same with mismatch on. The whole macro (12,670 equations) took 14 s to set up, and one operating point took 28.2 s in 172 iterations with nodesets at code 7's guesses, 12.2 s in 75 iterations with guesses at the solved code, 2.1 s in 74 iterations without cell nodesets, and 41 s in 93 iterations with Sparse.
+
+CI time of the retention rows
+   By the runs above, the 100 retention runs of a whole sign-off come to about 150 CPU-minutes: 20 ff runs at about 2.3 minutes, 40 tt and fs runs at about 1.5, and 40 cold runs that fail after 2.5 to 5. That is about 19 minutes of the 8 cores, against 357 CPU-minutes before. The whole sign-off was not run here.
 
 Each analysis ran twice
    The array and rowcol decks had a .tran card and a .control block that called run. ngspice in batch mode ran the transient once for the card and again for the block, which doubled the CPU time, and the second pass broke the power measure. The transient is now started from the control block alone, which ends with quit.
