@@ -167,12 +167,16 @@ def deck(die, code, rails, gmin):
                                         for node, level in lib.FLOP_STATE.items()))
     lines.append(f".nodeset v(xmacro.xretctl.slpq)={high} v(xmacro.slp)={high} v(xmacro.slpb)=0")
 
+    # seed the input flops at their low inputs
+    lines.append(".nodeset " + " ".join(f"v(xmacro.xctrl.{flop}.a_891_413)=0" for flop in lib.INPUT_FLOPS))
+
     # Start each DOUT latch (NOR pair M and N, DOUT = not M) opposite to the first read so
-    # that every bit of it must cross
+    # that every bit of it must cross, and each capture flop at that DOUT
     first = word(READ_ORDER[0])
     for bit in range(BITS):
-        m, n = (die.vdd, 0) if first >> bit & 1 else (0, die.vdd)
-        lines.append(f".nodeset v(xmacro.xsense{bit}.m)={m:g} v(xmacro.xsense{bit}.n)={n:g}")
+        m = die.vdd if first >> bit & 1 else 0.0
+        lines.append(f".nodeset v(xmacro.xsense{bit}.m)={m:g} v(xmacro.xsense{bit}.n)={die.vdd - m:g} "
+                     f"v(xcapture{bit}.a_891_413)={die.vdd - m:g}")
 
     lines.append(".end")
     return "\n".join(lines) + "\n"
@@ -425,7 +429,11 @@ def retention_point(spice, die, gmin):
         begin = time.monotonic()
         text = spice.run([f"option gmin={value:g}", "op", "print v(xmacro.slp) v(xmacro.vvdd) v(xmacro.vvss)"])
         spent = time.monotonic() - begin
-        if lib.FALLBACK.search(text) or lib.SINGULAR.search(text):
+        # Stop on a singular matrix at once. At -40 C only a gmin that moves the rails mends it
+        if lib.SINGULAR.search(text):
+            node = re.search(r"singular matrix:\s*check node (\S+)", text, re.I)
+            raise WakeError(f"singular matrix at gmin {value:g}{' at node ' + node.group(1) if node else ''}")
+        if lib.FALLBACK.search(text):
             say(f"gmin {value:g}: no operating point by Newton iteration ({spent:.0f} s)")
             continue
         if lib.FATAL.search(text):

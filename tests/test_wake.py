@@ -233,3 +233,39 @@ def test_log_with_a_failed_find_or_another_error_fails():
     stale = LOG + "t_dout0_7           =  5.200000e-08\n"
     values, missed = wake.parse(stale)
     assert "t_dout0_7" not in values, "a value printed under a failed measure must not stand"
+
+
+class FakeSpice:
+    """Answers each operating point with the next canned log."""
+
+    def __init__(self, answers):
+        self.answers, self.sent = list(answers), []
+        self.log = type("Log", (), {"name": "fake.log"})()
+
+    def run(self, commands):
+        self.sent.append(commands)
+        return self.answers.pop(0)
+
+
+SOLVED = "v(xmacro.slp) = 1.8\nv(xmacro.vvdd) = 0.50\nv(xmacro.vvss) = 0.05\n"
+FELL_BACK = "Note: Transient op started\nNote: Transient op finished successfully\n" + SOLVED
+
+
+def test_operating_point_moves_gmin_up_after_a_transient_op():
+    spice = FakeSpice([FELL_BACK, SOLVED])
+    gmin = wake.retention_point(spice, lib.Die(header=None, netlist=None, folder=None, vdd=VDD, temp=27.0), 1e-20)
+    print("gmin used", gmin, [commands[0] for commands in spice.sent])
+    assert gmin == 1e-19
+    assert [commands[0] for commands in spice.sent] == ["option gmin=1e-20", "option gmin=1e-19"]
+
+
+def test_operating_point_refuses_a_cleared_control_and_a_singular_matrix():
+    corner = lib.Die(header=None, netlist=None, folder=None, vdd=VDD, temp=-40.0)
+    cleared = SOLVED.replace("slp) = 1.8", "slp) = 0.0")
+    assert wake.retention_point(FakeSpice([cleared, SOLVED]), corner, 1e-20) == 1e-19
+    singular = "Warning: singular matrix:  check node xmacro.xretctl.xflop.a_1217_47\n" + FELL_BACK
+    with pytest.raises(wake.WakeError, match="a_1217_47"):
+        wake.retention_point(FakeSpice([singular, SOLVED]), corner, 1e-20)
+    with pytest.raises(wake.WakeError, match="no gmin"):
+        wake.retention_point(FakeSpice([FELL_BACK] * len(lib.GMIN_STEPS)), corner, 1e-20)
+    print("cleared control, singular matrix and no Newton point handled")
