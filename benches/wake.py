@@ -44,9 +44,8 @@ HIGH_SHARE, LOW_SHARE = 0.9, 0.1
 
 START_CHECK_NS = 1.0
 
-# Solve the retention point by Newton iteration alone. Without gmin and source stepping,
-# and with a 1 ns transient op that is then refused, a gmin that fails costs under a
-# minute instead of several, and stepping cannot clear the retention flop
+# Solve the retention point by Newton iteration alone, since gmin and source stepping
+# can clear the retention flop
 NEWTON_LIMIT = 150
 SHORT_OPTRAN = "optran 1 0 0 0.02n 1n 0"
 
@@ -386,11 +385,13 @@ class Spice:
 
     def __init__(self, die, path):
         self.log = open(path.with_suffix(".log"), "w")
+        self.stopped = False
         self.process = subprocess.Popen(
             ["ngspice", "-p", path.name], cwd=die.folder, env=lib.spice_environment(die), text=True, bufsize=1,
             stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
 
-    def run(self, commands):
+    def run(self, commands, stop=None):
+        """Send commands and return what ngspice printed; a line matching stop ends the process."""
         # Write from a thread of its own, because ngspice fills its output pipe while the
         # measures still wait in the input pipe, and one writer would then deadlock
         text = "\n".join(commands + [f"echo {self.DONE}"]) + "\n"
@@ -405,6 +406,11 @@ class Spice:
             if line.strip() == self.DONE:
                 break
             lines.append(line)
+            if stop is not None and stop.search(line):
+                self.process.kill()
+                self.process.wait()
+                self.stopped = True
+                break
         writer.join()
         text = "".join(lines)
         self.log.write(text)
@@ -412,8 +418,11 @@ class Spice:
         return text
 
     def _write(self, text):
-        self.process.stdin.write(text)
-        self.process.stdin.flush()
+        try:
+            self.process.stdin.write(text)
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            pass
 
     def close(self):
         if self.process.poll() is None:
@@ -423,44 +432,65 @@ class Spice:
         self.log.close()
 
 
-def retention_point(spice, die, gmin):
-    """Lowest gmin from gmin up at which Newton iteration reaches retention with the control set."""
+def retention_point(open_session, die, gmin):
+    """Lowest gmin from gmin up at which Newton iteration reaches retention with the control set.
+
+    open_session(gmin) gives a loaded session. Returns the session, still open for
+    the transient, and its gmin.
+    """
     for value in [step for step in lib.GMIN_STEPS if step >= gmin]:
+        spice = open_session(value)
         begin = time.monotonic()
-        text = spice.run([f"option gmin={value:g}", "op", "print v(xmacro.slp) v(xmacro.vvdd) v(xmacro.vvss)"])
+
+        # End the process once Newton iteration gives up. Its fallback transient op from
+        # zero took 9 to 12 minutes at -40 C, and its answer would be refused anyway
+        text = spice.run(["op", "print v(xmacro.slp) v(xmacro.vvdd) v(xmacro.vvss)"], stop=lib.FALLBACK)
         spent = time.monotonic() - begin
-        # Stop on a singular matrix at once. At -40 C only a gmin that moves the rails mends it
+
+        # stop on a singular matrix, which at -40 C only a gmin that moves the rails mends
         if lib.SINGULAR.search(text):
+            spice.close()
             node = re.search(r"singular matrix:\s*check node (\S+)", text, re.I)
             raise WakeError(f"singular matrix at gmin {value:g}{' at node ' + node.group(1) if node else ''}")
-        if lib.FALLBACK.search(text):
+        if spice.stopped:
+            spice.close()
             say(f"gmin {value:g}: no operating point by Newton iteration ({spent:.0f} s)")
             continue
         if lib.FATAL.search(text):
+            spice.close()
             raise WakeError(f"ngspice reported an error at the operating point, see {spice.log.name}")
+
+        # check the control held retention
         values = lib.parse_printed(text)
         if "v(xmacro.slp)" not in values:
+            spice.close()
             raise WakeError(f"no SLP printed at the operating point, see {spice.log.name}")
         if logic(values["v(xmacro.slp)"], die.vdd) != 1:
+            spice.close()
             say(f"gmin {value:g}: the control left retention (SLP {values['v(xmacro.slp)']:.3f} V)")
             continue
         say(f"gmin {value:g}: VVDD {values['v(xmacro.vvdd)']:.4f} V, VVSS {values['v(xmacro.vvss)']:.4f} V "
             f"({spent:.0f} s)")
-        return value
+        return spice, value
     raise WakeError("no gmin gives the retention operating point by Newton iteration")
 
 
 def run(die, code, rails, gmin):
     """Solve the retention point, then run the wake transient from it in the same process."""
-    path = die.folder / "wake.sp"
-    path.write_text(deck(die, code, rails, gmin))
-    say(f"wake deck {path.name}, code {code}, rails guessed at {rails[0]:.3f} V and {rails[1]:.3f} V")
-    spice = Spice(die, path)
-    try:
+    say(f"code {code}, rails guessed at {rails[0]:.3f} V and {rails[1]:.3f} V")
+
+    def open_session(value):
+        path = die.folder / f"wake_gmin{value:g}.sp"
+        path.write_text(deck(die, code, rails, value))
+        spice = Spice(die, path)
         text = spice.run(saved() + [SHORT_OPTRAN])
         if lib.FATAL.search(text):
-            raise WakeError(f"ngspice reported an error on loading, see {spice.log.name}")
-        gmin = retention_point(spice, die, gmin)
+            spice.close()
+            raise WakeError(f"ngspice reported an error on loading {path.name}, see {spice.log.name}")
+        return spice
+
+    spice, gmin = retention_point(open_session, die, gmin)
+    try:
         say(f"wake transient to {STOP_NS:g} ns")
         begin = time.monotonic()
         text = spice.run(transient(die.vdd))
@@ -468,7 +498,7 @@ def run(die, code, rails, gmin):
     finally:
         spice.close()
     if lib.FALLBACK.search(text) or lib.SINGULAR.search(text):
-        raise WakeError(f"the transient's own operating point failed at gmin {gmin:g}, see {path.with_suffix('.log')}")
+        raise WakeError(f"the transient's own operating point failed at gmin {gmin:g}, see {spice.log.name}")
     return parse(text), gmin
 
 

@@ -236,36 +236,55 @@ def test_log_with_a_failed_find_or_another_error_fails():
 
 
 class FakeSpice:
-    """Answers each operating point with the next canned log."""
+    """Answers one operating point with a canned log."""
 
-    def __init__(self, answers):
-        self.answers, self.sent = list(answers), []
+    def __init__(self, answer, opened):
+        self.answer, self.stopped, self.closed = answer, False, False
         self.log = type("Log", (), {"name": "fake.log"})()
+        opened.append(self)
 
-    def run(self, commands):
-        self.sent.append(commands)
-        return self.answers.pop(0)
+    def run(self, commands, stop=None):
+        if stop is not None and stop.search(self.answer):
+            self.stopped = True
+        return self.answer
+
+    def close(self):
+        self.closed = True
+
+
+def sessions(*answers):
+    """open_session for retention_point, one canned log per gmin, and the list of sessions opened."""
+    opened, queue = [], list(answers)
+    return (lambda gmin: FakeSpice(queue.pop(0), opened)), opened
 
 
 SOLVED = "v(xmacro.slp) = 1.8\nv(xmacro.vvdd) = 0.50\nv(xmacro.vvss) = 0.05\n"
-FELL_BACK = "Note: Transient op started\nNote: Transient op finished successfully\n" + SOLVED
+FELL_BACK = "Note: Transient op started\n"
+CORNER = lib.Die(header=None, netlist=None, folder=None, vdd=VDD, temp=-40.0)
 
 
 def test_operating_point_moves_gmin_up_after_a_transient_op():
-    spice = FakeSpice([FELL_BACK, SOLVED])
-    gmin = wake.retention_point(spice, lib.Die(header=None, netlist=None, folder=None, vdd=VDD, temp=27.0), 1e-20)
-    print("gmin used", gmin, [commands[0] for commands in spice.sent])
-    assert gmin == 1e-19
-    assert [commands[0] for commands in spice.sent] == ["option gmin=1e-20", "option gmin=1e-19"]
+    open_session, opened = sessions(FELL_BACK, SOLVED)
+    spice, gmin = wake.retention_point(open_session, CORNER, 1e-20)
+    print("gmin used", gmin, "sessions", len(opened))
+    assert gmin == 1e-19 and spice is opened[1]
+    assert opened[0].stopped and opened[0].closed and not opened[1].closed
 
 
 def test_operating_point_refuses_a_cleared_control_and_a_singular_matrix():
-    corner = lib.Die(header=None, netlist=None, folder=None, vdd=VDD, temp=-40.0)
     cleared = SOLVED.replace("slp) = 1.8", "slp) = 0.0")
-    assert wake.retention_point(FakeSpice([cleared, SOLVED]), corner, 1e-20) == 1e-19
+    open_session, opened = sessions(cleared, SOLVED)
+    assert wake.retention_point(open_session, CORNER, 1e-20)[1] == 1e-19
+    assert opened[0].closed
+
     singular = "Warning: singular matrix:  check node xmacro.xretctl.xflop.a_1217_47\n" + FELL_BACK
+    open_session, opened = sessions(singular, SOLVED)
     with pytest.raises(wake.WakeError, match="a_1217_47"):
-        wake.retention_point(FakeSpice([singular, SOLVED]), corner, 1e-20)
+        wake.retention_point(open_session, CORNER, 1e-20)
+    assert len(opened) == 1 and opened[0].closed
+
+    open_session, opened = sessions(*[FELL_BACK] * len(lib.GMIN_STEPS))
     with pytest.raises(wake.WakeError, match="no gmin"):
-        wake.retention_point(FakeSpice([FELL_BACK] * len(lib.GMIN_STEPS)), corner, 1e-20)
+        wake.retention_point(open_session, CORNER, 1e-20)
+    assert all(spice.closed for spice in opened)
     print("cleared control, singular matrix and no Newton point handled")
