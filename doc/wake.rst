@@ -1,0 +1,142 @@
+Wake from retention
+===================
+
+The wake bench (``benches/wake.py``) starts the whole sh_macro in retention at the trim code that the search keeps, lets RET fall, and reads every word back through DOUT into capture flops. A bit counts only when it is read correctly with VVDD and VVSS back within 5 % of VDD and VSS, so a header or footer that never turns on gives fewer than 256 bits.
+
+You run it at one corner with ``signoff sim signoff/scarlet_hold.toml wake --corner CORNER``. It runs the nominal die only. The core inside the macro is the schematic (``spice/sh_core.spice``), and every kit cell runs from its extracted layout.
+
+Sequence
+--------
+
+The bench first runs the retention search of the die at 1.62 V and 125 C, as the retention bench does, and keeps its code. It then writes one deck of the whole macro at the corner's own supply and temperature. The checkerboard is placed in the cells by nodesets at rails guessed from the searched point, with the guess moved by the tap voltages for the corner's supply. The retention flop, the input flops, the DOUT latches and the capture flops get nodesets too. CLK runs at 50 MHz with 0.1 ns edges, and every input is driven through 100 ohm. Each DOUT is loaded by a sky130_fd_sc_hd__dfxtp_1 capture flop on the same clock.
+
+.. list-table:: Events of one run
+   :header-rows: 1
+
+   * - Time (ns)
+     - Event
+   * - 0
+     - Retention operating point, CLK low, RET high, EN low, address 15
+   * - 10
+     - First rising edge of CLK, in retention
+   * - 11
+     - RET falls and EN rises
+   * - 30
+     - First read (word 15), 19 ns after RET falls
+   * - 50 to 330
+     - Reads of words 0 to 14, one on each rising edge, the address changing 1 ns after each edge
+   * - 331
+     - EN falls
+   * - 50 to 350
+     - Each read is captured on the edge after it, and the capture flops' Q is sampled 5 ns after that edge
+   * - 355
+     - Cells judged against VDD and VSS, end of run
+
+Word 15 is the critical row, so it is read first. The rows alternate in parity after it, so every DOUT bit of the checkerboard flips on every read and each read shows its own edge on all 16 bits. The DOUT latches start opposite to the first read for the same reason.
+
+The retention operating point is solved by Newton iteration alone, in one ngspice session that then runs the transient. Gmin and source stepping are turned off, because gmin stepping can clear the retention flop. Where Newton iteration falls back to a transient op, or leaves SLP low, the bench raises gmin one decade and solves again, up to the last of the shared gmin steps (1e-18). A singular matrix stops the run at once.
+
+Judging a run
+-------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Rule
+   * - Retention before wake
+     - SLP above 90 % of VDD at 1 ns, and every cell within 10 % of the cell voltage of its own rail
+   * - Rails restored
+     - VVDD at least 95 % of VDD and VVSS at most 5 % of VDD at the read's rising edge
+   * - Bit read
+     - The capture flop's Q above 90 % of VDD for a 1, below 10 % for a 0
+   * - Correct read
+     - Rails restored, all 16 bits read, and every DOUT bit crossing VDD/2 in its own direction inside the read's cycle
+   * - Cells after wake
+     - Q and QB within 10 % of VDD from VDD and VSS at 355 ns
+
+A DOUT crossing or a rail's entry into its band may find no edge, and such a measure only marks that read or that figure. Every other measure must be printed, or the run fails, because a failed measure in ngspice can leave an earlier value behind. A run with no correct read prints its bit count and then fails.
+
+.. list-table:: Figures
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - t_wake_ns
+     - RET falling through VDD/2 to the last DOUT crossing of the first correct read (row wake_time)
+   * - wake_bits_correct
+     - Bits read correctly through the capture flops at read edges with the rails restored, of 256 (row wake_data_intact)
+   * - reads_correct
+     - Correct reads, of 16
+   * - cells_intact_after_wake
+     - Cells holding their bit against VDD and VSS after the last read, of 256
+   * - t_rails_ns
+     - RET falling to the later of the rails' last entry into its 5 % band before the first read. A rail inside its band from RET falling onward counts 0. Not printed where a rail is outside its band at the first read
+   * - vvdd_first_read_v, vvss_first_read_v
+     - Rails at the first read's edge
+   * - vvdd_lowest_v, vvss_highest_v
+     - Lowest VVDD and highest VVSS over all 16 read cycles, read disturbance included
+   * - vvdd_ret_v, vvss_ret_v
+     - Rails of the retention state at 1 ns
+   * - trim_code, trim_error, gmin_used
+     - Kept code, the search's error flag, and the gmin of the operating point
+
+Results
+-------
+
+Every figure below comes from the schematic core with the kit cells extracted, on the nominal die, one run per corner of ``signoff sim signoff/scarlet_hold.toml wake --corner CORNER``. CPU time is the bench's own, with the search and every ngspice process, on one core of a machine with other jobs running.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - t_wake_ns
+     - wake_bits_correct
+     - t_rails_ns
+     - vvss_highest_v
+     - Code, gmin
+     - CPU (s)
+   * - tt, 1.8 V, 27 C
+     - 21.40
+     - 256
+     - 7.95
+     - 0.056
+     - 1, 1e-20
+     - 268
+   * - ff, 1.98 V, 125 C
+     - 20.77
+     - 256
+     - 8.31
+     - 0.067
+     - 1, 1e-20
+     - 253
+   * - fs, 1.98 V, 125 C
+     - 21.13
+     - 256
+     - 8.80
+     - 0.064
+     - 3, 1e-20
+     - 285
+   * - ss, 1.62 V, -40 C
+     - none
+     - none
+     - none
+     - none
+     - 1, singular at 1e-20
+     - 91
+   * - sf, 1.62 V, -40 C
+     - none
+     - none
+     - none
+     - none
+     - 1, no Newton point up to 1e-18
+     - 231
+
+Every read settled 2.4 ns after its edge at tt. At ss and sf the run stops before the transient (see below), so those corners have no wake figure yet.
+
+Known limits
+------------
+
+* At -40 C the bench finds no retention operating point of the whole macro within the shared gmin steps. At ss the matrix is singular at gmin 1e-20 at the stack node a_1217_47 of the retention flop, and at sf Newton iteration fails at 1e-20, 1e-19 and 1e-18. The cold runs therefore stop before the transient, as the cold retention runs do. At ss a gmin of 1e-16 converges with SLP held but puts VVDD at 0.953 V, while the design notes give about 0.46 V near the gmin floor, so no figure is taken from it.
+* The rails are judged at each read's rising edge. During a read the bit lines discharge into VVSS, which then rises by up to the figure vvss_highest_v before the footer pulls it back.
+* A run costs four to five minutes of CPU: about 50 s for the search, 25 s to load the whole macro and solve its retention point, and 180 to 190 s for the 355 ns transient. A cold run that finds no operating point stops after 1.5 to 4 minutes.
