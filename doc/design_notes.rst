@@ -123,7 +123,7 @@ Wake counted cells against their own rails
    The wake bench judged the cells after wake against VVDD and VVSS as it measured them at the end of the run, so a header that never turned on still counted 256 bits. The bench now reads every word through DOUT into capture flops and counts a bit only when both rails are within 5 % of VDD and VSS at its read's edge, and it judges the cells against VDD and VSS. tests/test_wake.py feeds it rails that never recover, which give 0 bits and a failed run.
 
 Failed wake operating points cost minutes
-   When Newton iteration fails, ngspice falls back to a transient op that starts from zero. On the whole macro at sf, -40 C that fallback took 9 to 12 minutes at each of gmin 1e-18 and 1e-17, and the wake run passed its 30-minute limit. The wake bench now turns gmin and source stepping off, stops at once on a singular matrix, and raises gmin no further than the shared steps allow (1e-18).
+   When Newton iteration fails, ngspice falls back to a transient op that starts from zero. On the whole macro at sf, -40 C that fallback took 9 to 12 minutes at each of gmin 1e-18 and 1e-17, and the wake run passed its 30-minute limit. The wake bench now turns gmin and source stepping off, ends ngspice as soon as the fallback starts and solves the next gmin in a fresh process, stops at once on a singular matrix, and raises gmin no further than the shared steps allow (1e-18). A cold run now stops after 1.5 to 4 minutes.
 
 Runs killed by stray processes
    A sign-off run stopped by hand left its retention scripts running, since each ngspice session sits in a process group of its own. They went on starting sessions beside the next run and the kernel killed processes of both for want of memory. Every process of a stopped run must be ended, by its working folder where the group is gone.

@@ -123,7 +123,7 @@ Every figure below comes from the schematic core with the kit cells extracted, o
      - none
      - none
      - 1, singular at 1e-20
-     - 91
+     - 88
    * - sf, 1.62 V, -40 C
      - none
      - none
