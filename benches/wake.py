@@ -1,9 +1,12 @@
-"""Wake bench: search on the nominal die, then wake from retention and read every word."""
+"""Wake bench"""
 
 import re
+import resource
 import subprocess
 import sys
+import threading
 import time
+from dataclasses import dataclass, field
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -16,26 +19,48 @@ from tools.run_search import SearchError  # noqa: E402
 
 MACRO = ROOT / "spice" / "sh_macro.spice"
 BITS = WORDS = 16
+PATTERN = 0
 PERIOD_NS = 20.0
 FIRST_EDGE_NS = 10.0
 EDGE_NS = 0.1
 SOURCE_OHMS = 100
 
-# RET falls 1 ns after the second rising edge; the next edge reads word 15, the critical
-# row, and the following edges read words 0 to 14
-RET_FALL_NS = FIRST_EDGE_NS + PERIOD_NS + 1.0
-READ_EDGE_NS = FIRST_EDGE_NS + 2 * PERIOD_NS
+# RET falls 1 ns after a rising edge, and the next edge carries the first read
+RET_FALL_NS = FIRST_EDGE_NS + 1.0
+FIRST_READ_NS = FIRST_EDGE_NS + PERIOD_NS
+
+# Word 15 first, then 0 to 14. Row parity alternates, so every DOUT bit of the
+# checkerboard flips on every read and each read shows its own edge
 READ_ORDER = [WORDS - 1] + list(range(WORDS - 1))
-STOP_NS = READ_EDGE_NS + (len(READ_ORDER) + 1) * PERIOD_NS + 10.0
+
+# A read's DOUT is captured on the next edge and Q is sampled this long after it
+SAMPLE_NS = 5.0
+
+# Rails count as restored within this share of VDD from VDD and VSS
+RAIL_SHARE = 0.05
+
+# Logic levels of DOUT and the capture flops' Q
+HIGH_SHARE, LOW_SHARE = 0.9, 0.1
+
 START_CHECK_NS = 1.0
-CHECK_NS = STOP_NS - 1.0
 
-# Rails must be back within this share of VDD before the cells are judged against VDD and VSS
-RAIL_BAND = 0.05
+# Solve the retention point by Newton iteration alone, since gmin and source stepping
+# can clear the retention flop
+NEWTON_LIMIT = 150
+SHORT_OPTRAN = "optran 1 0 0 0.02n 1n 0"
 
-# DOUT is sampled just before the next edge, the capture flop's Q 5 ns after it
-DOUT_SAMPLE_NS = PERIOD_NS - 1.0
-CAPTURE_SAMPLE_NS = PERIOD_NS + 5.0
+
+def read_edge(index):
+    return FIRST_READ_NS + index * PERIOD_NS
+
+
+def sample_time(index):
+    return read_edge(index) + PERIOD_NS + SAMPLE_NS
+
+
+EN_FALL_NS = read_edge(WORDS - 1) + 1.0
+CHECK_NS = sample_time(WORDS - 1)
+STOP_NS = CHECK_NS + 0.5
 
 
 class WakeError(RuntimeError):
@@ -49,44 +74,50 @@ def say(text):
     print(f"wake: [{time.monotonic() - START:6.1f} s] {text}", file=sys.stderr, flush=True)
 
 
-def word(address, pattern):
+def cpu_seconds():
+    """CPU time of this script and of the ngspice runs that it has waited for."""
+    return sum(resource.getrusage(who).ru_utime + resource.getrusage(who).ru_stime
+               for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
+
+
+def word(address, pattern=PATTERN):
     return sum(pattern_bit(address, bit, pattern) << bit for bit in range(BITS))
 
 
 def source(name, points):
     """A PWL input through the bench source impedance, points as (ns, share of vdd)."""
-    text = " ".join(f"{time:.3f}n {{{level}*vdd}}" for time, level in points)
+    text = " ".join(f"{at:.3f}n {{{level}*vdd}}" for at, level in points)
     return [f"v{name}_source {name}_source 0 pwl({text})", f"r{name}_source {name}_source {name} {SOURCE_OHMS}"]
 
 
-def step(level_before, level_after, at_ns):
-    return [(0.0, level_before), (at_ns, level_before), (at_ns + EDGE_NS, level_after)]
+def levels(first, changes):
+    """PWL points of a logic input that starts at first and moves at each (ns, level)."""
+    points, level = [(0.0, first)], first
+    for at, after in changes:
+        if after != level:
+            points += [(at, level), (at + EDGE_NS, after)]
+            level = after
+    return points
+
+
+def clock_edges():
+    count = int((STOP_NS - FIRST_EDGE_NS) // PERIOD_NS) + 1
+    return [FIRST_EDGE_NS + index * PERIOD_NS for index in range(count)]
 
 
 def clock():
     points = [(0.0, 0)]
-    edge = FIRST_EDGE_NS
-    while edge < STOP_NS + PERIOD_NS:
+    for edge in clock_edges():
         rise = edge - EDGE_NS / 2
         points += [(rise, 0), (rise + EDGE_NS, 1), (rise + PERIOD_NS / 2, 1), (rise + PERIOD_NS / 2 + EDGE_NS, 0)]
-        edge += PERIOD_NS
     return points
 
 
-def address_points(bit):
-    """Address bit for each read, changed 1 ns after the edge that took the previous address."""
-    points = [(0.0, READ_ORDER[0] >> bit & 1)]
-    for index, address in enumerate(READ_ORDER[1:]):
-        at = READ_EDGE_NS + index * PERIOD_NS + 1.0
-        points += [(at, points[-1][1]), (at + EDGE_NS, address >> bit & 1)]
-    return points
+def cell_nodes():
+    return [f"xmacro.xcore.{kind}_{row}_{bit}" for row in range(WORDS) for bit in range(BITS) for kind in ("q", "qb")]
 
 
-def read_edge(index):
-    return READ_EDGE_NS + index * PERIOD_NS
-
-
-def deck(die, code, rails, gmin, pattern=0):
+def deck(die, code, rails, gmin):
     """The whole macro held in retention at its DC state, then RET falls and every word is read."""
     vvdd, vvss = rails
     lines = [
@@ -94,7 +125,7 @@ def deck(die, code, rails, gmin, pattern=0):
         f".include {die.header}",
         f".include {die.netlist}",
         f".include {MACRO}",
-        f".option gmin={gmin:g} klu itl1=400",
+        f".option gmin={gmin:g} klu itl1={NEWTON_LIMIT}",
         "",
         "* supply",
         "vsupply vdd 0 {vdd}",
@@ -102,26 +133,31 @@ def deck(die, code, rails, gmin, pattern=0):
         "* inputs",
     ]
     lines += source("clk", clock())
-    lines += source("ret", step(1, 0, RET_FALL_NS))
-    lines += source("en", step(0, 1, RET_FALL_NS))
+    lines += source("ret", levels(1, [(RET_FALL_NS, 0)]))
+    lines += source("en", levels(0, [(RET_FALL_NS, 1), (EN_FALL_NS, 0)]))
     lines += source("we", [(0.0, 0)])
     for bit in range(4):
-        lines += source(f"addr{bit}", address_points(bit))
+        changes = [(read_edge(index) + 1.0, address >> bit & 1) for index, address in enumerate(READ_ORDER[1:])]
+        lines += source(f"addr{bit}", levels(READ_ORDER[0] >> bit & 1, changes))
     for bit in range(BITS):
         lines += source(f"din{bit}", [(0.0, 0)])
     for bit in range(3):
         lines += source(f"trim{bit}", [(0.0, code >> bit & 1)])
 
-    # macro and the capture flops that load DOUT
+    # macro and the capture flops on DOUT
     pins = " ".join(["clk", "en", "we"] + [f"addr{bit}" for bit in range(4)] + [f"din{bit}" for bit in range(BITS)]
                     + [f"dout{bit}" for bit in range(BITS)] + ["ret", "trim0", "trim1", "trim2", "vdd", "0"])
     lines += ["", f"xmacro {pins} sh_macro", "vcapture vddc 0 {vdd}"]
     lines += [f"xcapture{bit} clk dout{bit} 0 0 vddc vddc capture{bit} sky130_fd_sc_hd__dfxtp_1" for bit in range(BITS)]
 
-    # retention state: the pattern at its rails, the control flop set, DOUT opposite to the first read
-    lines += ["", "* retention state"]
-    lines += [".nodeset " + line[len(".nodeset "):].replace("v(", "v(xmacro.")
-              for line in lib.pattern_nodesets(pattern, vvdd, vvss)]
+    # hold the pattern at the retention rails
+    lines += ["", "* retention state", f".nodeset v(xmacro.vvdd)={vvdd:.4g} v(xmacro.vvss)={vvss:.4g}"]
+    for row in range(WORDS):
+        lines.append(".nodeset " + " ".join(
+            f"v(xmacro.xcore.q_{row}_{bit})={vvdd if pattern_bit(row, bit, PATTERN) else vvss:.4g}"
+            for bit in range(BITS)))
+
+    # seed the ladder, the mux and the retention flop
     guess = lib.ladder_guess(die.netlist, die.vdd)
     lines.append(".nodeset " + " ".join(f"v(xmacro.{tap})={volts:.4g}" for tap, volts in guess.items()))
     lines.append(f".nodeset v(xmacro.vgp)={guess[f'p{code}']:.4g} v(xmacro.vgn)={guess[f'n{code}']:.4g}")
@@ -129,83 +165,348 @@ def deck(die, code, rails, gmin, pattern=0):
     lines.append(".nodeset " + " ".join(f"v(xmacro.{lib.FLOP}.{node})={high if level else '0'}"
                                         for node, level in lib.FLOP_STATE.items()))
     lines.append(f".nodeset v(xmacro.xretctl.slpq)={high} v(xmacro.slp)={high} v(xmacro.slpb)=0")
+
+    # seed the input flops at their low inputs
     lines.append(".nodeset " + " ".join(f"v(xmacro.xctrl.{flop}.a_891_413)=0" for flop in lib.INPUT_FLOPS))
 
-    # Start each DOUT latch (cross-coupled NORs M and N, DOUT = not M) and capture flop opposite to the first read
-    first = word(READ_ORDER[0], pattern)
+    # Start each DOUT latch (NOR pair M and N, DOUT = not M) opposite to the first read so
+    # that every bit of it must cross, and each capture flop at that DOUT
+    first = word(READ_ORDER[0])
     for bit in range(BITS):
-        m = die.vdd if first >> bit & 1 else 0
+        m = die.vdd if first >> bit & 1 else 0.0
         lines.append(f".nodeset v(xmacro.xsense{bit}.m)={m:g} v(xmacro.xsense{bit}.n)={die.vdd - m:g} "
-                     f"v(dout{bit})={die.vdd - m:g} v(xcapture{bit}.a_891_413)={die.vdd - m:g}")
+                     f"v(xcapture{bit}.a_891_413)={die.vdd - m:g}")
 
-    # measures
-    lines += ["", ".control", f"tran 0.05n {STOP_NS:g}n 0 0.5n"]
-    lines.append(f"meas tran t_ret_fall when v(ret)={die.vdd / 2:g} fall=1")
-    lines.append(f"meas tran slp_start find v(xmacro.slp) at={START_CHECK_NS:g}n")
-    for bit in range(BITS):
-        edge = "rise" if first >> bit & 1 else "fall"
-        lines.append(f"meas tran t_dout{bit} when v(dout{bit})={die.vdd / 2:g} {edge}=1 from={READ_EDGE_NS:g}n")
-    for index in range(len(READ_ORDER)):
-        for bit in range(BITS):
-            lines.append(f"meas tran dout_{index}_{bit} find v(dout{bit}) at={read_edge(index) + DOUT_SAMPLE_NS:g}n")
-            lines.append(f"meas tran capture_{index}_{bit} find v(capture{bit}) "
-                         f"at={read_edge(index) + CAPTURE_SAMPLE_NS:g}n")
-    for when, tag in ((START_CHECK_NS, "start"), (CHECK_NS, "end")):
-        for row in range(WORDS):
-            for bit in range(BITS):
-                for kind in ("q", "qb"):
-                    node = f"xmacro.xcore.{kind}_{row}_{bit}"
-                    lines.append(f"meas tran {tag}_{kind}_{row}_{bit} find v({node}) at={when:g}n")
-        lines.append(f"meas tran {tag}_vvdd find v(xmacro.vvdd) at={when:g}n")
-        lines.append(f"meas tran {tag}_vvss find v(xmacro.vvss) at={when:g}n")
-    lines += ["quit", ".endc", ".end"]
+    lines.append(".end")
     return "\n".join(lines) + "\n"
 
 
-PRINTED = re.compile(r"^\s*([a-z_0-9]+)\s*=\s*([-+0-9.eE]+)(?:\s|$)", re.M)
+def saved():
+    vectors = ["v(ret)", "v(xmacro.slp)", "v(xmacro.slpb)", "v(xmacro.vvdd)", "v(xmacro.vvss)"]
+    vectors += [f"v(dout{bit})" for bit in range(BITS)] + [f"v(capture{bit})" for bit in range(BITS)]
+    vectors += [f"v({node})" for node in cell_nodes()]
+    return [f"save {' '.join(vectors[index:index + 16])}" for index in range(0, len(vectors), 16)]
+
+
+def transient(vdd):
+    return [f"tran 0.05n {STOP_NS:g}n 0 0.5n"] + measures(vdd)
+
+
+def measures(vdd):
+    half = vdd / 2
+    lines = [f"meas tran t_ret_fall when v(ret)={half:g} fall=1",
+             f"meas tran slp_start find v(xmacro.slp) at={START_CHECK_NS:g}n",
+             f"meas tran t_vvdd_back when v(xmacro.vvdd)={(1 - RAIL_SHARE) * vdd:g} rise=last "
+             f"from={RET_FALL_NS:g}n to={FIRST_READ_NS:g}n",
+             f"meas tran t_vvss_back when v(xmacro.vvss)={RAIL_SHARE * vdd:g} fall=last "
+             f"from={RET_FALL_NS:g}n to={FIRST_READ_NS:g}n"]
+
+    # each read: rails at its edge and over its cycle, DOUT edges, captured Q
+    for index, address in enumerate(READ_ORDER):
+        edge, expected = read_edge(index), word(address)
+        lines += [f"meas tran vvdd_read{index} find v(xmacro.vvdd) at={edge:g}n",
+                  f"meas tran vvss_read{index} find v(xmacro.vvss) at={edge:g}n",
+                  f"meas tran vvdd_low{index} min v(xmacro.vvdd) from={edge:g}n to={edge + PERIOD_NS:g}n",
+                  f"meas tran vvss_high{index} max v(xmacro.vvss) from={edge:g}n to={edge + PERIOD_NS:g}n"]
+        for bit in range(BITS):
+            direction = "rise" if expected >> bit & 1 else "fall"
+            lines += [f"meas tran t_dout{index}_{bit} when v(dout{bit})={half:g} {direction}=1 "
+                      f"from={edge:g}n to={edge + PERIOD_NS:g}n",
+                      f"meas tran q{index}_{bit} find v(capture{bit}) at={sample_time(index):g}n"]
+
+    # cells before and after wake
+    for when, tag in ((START_CHECK_NS, "start"), (CHECK_NS, "end")):
+        lines += [f"meas tran {tag}_vvdd find v(xmacro.vvdd) at={when:g}n",
+                  f"meas tran {tag}_vvss find v(xmacro.vvss) at={when:g}n"]
+        for node in cell_nodes():
+            lines.append(f"meas tran {tag}_{node.rsplit('.', 1)[1]} find v({node}) at={when:g}n")
+    return lines
+
+
+# Crossing measures may find no edge; every other measure must be printed
+OPTIONAL = re.compile(r"^t_dout\d+_\d+$|^t_vvdd_back$|^t_vvss_back$")
+MISSED = re.compile(r"^\s*error: measure\s+(\S+)\s+when\(when\)\s*:\s*out of interval\s*$", re.I | re.M)
+MISSED_TAIL = re.compile(r"^\s*meas tran (\S+) .* failed!\s*$", re.I | re.M)
 
 
 def parse(text):
-    return {name.lower(): float(value) for name, value in PRINTED.findall(text)}
+    """Measured values and the names of crossing measures that found no edge.
+
+    A measure that failed for any other reason, or any other error line, fails the run.
+    """
+    missed = {name.lower() for name in MISSED.findall(text)}
+    unexpected = sorted(name for name in missed if not OPTIONAL.match(name))
+    if unexpected:
+        raise WakeError(f"measures {', '.join(unexpected[:4])} found no value")
+    tails = {name.lower() for name in MISSED_TAIL.findall(text)}
+    if tails - missed:
+        raise WakeError(f"measures {', '.join(sorted(tails - missed)[:4])} failed")
+    kept = MISSED_TAIL.sub("", MISSED.sub("", text))
+    if lib.FATAL.search(kept):
+        raise WakeError(f"ngspice reported an error: {lib.FATAL.search(kept).group(0).strip()}")
+    values = lib.parse_printed(kept)
+    return {name: value for name, value in values.items() if name not in missed}, missed
 
 
-def run(die, code, rails, gmin):
-    """Run the wake transient at one gmin; a failed operating point fails the run."""
-    path = die.folder / "wake.sp"
-    path.write_text(deck(die, code, rails, gmin))
-    log = path.with_suffix(".log")
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=die.folder, stdout=handle,
-                              stderr=subprocess.STDOUT, env=lib.spice_environment(die))
-    text = log.read_text()
-    if lib.SINGULAR.search(text) or lib.FALLBACK.search(text):
-        raise WakeError(f"the retention operating point was singular or fell back to a transient op, see {log}")
-    if lib.FATAL.search(text) or done.returncode != 0:
-        raise WakeError(f"ngspice failed on {path.name}, see {log}")
-    return parse(text)
+def required():
+    names = ["t_ret_fall", "slp_start"]
+    for index in range(WORDS):
+        names += [f"vvdd_read{index}", f"vvss_read{index}", f"vvdd_low{index}", f"vvss_high{index}"]
+        names += [f"q{index}_{bit}" for bit in range(BITS)]
+    for tag in ("start", "end"):
+        names += [f"{tag}_vvdd", f"{tag}_vvss"]
+        names += [f"{tag}_{node.rsplit('.', 1)[1]}" for node in cell_nodes()]
+    return names
+
+
+@dataclass
+class Read:
+    word: int
+    edge_ns: float
+    rails_restored: bool
+    bits_correct: int
+    settled_ns: float | None
+
+    @property
+    def correct(self):
+        return self.rails_restored and self.bits_correct == BITS and self.settled_ns is not None
+
+
+@dataclass
+class Wake:
+    reads: list
+    t_ret_fall_ns: float
+    cells_intact: int
+    figures: dict = field(default_factory=dict)
+
+    @property
+    def bits_correct(self):
+        return sum(read.bits_correct for read in self.reads if read.rails_restored)
+
+    @property
+    def first_correct(self):
+        return next((read for read in self.reads if read.correct), None)
+
+    @property
+    def t_wake_ns(self):
+        read = self.first_correct
+        return None if read is None else read.settled_ns - self.t_ret_fall_ns
+
+
+def logic(volts, vdd):
+    """1, 0, or None for a level between the logic thresholds."""
+    if volts >= HIGH_SHARE * vdd:
+        return 1
+    if volts <= LOW_SHARE * vdd:
+        return 0
+    return None
+
+
+def rails_restored(vvdd, vvss, vdd):
+    return vvdd >= (1 - RAIL_SHARE) * vdd and vvss <= RAIL_SHARE * vdd
 
 
 def storage(values, tag):
-    return {f"{kind}_{row}_{bit}": values[f"{tag}_{kind}_{row}_{bit}"]
-            for row in range(WORDS) for bit in range(BITS) for kind in ("q", "qb")}
+    return {name: values[f"{tag}_{name}"] for name in (node.rsplit(".", 1)[1] for node in cell_nodes())}
 
 
-def cells_after_wake(nodes, vdd, vvdd, vvss, pattern=0):
-    """Cells holding their bit against VDD and VSS, or none while a rail is not back within 5% of VDD."""
-    if vvdd < (1 - RAIL_BAND) * vdd or vvss > RAIL_BAND * vdd:
-        return 0
-    return WORDS * BITS - len(failing_cells(nodes, pattern, vdd, 0.0, WORDS, BITS))
+def judge(values, vdd):
+    """Reads, bits and cells of one wake run from its measured values (seconds and volts).
 
+    A bit counts when its capture flop holds it and the rails were back within
+    RAIL_SHARE of VDD and VSS at its read's edge. A read is correct when all of its
+    bits count and every DOUT bit crossed the right way inside its cycle.
+    """
+    absent = [name for name in required() if name not in values]
+    if absent:
+        raise WakeError(f"no value for {', '.join(absent[:4])}{' and more' if len(absent) > 4 else ''}")
 
-def bits_read(values, vdd, pattern=0, prefix="dout"):
-    """Bits of every read that sit at their level, 0 below 10% and 1 above 90% of VDD."""
-    correct = 0
+    # retention state before RET falls
+    if logic(values["slp_start"], vdd) != 1:
+        raise WakeError(f"SLP at {values['slp_start']:.3f} V before wake, so the macro was not in retention")
+    try:
+        lost = failing_cells(storage(values, "start"), PATTERN, values["start_vvdd"], values["start_vvss"])
+    except IntactError as error:
+        raise WakeError(f"cells before wake: {error}") from None
+    if lost:
+        raise WakeError(f"{len(lost)} cells lost in the retention state before wake")
+
+    # each read through DOUT and the capture flops
+    reads = []
     for index, address in enumerate(READ_ORDER):
-        expected = word(address, pattern)
-        for bit in range(BITS):
-            level = values[f"{prefix}_{index}_{bit}"]
-            correct += level > 0.9 * vdd if expected >> bit & 1 else level < 0.1 * vdd
-    return correct
+        expected, edge = word(address), read_edge(index)
+        restored = rails_restored(values[f"vvdd_read{index}"], values[f"vvss_read{index}"], vdd)
+        correct = sum(logic(values[f"q{index}_{bit}"], vdd) == (expected >> bit & 1) for bit in range(BITS))
+        crossings = [values.get(f"t_dout{index}_{bit}") for bit in range(BITS)]
+        inside = all(time is not None and edge <= time * 1e9 <= edge + PERIOD_NS for time in crossings)
+        settled = max(time * 1e9 for time in crossings) if inside else None
+        reads.append(Read(address, edge, restored, correct, settled))
+
+    # cells against VDD and VSS after the reads
+    try:
+        cells = WORDS * BITS - len(failing_cells(storage(values, "end"), PATTERN, vdd, 0.0))
+    except IntactError as error:
+        raise WakeError(f"cells after wake: {error}") from None
+
+    wake = Wake(reads, values["t_ret_fall"] * 1e9, cells)
+    wake.figures = {
+        "vvdd_first_read_v": values["vvdd_read0"],
+        "vvss_first_read_v": values["vvss_read0"],
+        "vvdd_lowest_v": min(values[f"vvdd_low{index}"] for index in range(WORDS)),
+        "vvss_highest_v": max(values[f"vvss_high{index}"] for index in range(WORDS)),
+        "vvdd_after_wake_v": values["end_vvdd"],
+        "vvss_after_wake_v": values["end_vvss"],
+    }
+
+    # A rail inside its band at the first read with no entry into the band since RET fell
+    # was inside it all along, which happens to VVSS at low codes
+    if rails_restored(values["vvdd_read0"], values["vvss_read0"], vdd):
+        backs = [values.get(name, values["t_ret_fall"]) for name in ("t_vvdd_back", "t_vvss_back")]
+        wake.figures["t_rails_ns"] = max(backs) * 1e9 - wake.t_ret_fall_ns
+    return wake
+
+
+def report(wake):
+    """Figure lines of a judged run; a run with no correct read has no wake time and fails."""
+    lines = [f"wake_bits_correct = {wake.bits_correct}", f"reads_correct = {sum(read.correct for read in wake.reads)}",
+             f"cells_intact_after_wake = {wake.cells_intact}"]
+    lines += [f"{name} = {value:.6g}" for name, value in wake.figures.items()]
+    if "t_rails_ns" not in wake.figures:
+        lines.append("# VVDD or VVSS was not within 5% of its supply rail at the first read")
+    if wake.t_wake_ns is None:
+        return lines, "no read after wake gave its word through the capture flops with the rails restored"
+    return [f"t_wake_ns = {wake.t_wake_ns:.4f}"] + lines, None
+
+
+class Spice:
+    """One ngspice process in pipe mode on the wake deck."""
+
+    DONE = "@@wake done@@"
+
+    def __init__(self, die, path):
+        self.log = open(path.with_suffix(".log"), "w")
+        self.stopped = False
+        self.process = subprocess.Popen(
+            ["ngspice", "-p", path.name], cwd=die.folder, env=lib.spice_environment(die), text=True, bufsize=1,
+            stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+
+    def run(self, commands, stop=None):
+        """Send commands and return what ngspice printed; a line matching stop ends the process."""
+        # Write from a thread of its own, because ngspice fills its output pipe while the
+        # measures still wait in the input pipe, and one writer would then deadlock
+        text = "\n".join(commands + [f"echo {self.DONE}"]) + "\n"
+        writer = threading.Thread(target=self._write, args=(text,), daemon=True)
+        writer.start()
+        lines = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.log.write("".join(lines))
+                raise WakeError(f"ngspice ended early, see {self.log.name}")
+            if line.strip() == self.DONE:
+                break
+            lines.append(line)
+            if stop is not None and stop.search(line):
+                self.process.kill()
+                self.process.wait()
+                self.stopped = True
+                break
+        writer.join()
+        text = "".join(lines)
+        self.log.write(text)
+        self.log.flush()
+        return text
+
+    def _write(self, text):
+        try:
+            self.process.stdin.write(text)
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            pass
+
+    def close(self):
+        if self.process.poll() is None:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+            self.process.wait()
+        self.log.close()
+
+
+def retention_point(open_session, die, gmin):
+    """Lowest gmin from gmin up at which Newton iteration reaches retention with the control set.
+
+    open_session(gmin) gives a loaded session. Returns the session, still open for
+    the transient, and its gmin.
+    """
+    for value in [step for step in lib.GMIN_STEPS if step >= gmin]:
+        spice = open_session(value)
+        begin = time.monotonic()
+
+        # End the process once Newton iteration gives up. Its fallback transient op from
+        # zero took 9 to 12 minutes at -40 C, and its answer would be refused anyway
+        text = spice.run(["op", "print v(xmacro.slp) v(xmacro.vvdd) v(xmacro.vvss)"], stop=lib.FALLBACK)
+        spent = time.monotonic() - begin
+
+        # stop on a singular matrix, which at -40 C only a gmin that moves the rails mends
+        if lib.SINGULAR.search(text):
+            spice.close()
+            node = re.search(r"singular matrix:\s*check node (\S+)", text, re.I)
+            raise WakeError(f"singular matrix at gmin {value:g}{' at node ' + node.group(1) if node else ''}")
+        if spice.stopped:
+            spice.close()
+            say(f"gmin {value:g}: no operating point by Newton iteration ({spent:.0f} s)")
+            continue
+        if lib.FATAL.search(text):
+            spice.close()
+            raise WakeError(f"ngspice reported an error at the operating point, see {spice.log.name}")
+
+        # check the control held retention
+        values = lib.parse_printed(text)
+        if "v(xmacro.slp)" not in values:
+            spice.close()
+            raise WakeError(f"no SLP printed at the operating point, see {spice.log.name}")
+        if logic(values["v(xmacro.slp)"], die.vdd) != 1:
+            spice.close()
+            say(f"gmin {value:g}: the control left retention (SLP {values['v(xmacro.slp)']:.3f} V)")
+            continue
+        say(f"gmin {value:g}: VVDD {values['v(xmacro.vvdd)']:.4f} V, VVSS {values['v(xmacro.vvss)']:.4f} V "
+            f"({spent:.0f} s)")
+        return spice, value
+    raise WakeError("no gmin gives the retention operating point by Newton iteration")
+
+
+def run(die, code, rails, gmin):
+    """Solve the retention point, then run the wake transient from it in the same process."""
+    say(f"code {code}, rails guessed at {rails[0]:.3f} V and {rails[1]:.3f} V")
+
+    def open_session(value):
+        path = die.folder / f"wake_gmin{value:g}.sp"
+        path.write_text(deck(die, code, rails, value))
+        spice = Spice(die, path)
+        text = spice.run(saved() + [SHORT_OPTRAN])
+        if lib.FATAL.search(text):
+            spice.close()
+            raise WakeError(f"ngspice reported an error on loading {path.name}, see {spice.log.name}")
+        return spice
+
+    spice, gmin = retention_point(open_session, die, gmin)
+    try:
+        say(f"wake transient to {STOP_NS:g} ns")
+        begin = time.monotonic()
+        text = spice.run(transient(die.vdd))
+        say(f"transient took {time.monotonic() - begin:.0f} s")
+    finally:
+        spice.close()
+    if lib.FALLBACK.search(text) or lib.SINGULAR.search(text):
+        raise WakeError(f"the transient's own operating point failed at gmin {gmin:g}, see {spice.log.name}")
+    return parse(text), gmin
+
+
+def guess_rails(die, code, searched):
+    """Retention rails at the corner's supply from the searched point, moved with the taps."""
+    taps = lib.ladder_guess(die.netlist, lib.SEARCH_VDD)
+    scale = die.vdd / lib.SEARCH_VDD - 1
+    return searched.vvdd + taps[f"p{code}"] * scale, max(searched.vvss + taps[f"n{code}"] * scale, 0.0)
 
 
 def main():
@@ -214,55 +515,30 @@ def main():
     if die.seed:
         raise WakeError("the wake bench runs the nominal die only")
 
-    # search at the search conditions, then the retention rails at the corner
+    # search at the search conditions
     code, error, _, points = lib.search_die(die, log=say)
-    searched = points.get((code, 0))
-    session = lib.Session(die, 0, lib.GMIN_FLOOR, log=say, tag="_hold", first_code=code,
-                          guess=(searched.vvdd, searched.vvss) if searched else None)
-    try:
-        point, session = lib.solve_intact(session, code, say, near=searched)
-    finally:
-        session.close()
-    if point.failed:
-        raise WakeError(f"the kept code {code} loses {len(point.failed)} cells at {die.vdd} V, {die.temp} C")
+    searched = points.get((code, PATTERN))
+    if searched is None:
+        raise WakeError(f"the search solved no checkerboard point at the kept code {code}")
+    gmin = max(point.gmin for point in points.values())
 
-    # wake transient
-    values = run(die, code, (point.vvdd, point.vvss), point.gmin)
-    needed = ["t_ret_fall", "slp_start", "start_vvdd", "start_vvss", "end_vvdd", "end_vvss"]
-    needed += [f"t_dout{bit}" for bit in range(BITS)]
-    needed += [f"{kind}_{index}_{bit}" for kind in ("dout", "capture") for index in range(len(READ_ORDER))
-               for bit in range(BITS)]
-    absent = [name for name in needed if name not in values]
-    if absent:
-        raise WakeError(f"no measure for {', '.join(absent[:4])}")
+    # wake transient and its reads
+    (values, missed), gmin = run(die, code, guess_rails(die, code, searched), gmin)
+    if missed:
+        say(f"{len(missed)} DOUT or rail edges not found: {', '.join(sorted(missed)[:8])}")
+    wake = judge(values, die.vdd)
+    for index, read in enumerate(wake.reads):
+        settled = "no edge" if read.settled_ns is None else f"settled {read.settled_ns - read.edge_ns:.2f} ns"
+        say(f"read {index} word {read.word:2d}: {read.bits_correct} bits, {settled}, "
+            f"rails {'restored' if read.rails_restored else 'not restored'}")
 
-    # retention state before RET falls
-    if values["slp_start"] < 0.9 * die.vdd:
-        raise WakeError(f"SLP at {values['slp_start']:.3f} V before wake, so the macro was not in retention")
-    lost_before = failing_cells(storage(values, "start"), 0, values["start_vvdd"], values["start_vvss"])
-    if lost_before:
-        raise WakeError(f"{len(lost_before)} cells lost in the retention operating point before wake")
-
-    # first read, every word through DOUT and the capture flops, every cell against VDD and VSS
-    t_wake = max(values[f"t_dout{bit}"] for bit in range(BITS)) * 1e9 - values["t_ret_fall"] * 1e9
-    intact = cells_after_wake(storage(values, "end"), die.vdd, values["end_vvdd"], values["end_vvss"])
-    read = bits_read(values, die.vdd)
-    captured = bits_read(values, die.vdd, prefix="capture")
-
-    # a bit counts only if its cell holds it and both DOUT and the capture flop read it
-    print(f"t_wake_ns = {t_wake:.4f}")
-    print(f"wake_bits_correct = {min(intact, read, captured)}")
-    print(f"wake_cells_intact = {intact}")
-    print(f"wake_read_bits_correct = {read}")
-    print(f"wake_capture_bits_correct = {captured}")
-    print(f"trim_code = {code}")
-    print(f"trim_error = {error}")
-    print(f"vvdd_ret_v = {point.vvdd:.6g}")
-    print(f"vvss_ret_v = {point.vvss:.6g}")
-    print(f"vvdd_after_wake_v = {values['end_vvdd']:.6g}")
-    print(f"vvss_after_wake_v = {values['end_vvss']:.6g}")
-    print(f"gmin_used = {point.gmin:g}")
-    say("done")
+    lines, failure = report(wake)
+    lines += [f"trim_code = {code}", f"trim_error = {error}", f"vvdd_ret_v = {values['start_vvdd']:.6g}",
+              f"vvss_ret_v = {values['start_vvss']:.6g}", f"gmin_used = {gmin:g}"]
+    print("\n".join(lines), flush=True)
+    if failure:
+        raise WakeError(failure)
+    say(f"done, {cpu_seconds():.0f} s of CPU")
     return 0
 
 
@@ -270,5 +546,5 @@ if __name__ == "__main__":
     try:
         sys.exit(main())
     except (lib.RetentionError, WakeError, SearchError, IntactError) as failure:
-        say(f"failed: {failure}")
+        say(f"failed after {cpu_seconds():.0f} s of CPU: {failure}")
         sys.exit(1)

@@ -1,4 +1,4 @@
-"""Wake bench deck and judgement."""
+"""Wake bench: deck, measures and judgement"""
 
 import re
 
@@ -9,85 +9,282 @@ from benches import wake
 from tools.intact import pattern_bit
 
 VDD = 1.8
+RET_FALL_S = 11.05e-9
+ACCESS_NS = 2.0
 
 
 def die(tmp_path):
     return lib.Die(header=tmp_path / "header.spice", netlist=tmp_path / "cells.spice", folder=tmp_path,
-                   vdd=VDD, temp=-40.0)
+                   vdd=VDD, temp=27.0)
 
 
-def cells(vvdd, vvss, flipped=()):
-    nodes = {}
-    for row in range(wake.WORDS):
-        for bit in range(wake.BITS):
-            value = pattern_bit(row, bit, 0)
-            if (row, bit) in flipped:
-                value = 1 - value
-            nodes[f"q_{row}_{bit}"] = vvdd if value else vvss
-            nodes[f"qb_{row}_{bit}"] = vvss if value else vvdd
-    return nodes
-
-
-def test_first_word_is_the_checkerboard_of_row_15():
-    assert wake.word(15, 0) == 0x5555
-    assert wake.word(0, 0) == 0xAAAA
-    assert wake.word(15, 1) == 0xAAAA
-
-
-def test_every_word_is_read_once_starting_with_the_critical_row():
-    print("16 reads, word 15 first, each address once")
-    assert wake.READ_ORDER[0] == 15
-    assert sorted(wake.READ_ORDER) == list(range(16))
-    last_capture = wake.read_edge(len(wake.READ_ORDER) - 1) + wake.CAPTURE_SAMPLE_NS
-    assert last_capture < wake.STOP_NS
-
-
-def test_address_changes_after_the_edge_that_took_it():
-    points = wake.address_points(0)
-    changes = [time for time, _ in points[1::2]]
-    assert all((time - wake.READ_EDGE_NS) % wake.PERIOD_NS == pytest.approx(1.0) for time in changes)
-
-
-def test_cells_judged_against_vdd_and_vss():
-    print("cells on restored rails count; rails that never recover count nothing")
-    assert wake.cells_after_wake(cells(VDD, 0.0), VDD, VDD, 0.0) == 256
-    assert wake.cells_after_wake(cells(VDD, 0.0, [(2, 3)]), VDD, VDD, 0.0) == 255
-    # a header that never turns on: rails still at their retention values, cells on them
-    assert wake.cells_after_wake(cells(0.5, 0.05), VDD, 0.5, 0.05) == 0
-    # rails back but the cells still at the retention voltages fail against VDD
-    assert wake.cells_after_wake(cells(0.5, 0.05), VDD, VDD, 0.0) == 0
-    assert wake.cells_after_wake(cells(VDD, 0.0), VDD, VDD, 0.2) == 0
-
-
-def test_reads_count_levels_in_both_orders():
-    print("a bit high where 0 is expected, or low where 1 is, fails; mid-rail fails both ways")
-    values = {}
+def good_values(vdd=VDD, rails=(0.5, 0.05)):
+    """Measures of a clean wake: every read 2 ns after its edge, rails back, cells at VDD and VSS."""
+    values = {"t_ret_fall": RET_FALL_S, "slp_start": vdd}
+    for tag, (high, low) in (("start", rails), ("end", (vdd, 0.0))):
+        values[f"{tag}_vvdd"], values[f"{tag}_vvss"] = high, low
+        for row in range(wake.WORDS):
+            for bit in range(wake.BITS):
+                one = pattern_bit(row, bit, wake.PATTERN)
+                values[f"{tag}_q_{row}_{bit}"] = high if one else low
+                values[f"{tag}_qb_{row}_{bit}"] = low if one else high
     for index, address in enumerate(wake.READ_ORDER):
-        expected = wake.word(address, 0)
+        edge = wake.read_edge(index)
+        values[f"vvdd_read{index}"] = values[f"vvdd_low{index}"] = vdd
+        values[f"vvss_read{index}"] = values[f"vvss_high{index}"] = 0.0
         for bit in range(wake.BITS):
-            values[f"dout_{index}_{bit}"] = VDD if expected >> bit & 1 else 0.0
-    assert wake.bits_read(values, VDD) == 256
-    values["dout_0_0"] = VDD - values["dout_0_0"]
-    values["dout_3_1"] = VDD - values["dout_3_1"]
-    values["dout_5_5"] = VDD / 2
-    assert wake.bits_read(values, VDD) == 253
-    del values["dout_7_7"]
-    with pytest.raises(KeyError):
-        wake.bits_read(values, VDD)
+            values[f"t_dout{index}_{bit}"] = (edge + ACCESS_NS) * 1e-9
+            values[f"q{index}_{bit}"] = vdd if wake.word(address) >> bit & 1 else 0.0
+    values["t_vvdd_back"] = values["t_vvss_back"] = RET_FALL_S + 10e-9
+    return values
 
 
-def test_deck_holds_the_retention_state(tmp_path, monkeypatch):
+def figure(lines, name):
+    found = [float(line.split("=")[1]) for line in lines if line.startswith(f"{name} =")]
+    assert len(found) == 1, f"{name} printed {len(found)} times"
+    return found[0]
+
+
+def pwl_level(deck_text, name, at_ns):
+    """Share of VDD that the PWL source of an input holds at a time."""
+    points = re.search(rf"^v{name}_source {name}_source 0 pwl\((.*)\)$", deck_text, re.M)[1]
+    pairs = re.findall(r"([0-9.]+)n \{([0-9.]+)\*vdd\}", points)
+    level = None
+    for time, share in pairs:
+        if float(time) <= at_ns:
+            level = float(share)
+    return level
+
+
+def test_every_read_flips_every_dout_bit():
+    print("read order", wake.READ_ORDER)
+    assert sorted(wake.READ_ORDER) == list(range(wake.WORDS))
+    assert wake.READ_ORDER[0] == 15
+    assert wake.word(15) == 0x5555 and wake.word(0) == 0xAAAA
+    for before, after in zip(wake.READ_ORDER, wake.READ_ORDER[1:]):
+        assert wake.word(before) ^ wake.word(after) == 0xFFFF, (before, after)
+
+
+def test_deck_reads_every_word_once_after_ret_falls(tmp_path, monkeypatch):
     monkeypatch.setattr(lib, "ladder_guess", lambda netlist, vdd: {f"{side}{k}": 0.1 * k for side in "pn" for k in range(8)})
     text = wake.deck(die(tmp_path), 2, (0.6, 0.05), 1e-20)
-    first = wake.word(wake.READ_ORDER[0], 0)
+
+    # check RET, EN and the address at each read edge
+    assert pwl_level(text, "ret", wake.RET_FALL_NS - 0.5) == 1
+    assert pwl_level(text, "ret", wake.RET_FALL_NS + 0.5) == 0
+    assert pwl_level(text, "en", wake.RET_FALL_NS - 0.5) == 0
+    for index, address in enumerate(wake.READ_ORDER):
+        edge = wake.read_edge(index)
+        assert wake.RET_FALL_NS < edge
+        assert pwl_level(text, "en", edge) == 1
+        read = sum(int(pwl_level(text, f"addr{bit}", edge)) << bit for bit in range(4))
+        assert read == address, f"read {index}"
+    assert pwl_level(text, "en", wake.read_edge(wake.WORDS)) == 0
+    print("RET falls at", wake.RET_FALL_NS, "ns, reads at", [wake.read_edge(k) for k in range(wake.WORDS)])
+
+    # check the first read's edge and the capture samples
+    edges_before = [edge for edge in wake.clock_edges() if edge < wake.RET_FALL_NS]
+    assert edges_before and 0 < wake.RET_FALL_NS - edges_before[-1] <= 1.0
+    assert wake.read_edge(0) in wake.clock_edges()
+    assert wake.read_edge(0) - wake.RET_FALL_NS < wake.PERIOD_NS
+    assert wake.sample_time(wake.WORDS - 1) <= wake.CHECK_NS < wake.STOP_NS
+
+    # check the DOUT latches start opposite to the first read
+    first = wake.word(wake.READ_ORDER[0])
     for bit in range(wake.BITS):
         m = float(re.search(rf"v\(xmacro\.xsense{bit}\.m\)=(\S+)", text)[1])
         assert (m > 1.0) == bool(first >> bit & 1), f"bit {bit}"
     assert "v(xmacro.vgp)=0.2" in text
-    assert "v(xmacro.xretctl.xflop.a_1108_47)=1.8" in text
-    assert "v(xmacro.xcore.q_0_1)=0.6" in text
+    assert "v(xmacro.xretctl.xflop.a_1108_47)=1.8" in text and "#" not in text.split("nodeset", 1)[1]
+
+    # check every judged measure is in the deck
+    measured = set(re.findall(r"^meas tran (\S+) ", "\n".join(wake.transient(VDD)), re.M))
+    assert set(wake.required()) <= measured
+    assert {f"t_dout{index}_{bit}" for index in range(wake.WORDS) for bit in range(wake.BITS)} <= measured
 
 
-def test_ret_falls_just_after_an_edge_and_the_read_rides_the_next():
-    assert 0 < wake.RET_FALL_NS - (wake.FIRST_EDGE_NS + wake.PERIOD_NS) <= 1.0
-    assert wake.READ_EDGE_NS - wake.RET_FALL_NS < wake.PERIOD_NS
+def test_clean_wake_counts_every_bit():
+    found = wake.judge(good_values(), VDD)
+    lines, failure = wake.report(found)
+    print("\n".join(lines))
+    assert failure is None
+    assert figure(lines, "wake_bits_correct") == 256
+    assert figure(lines, "reads_correct") == 16
+    assert figure(lines, "cells_intact_after_wake") == 256
+    assert figure(lines, "t_wake_ns") == pytest.approx(wake.read_edge(0) + ACCESS_NS - RET_FALL_S * 1e9)
+    assert figure(lines, "t_wake_ns") == pytest.approx(20.95)
+    assert figure(lines, "t_rails_ns") == pytest.approx(10.0)
+
+
+def test_rails_that_never_recover_count_no_bit():
+    values = good_values()
+    for index in range(wake.WORDS):
+        values[f"vvdd_read{index}"], values[f"vvss_read{index}"] = 0.5, 0.05
+    for name in ("t_vvdd_back", "t_vvss_back"):
+        del values[name]
+    found = wake.judge(values, VDD)
+    lines, failure = wake.report(found)
+    print("\n".join(lines), "\n", failure)
+    assert figure(lines, "wake_bits_correct") == 0
+    assert figure(lines, "reads_correct") == 0
+    assert failure and "t_wake_ns = " not in "\n".join(lines)
+    assert any("not within 5%" in line for line in lines)
+
+
+def test_vvss_inside_its_band_all_along_gives_the_vvdd_time():
+    values = good_values()
+    del values["t_vvss_back"]
+    values["t_vvdd_back"] = RET_FALL_S + 8e-9
+    found = wake.judge(values, VDD)
+    print("rails back after", found.figures["t_rails_ns"], "ns")
+    assert found.figures["t_rails_ns"] == pytest.approx(8.0)
+    values["t_vvss_back"] = RET_FALL_S + 11e-9
+    assert wake.judge(values, VDD).figures["t_rails_ns"] == pytest.approx(11.0)
+
+
+def test_cells_at_the_retention_rails_fail_against_vdd_and_vss():
+    values = good_values()
+    for row in range(wake.WORDS):
+        for bit in range(wake.BITS):
+            one = pattern_bit(row, bit, wake.PATTERN)
+            values[f"end_q_{row}_{bit}"], values[f"end_qb_{row}_{bit}"] = (0.5, 0.05) if one else (0.05, 0.5)
+    found = wake.judge(values, VDD)
+    print("cells intact against VDD and VSS:", found.cells_intact)
+    assert found.cells_intact == 0
+
+
+def test_one_vvss_just_outside_five_percent_drops_that_read():
+    values = good_values()
+    values["vvss_read0"] = 0.051 * VDD
+    values["vvdd_read3"] = 0.949 * VDD
+    found = wake.judge(values, VDD)
+    print("bits", found.bits_correct, "first correct word", found.first_correct.word)
+    assert found.bits_correct == 256 - 32
+    assert found.first_correct is found.reads[1]
+    assert found.t_wake_ns == pytest.approx(wake.read_edge(1) + ACCESS_NS - RET_FALL_S * 1e9)
+
+
+def test_stuck_dout_bit_fails_the_run():
+    values = good_values()
+    for index in range(wake.WORDS):
+        del values[f"t_dout{index}_7"]
+        values[f"q{index}_7"] = 0.0
+    found = wake.judge(values, VDD)
+    lines, failure = wake.report(found)
+    print("\n".join(lines), "\n", failure)
+    assert figure(lines, "wake_bits_correct") == 256 - 8
+    assert figure(lines, "reads_correct") == 0
+    assert failure is not None
+
+
+def test_late_first_read_moves_the_wake_to_the_next_word():
+    values = good_values()
+    values["t_dout0_3"] = (wake.read_edge(1) + 0.5) * 1e-9
+    values["q0_3"] = VDD * 0.5
+    found = wake.judge(values, VDD)
+    print("late first read:", found.bits_correct, found.t_wake_ns)
+    assert found.bits_correct == 255
+    assert found.t_wake_ns == pytest.approx(wake.read_edge(1) + ACCESS_NS - RET_FALL_S * 1e9)
+
+
+def test_missing_measure_fails():
+    for name in ("q3_5", "vvss_read9", "end_qb_15_15", "t_ret_fall", "slp_start"):
+        values = good_values()
+        del values[name]
+        with pytest.raises(wake.WakeError, match=name):
+            wake.judge(values, VDD)
+        print("missing", name, "fails")
+
+
+def test_retention_state_not_held_fails():
+    values = good_values()
+    values["slp_start"] = 0.0
+    with pytest.raises(wake.WakeError, match="not in retention"):
+        wake.judge(values, VDD)
+    values = good_values()
+    values["start_q_0_1"], values["start_qb_0_1"] = 0.05, 0.5
+    with pytest.raises(wake.WakeError, match="1 cells lost"):
+        wake.judge(values, VDD)
+
+
+LOG = """No. of Data Rows : 7512
+t_ret_fall          =  3.105000e-08
+Error: measure  t_dout0_7  when(WHEN) : out of interval
+ meas tran t_dout0_7 when v(dout7)=0.9 rise=1 from=50n to=70n failed!
+q0_7                =  1.200000e-03
+vvdd_low0           =  1.790000e+00 at=  5.100000e-08
+"""
+
+
+def test_log_without_an_edge_marks_only_that_crossing():
+    values, missed = wake.parse(LOG)
+    print(values, missed)
+    assert missed == {"t_dout0_7"}
+    assert values == {"t_ret_fall": 3.105e-08, "q0_7": 1.2e-03, "vvdd_low0": 1.79}
+
+
+def test_log_with_a_failed_find_or_another_error_fails():
+    failed_find = LOG + "Error: measure  q3_5  find(AT) : out of interval\n meas tran q3_5 find v(capture5) at=1n failed!\n"
+    with pytest.raises(wake.WakeError, match="q3_5"):
+        wake.parse(failed_find)
+    no_vector = LOG + "Error: measure  t_dout1_1  when(WHEN) : no such vector as 'v(dout1)'\n"
+    with pytest.raises(wake.WakeError):
+        wake.parse(no_vector)
+    stale = LOG + "t_dout0_7           =  5.200000e-08\n"
+    values, missed = wake.parse(stale)
+    assert "t_dout0_7" not in values, "a value printed under a failed measure must not stand"
+
+
+class FakeSpice:
+    """Answers one operating point with a canned log."""
+
+    def __init__(self, answer, opened):
+        self.answer, self.stopped, self.closed = answer, False, False
+        self.log = type("Log", (), {"name": "fake.log"})()
+        opened.append(self)
+
+    def run(self, commands, stop=None):
+        if stop is not None and stop.search(self.answer):
+            self.stopped = True
+        return self.answer
+
+    def close(self):
+        self.closed = True
+
+
+def sessions(*answers):
+    """open_session for retention_point, one canned log per gmin, and the list of sessions opened."""
+    opened, queue = [], list(answers)
+    return (lambda gmin: FakeSpice(queue.pop(0), opened)), opened
+
+
+SOLVED = "v(xmacro.slp) = 1.8\nv(xmacro.vvdd) = 0.50\nv(xmacro.vvss) = 0.05\n"
+FELL_BACK = "Note: Transient op started\n"
+CORNER = lib.Die(header=None, netlist=None, folder=None, vdd=VDD, temp=-40.0)
+
+
+def test_operating_point_moves_gmin_up_after_a_transient_op():
+    open_session, opened = sessions(FELL_BACK, SOLVED)
+    spice, gmin = wake.retention_point(open_session, CORNER, 1e-20)
+    print("gmin used", gmin, "sessions", len(opened))
+    assert gmin == 1e-19 and spice is opened[1]
+    assert opened[0].stopped and opened[0].closed and not opened[1].closed
+
+
+def test_operating_point_refuses_a_cleared_control_and_a_singular_matrix():
+    cleared = SOLVED.replace("slp) = 1.8", "slp) = 0.0")
+    open_session, opened = sessions(cleared, SOLVED)
+    assert wake.retention_point(open_session, CORNER, 1e-20)[1] == 1e-19
+    assert opened[0].closed
+
+    singular = "Warning: singular matrix:  check node xmacro.xretctl.xflop.a_1217_47\n" + FELL_BACK
+    open_session, opened = sessions(singular, SOLVED)
+    with pytest.raises(wake.WakeError, match="a_1217_47"):
+        wake.retention_point(open_session, CORNER, 1e-20)
+    assert len(opened) == 1 and opened[0].closed
+
+    open_session, opened = sessions(*[FELL_BACK] * len(lib.GMIN_STEPS))
+    with pytest.raises(wake.WakeError, match="no gmin"):
+        wake.retention_point(open_session, CORNER, 1e-20)
+    assert all(spice.closed for spice in opened)
+    print("cleared control, singular matrix and no Newton point handled")
