@@ -42,8 +42,9 @@ def hold(die, code, points, pattern, kind, extra=None):
                           kind=kind)
     try:
         point, session = lib.solve_intact(session, code, say, near=searched)
+        how = f"relaxed for {session.relax_stop:g} s" if point.relaxed else "Newton iteration"
         say(f"at the corner ({kind}), code {code} pattern {pattern}: VVDD {point.vvdd:.4f} V, "
-            f"VVSS {point.vvss:.4f} V, {len(point.failed)} cells lost, gmin {point.gmin:g}")
+            f"VVSS {point.vvss:.4f} V, {len(point.failed)} cells lost, gmin {point.gmin:g}, {how}")
         if point.failed:
             raise lib.RetentionError(f"the kept code {code} loses {len(point.failed)} cells of pattern {pattern} "
                                      f"at {die.vdd} V, {die.temp} C")
@@ -153,6 +154,7 @@ def main():
         ("vclamp_share", lib.follower_share(vclamp, probes["header"])),
         ("gclamp_share", lib.follower_share(probes["gclamp"], probes["footer"])),
         ("gmin_used", gmin),
+        ("relaxed_holds", sum(point.relaxed for point in holds.values())),
     ]
     if macro is not None:
         figures += [("i_macro_vdd_ua", macro["supply"] * 1e6), ("i_macro_vss_ua", sum(macro["vss"].values()) * 1e6)]

@@ -46,6 +46,27 @@ RELTOL = 1e-5
 VNTOL = 1e-4
 ITERATIONS = 400
 
+# Below 0 C Newton iteration finds no operating point at the gmin floor from any start
+# tried, and gmin stepping clears the control flop. Points there relax instead, by
+# ngspice's transient op from the nodeset state. The rails settle within seconds at sf
+# and ss, -40 C: 10, 100 and 1000 s of relaxation agree within 0.1 mV. Longer steps
+# than a thousandth of the stop make the transient slower, not faster
+RELAX_BELOW_C = 0.0
+RELAX_STOP_S = 100.0
+RELAX_STEPS = 1000
+SETTLED = re.compile(r"transient op finished successfully", re.I)
+
+
+def relaxes(die):
+    """Whether the die's operating points relax rather than solve by Newton iteration."""
+    return die.temp < RELAX_BELOW_C
+
+
+def relaxation_command(stop=RELAX_STOP_S):
+    """ngspice command that makes the next op a transient from the nodeset state to stop seconds."""
+    return f"optran 1 0 0 {stop / RELAX_STEPS:g} {stop:g} 0"
+
+
 # Bench source impedance on every driven input
 SOURCE_OHMS = 1000
 
@@ -179,6 +200,7 @@ class OperatingPoint:
     values: dict
     failed: list = field(default_factory=list)
     reseeded: bool = False
+    relaxed: bool = False
 
     @property
     def vvdd(self):
@@ -477,6 +499,7 @@ class Session:
     def __init__(self, die, pattern, gmin, log=print, retention=True, guess=None, tag="", first_code=7,
                  kind="array"):
         self.die, self.pattern, self.gmin, self.say = die, pattern, gmin, log
+        self.relax, self.relax_stop = relaxes(die), None
         self.retention, self.first_code, self.kind = retention, first_code, kind
         self.name = f"{'retention' if retention else 'ungated'}_{kind}_pattern{pattern}{tag}"
         self.path = die.folder / f"{self.name}.sp"
@@ -492,6 +515,8 @@ class Session:
         self.code = None
         self.run(["save " + " ".join(RAILS + TAPS + self.logic + self.ammeters + list(PROBES.values())
                                      + storage_nodes())])
+        if self.relax:
+            self.set_relaxation(RELAX_STOP_S)
 
     def run(self, commands, check=True):
         """Send commands and return what ngspice printed for them."""
@@ -539,12 +564,16 @@ class Session:
         self.run([f"option gmin={gmin:g}"])
         self.gmin = gmin
 
+    def set_relaxation(self, stop):
+        self.run([relaxation_command(stop)])
+        self.relax_stop = stop
+
     def operating_point(self):
         """Solve the operating point and check the control, the ladder and the periphery."""
         vectors = RAILS + TAPS + self.logic + storage_nodes()
         text = self.run(["op"] + _print_lines(vectors), check=False)
         name = f"{self.name}, code {self.code}"
-        values = judge_point(self.die, text, vectors, self.retention, name, self.gmin, self.log.name)
+        values = judge_point(self.die, text, vectors, self.retention, name, self.gmin, self.log.name, self.relax)
         check_periphery(self.die, values, name, self.held_low, self.latched)
         return values
 
@@ -553,19 +582,26 @@ class Session:
         return currents(self, code)
 
 
-def judge_point(die, text, vectors, retention, name, gmin, log="the log"):
+def judge_point(die, text, vectors, retention, name, gmin, log="the log", relaxed=False):
     """Values of an operating point's log, or the error that voids it.
+
+    A relaxed point must finish its transient op. Its start may warn of a
+    singular matrix at the cold stack node, which the transient's own
+    capacitance then removes, so that warning does not void it.
 
     ngspice's fallback to a transient op is no convergence, which a larger
     gmin may mend. A singular matrix fails at once: at -40 C the stack node
     of the retention flop's slave latch is singular at every gmin that leaves
     the rails alone, and each try costs a minute.
     """
-    if SINGULAR.search(text):
+    if relaxed:
+        if not SETTLED.search(text):
+            raise NoConvergence(f"{name}: the relaxation did not finish at gmin {gmin:g}")
+    elif SINGULAR.search(text):
         node = re.search(r"singular matrix:\s*check node (\S+)", text, re.I)
         where = f" at node {node.group(1)}" if node else ""
         raise Singular(f"{name}: singular matrix{where} at gmin {gmin:g}")
-    if FALLBACK.search(text):
+    elif FALLBACK.search(text):
         raise NoConvergence(f"{name}: Newton iteration failed at gmin {gmin:g} and ngspice fell back to a "
                             "transient op")
     if FATAL.search(text):
@@ -632,7 +668,8 @@ def solve(session, code):
             if not larger:
                 raise
             session.set_gmin(larger[0])
-    return OperatingPoint(code, session.pattern, session.gmin, values, lost_cells(values, session.pattern, code))
+    return OperatingPoint(code, session.pattern, session.gmin, values, lost_cells(values, session.pattern, code),
+                          relaxed=getattr(session, "relax", False))
 
 
 def lost_cells(values, pattern, code):
@@ -802,7 +839,10 @@ def currents(session, code):
         commands.append(f"meas tran end_{node} find v({node}) at={TRAN_STOP_NS}n")
     commands.append(f"wrdata {storage} " + " ".join(storage_nodes()))
     text = session.run(commands, check=False)
-    if FALLBACK.search(text) or SINGULAR.search(text):
+    if getattr(session, "relax", False):
+        if not SETTLED.search(text):
+            raise NoConvergence(f"{name}: the transient's operating point did not relax")
+    elif FALLBACK.search(text) or SINGULAR.search(text):
         raise NoConvergence(f"{name}: the transient's operating point was singular or fell back to a transient op")
     if FATAL.search(text):
         raise RetentionError(f"{name}: ngspice reported an error, see {session.log.name}")

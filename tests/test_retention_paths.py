@@ -58,6 +58,33 @@ def test_singular_matrix_fails_and_names_the_node():
     assert not issubclass(lib.Singular, lib.NoConvergence)
 
 
+def test_relaxed_point_must_finish_its_transient():
+    print("a relaxed point stands only when its transient op finished; a singular start does not void it")
+    settled = "Warning: singular matrix:  check node xretctl.xflop.a_1217_47\nNote: Transient op started\n" \
+              "Note: Transient op finished successfully\n"
+    values = lib.judge_point(FakeDie, log_text(point_values(), settled), VECTORS, True, "relaxed", 1e-20, relaxed=True)
+    assert values["v(vvss)"] == pytest.approx(RAIL_LOW)
+    with pytest.raises(lib.NoConvergence, match="did not finish"):
+        lib.judge_point(FakeDie, log_text(point_values(), "Note: Transient op started\n"), VECTORS, True, "unfinished",
+                        1e-20, relaxed=True)
+    with pytest.raises(lib.ControlLost):
+        lib.judge_point(FakeDie, log_text(point_values(slp=0.0, slpb=VDD), settled), VECTORS, True, "cleared", 1e-20,
+                        relaxed=True)
+
+
+def test_relaxation_below_zero_celsius_only():
+    print("dice below 0 C relax for 100 s in steps of 0.1 s, the others solve by Newton")
+
+    class Cold:
+        temp = -40.0
+
+    class Warm:
+        temp = 27.0
+
+    assert lib.relaxes(Cold) and not lib.relaxes(Warm)
+    assert lib.relaxation_command(100.0) == "optran 1 0 0 0.1 100 0"
+
+
 def test_lost_control_both_ways():
     print("SLP low in retention, or high with RET low, is lost control; gmin stepping is named")
     with pytest.raises(lib.ControlLost, match="after gmin stepping"):
