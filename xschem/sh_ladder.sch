@@ -6,7 +6,8 @@ S {}
 E {}
 T {Trim ladder, res_xhigh_po string from VDD to VSS} -60 -360 0 0 0.3 0.3 {}
 T {14 Mohm in all gives 0.17 uA at ff, 1.98 V, res low as simulated, 0.21 uA with the kit tc1 and tc2 that ngspice drops} 40 -160 0 0 0.15 0.15 {}
-T {Taps are fractions of VDD. VGP sets the cell voltage, 150 to 170 mV a code at 1.8 V and 27 C. VGN stays near VSS and falls 1% of VDD a code, because the cells hold best with VVSS low, where the leaky pfets get the most reverse body bias} -60 -330 0 0 0.15 0.15 {}
+T {Taps are fractions of VDD. VGP sets the cell voltage. VGN stays near VSS and falls 1% of VDD a code, because the cells hold best with VVSS low, where the leaky pfets get the most reverse body bias} -60 -330 0 0 0.15 0.15 {}
+T {R9 puts code 1 at 0.195 VDD, 0.31 V above code 0 at 1.62 V. A die searched at 125 C that keeps code 1 loses about 0.12 V of cell voltage at sf, -40 C, as VVSS rises, and the wide step leaves it about 100 mV of hold SNM there. Codes 2 to 7 step 0.11 to 0.14 VDD (R10 to R15), at least 140 mV of cell voltage at 1.62 V} 600 -110 0 0 0.15 0.15 {}
 C {iopin.sym} -300 -250 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -300 -220 0 0 {name=p2 lab=VSS}
 C {opin.sym} -300 -190 0 0 {name=p3 lab=P0}
@@ -61,7 +62,7 @@ C {sky130_fd_pr/res_xhigh_po_0p35.sym} 400 -40 0 0 {name=R8 L=19.0 model=res_xhi
 C {lab_pin.sym} 400 -70 0 0 {name=l25 lab=N0}
 C {lab_pin.sym} 400 -10 0 0 {name=l26 lab=N1}
 C {lab_pin.sym} 380 -40 0 0 {name=l27 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 600 -40 0 0 {name=R9 L=48.6 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 600 -40 0 0 {name=R9 L=218.2 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 600 -70 0 0 {name=l28 lab=P1}
 C {lab_pin.sym} 600 -10 0 0 {name=l29 lab=N0}
 C {lab_pin.sym} 580 -40 0 0 {name=l30 lab=VSS}
@@ -89,7 +90,7 @@ C {sky130_fd_pr/res_xhigh_po_0p35.sym} 600 120 0 0 {name=R15 L=267.6 model=res_x
 C {lab_pin.sym} 600 90 0 0 {name=l46 lab=P7}
 C {lab_pin.sym} 600 150 0 0 {name=l47 lab=P6}
 C {lab_pin.sym} 580 120 0 0 {name=l48 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 800 120 0 0 {name=R16 L=337.9 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 800 120 0 0 {name=R16 L=168.3 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 800 90 0 0 {name=l49 lab=VDD}
 C {lab_pin.sym} 800 150 0 0 {name=l50 lab=P7}
 C {lab_pin.sym} 780 120 0 0 {name=l51 lab=VSS}
