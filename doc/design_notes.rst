@@ -87,7 +87,7 @@ Control flop cleared at ss, 125 C
    Once the search moved to 1.62 V and 125 C, Newton iteration failed at ss and fs from the deck's starting guesses, and gmin stepping then walked the retention control flop into its cleared state at every gmin. A starting guess for the mux outputs VGP and VGN, taken from the ladder's resistor lengths, lets Newton converge directly at every code.
 
 Singular matrix at -40 C
-   At ss, -40 C and gmin 1e-20, a stack node inside the retention control flop with both of its devices off left the matrix singular for some mismatch dice, and the bench stopped on ngspice's warning. Such a point is now solved again at the next larger gmin, as a point that fell back to a transient op is, and the bench prints the gmin that it used.
+   At ss, -40 C and gmin 1e-20, a stack node inside the retention control flop with both of its devices off left the matrix singular for some mismatch dice, and the bench stopped on ngspice's warning. Solving such a point again at the next larger gmin only moved the failure, so a singular matrix now stops a Newton point at once, and points below 0 C relax instead (see the note on the cold operating point below).
 
 Nodesets scale with the whole deck
    A nodeset makes ngspice clear the node's matrix row on every iteration until the first convergence, by a search of every node of the deck. On the whole macro (12,670 equations) the 256 cell nodesets raised an iteration from 24 to 160 ms, and an operating point took 12 to 28 s. The search therefore runs on the array deck (about 6,800 equations), and each cell gets one nodeset, on Q, which gave the same rails to 1 uV as Q and QB together in 45 % less time.
@@ -102,10 +102,18 @@ Whole macro failed at fs
    At fs, 1.98 V, 125 C the whole macro's operating point at code 3 fell to gmin stepping, which cleared the control flop, both from the searched rails and after seeding the code's own state. The array deck converged at once. The holds, the currents and the search therefore run on the array deck, and the whole macro runs at ff alone, for its supply current, where it must hold the array deck's rails within 1 mV.
 
 Cold operating point singular with extracted kit cells
-   Not fixed. Since the kit cells moved to their extracted layout, the stack node a_1217_47 of the retention flop's slave latch (X1 passing a high to it, X24 off) is singular at -40 C at gmin 1e-20 and 1e-19 on the ss nominal die, and Newton iteration fails there up to 1e-16 (array and macro decks, KLU). Sparse with pivtol = 1e-30 is not singular there but still falls to gmin stepping, which clears the flop. A gmin of 1e-15 converges and moves VVDD at code 1 from about 0.46 to 0.96 V. A DC sweep of the temperature from 125 C held the state down to 70 C and then jumped to every cell metastable. With the flop's outputs from a source the array deck converges at -40 C only from a good guess of the rails (0.55 V and 0.10 V gave VVDD 0.465 V and VVSS 0.058 V at ss, code 1), while 0.46/0.055 and 0.50/0.03 put every cell on its metastable point. The bench fails a cold die whose lower gmin decade gives no answer, as the gmin bound requires, so ss and sf do not sign off yet.
+   Since the kit cells moved to their extracted layout, Newton iteration finds no retention point at -40 C and gmin 1e-20. At ss the stack node a_1217_47 of the retention flop's slave latch (X1 passing a high to it, X24 off) leaves the matrix singular, and at sf Newton iteration fails and ngspice falls back to gmin stepping, which clears the flop or puts every cell on its metastable point. These did not mend it, on the array deck at code 1:
+
+   * reltol 1e-5 with vntol 0.1 mV and itl1 = 400 (kept, since 0.1 mV is a tenth of the gmin bound);
+   * sh_retctl solved alone from 1e-18 down a decade at a time, and every node of it given to the array deck as a nodeset (sf still failed at 1e-20, and at ss the control alone landed cleared at 1e-19);
+   * a DC sweep of the temperature from 125 C, each point starting from the last (held to -25 C, then Newton iteration failed at -30 C);
+   * a transient with ``uic`` from every node of the 125 C solution, since the kit devices' internal body nodes take no initial condition, start at 0 V and forward-bias the pfet junctions, which flipped the cells;
+   * in earlier runs on the array and macro decks, pivtol = 1e-24, Sparse with pivtol = 1e-30, and a larger gmin (1e-15 moved VVDD by 0.5 V).
+
+   What worked is ngspice's transient op from the nodeset state, run long enough to settle (``optran 1 0 0 0.1 100 0``, 100 s in steps of 0.1 s). The capacitance of each node keeps the matrix well conditioned on the way, and the end state is a DC solution once nothing moves. On the sf nominal die at code 1 and 1e-20 it gave VVDD 0.5399 V and VVSS 0.2036 V with the pattern and the flop held, against 0.5399 V and 0.2034 V from Newton iteration at 1e-19, and 10, 100 and 1000 s agreed within 0.07 mV. It costs about 2,400 iterations (24 s) whatever the step, since longer steps need more iterations each. The retention bench now relaxes every point of a die below 0 C this way at gmin 1e-20, checks it one decade lower in the same way, and prints relaxed_holds.
 
 Cold rails sit closer together
-   Not fixed. The plan expected the rails to drift outward at -40 C. At sf, code 1, VVSS sits at 0.203 V cold against 0.078 V at the 125 C search, so the cell has 0.355 V and the nominal die only 51 mV of hold SNM. The code found hot is therefore one step short cold at sf, and retention_hold_snm is open until the tap spacing or the guard is reworked.
+   The plan expected the rails to drift outward at -40 C, but the gclamp (lvt pfet near Vsg = 0) loses current faster with temperature than the array that it sinks, so VVSS rises. At sf, code 1, VVSS sat at 0.204 V cold against 0.080 V at the 125 C search, the cell had 0.336 V, and the nominal die only 51 mV of hold SNM, so the guard step found hot was short cold. Code 1 now sits at 0.195 VDD instead of 0.106 VDD (R9 of sh_ladder longer and R16 shorter, total unchanged), which gives a 0.31 V first step at 1.62 V. The taps above move up with it and keep their steps. The gclamp gate on VSS and a VGN that tracks the lvt threshold were not taken, because the first gives less (about 73 mV at sf by estimate) and the second adds a block to the always-on path. A first try at 0.18 VDD gave a 0.428 V cold cell at sf, short of the 100 mV aimed at.
 
 Benches
 -------
