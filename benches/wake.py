@@ -1,5 +1,6 @@
 """Wake bench"""
 
+import os
 import re
 import resource
 import subprocess
@@ -45,9 +46,17 @@ HIGH_SHARE, LOW_SHARE = 0.9, 0.1
 START_CHECK_NS = 1.0
 
 # Solve the retention point by Newton iteration alone, since gmin and source stepping
-# can clear the retention flop
+# can clear the retention flop. At -40 C 400 iterations failed where 150 did, so the
+# lower limit keeps a failed gmin decade short
 NEWTON_LIMIT = 150
+
+# At -40 C the stack nodes between off devices carry about 1e-20 S, and Newton iteration
+# moves them by tens of microvolts to the end, so they never meet the default 1 uV
+VNTOL = 1e-4
 SHORT_OPTRAN = "optran 1 0 0 0.02n 1n 0"
+
+# ngspice prints this once the transient's own operating point has converged
+SOLVED = re.compile(r"^\s*Initial Transient Solution", re.M)
 
 
 def read_edge(index):
@@ -117,15 +126,20 @@ def cell_nodes():
     return [f"xmacro.xcore.{kind}_{row}_{bit}" for row in range(WORDS) for bit in range(BITS) for kind in ("q", "qb")]
 
 
-def deck(die, code, rails, gmin):
-    """The whole macro held in retention at its DC state, then RET falls and every word is read."""
-    vvdd, vvss = rails
+def deck(die, code, reference, control, gmin):
+    """The whole macro held in retention at its DC state, then RET falls and every word is read.
+
+    reference is the kept code's point on the array deck at the corner, whose
+    rails, cells, taps and mux outputs seed the macro. control maps nodes of
+    sh_retctl, named as in the array deck, to their voltages.
+    """
+    values = reference.values
     lines = [
         f"* wake from retention, code {code}",
         f".include {die.header}",
         f".include {die.netlist}",
         f".include {MACRO}",
-        f".option gmin={gmin:g} klu itl1={NEWTON_LIMIT}",
+        f".option gmin={gmin:g} vntol={VNTOL:g} klu itl1={NEWTON_LIMIT}",
         "",
         "* supply",
         "vsupply vdd 0 {vdd}",
@@ -150,35 +164,40 @@ def deck(die, code, rails, gmin):
     lines += ["", f"xmacro {pins} sh_macro", "vcapture vddc 0 {vdd}"]
     lines += [f"xcapture{bit} clk dout{bit} 0 0 vddc vddc capture{bit} sky130_fd_sc_hd__dfxtp_1" for bit in range(BITS)]
 
-    # hold the pattern at the retention rails
-    lines += ["", "* retention state", f".nodeset v(xmacro.vvdd)={vvdd:.4g} v(xmacro.vvss)={vvss:.4g}"]
-    for row in range(WORDS):
-        lines.append(".nodeset " + " ".join(
-            f"v(xmacro.xcore.q_{row}_{bit})={vvdd if pattern_bit(row, bit, PATTERN) else vvss:.4g}"
-            for bit in range(BITS)))
+    # rails, cells, taps and mux outputs as the array deck solved them
+    lines += ["", "* retention state of the array deck"]
+    array = {"vvdd": reference.vvdd, "vvss": reference.vvss, "vgp": values["v(vgp)"], "vgn": values["v(vgn)"]}
+    array.update({tap[2:-1]: values[tap] for tap in lib.TAPS})
+    array.update({f"xcore.q_{row}_{bit}": values[f"v(xcore.q_{row}_{bit})"]
+                  for row in range(WORDS) for bit in range(BITS)})
+    lines += nodesets(array)
 
-    # seed the ladder, the mux and the retention flop
-    guess = lib.ladder_guess(die.netlist, die.vdd)
-    lines.append(".nodeset " + " ".join(f"v(xmacro.{tap})={volts:.4g}" for tap, volts in guess.items()))
-    lines.append(f".nodeset v(xmacro.vgp)={guess[f'p{code}']:.4g} v(xmacro.vgn)={guess[f'n{code}']:.4g}")
-    high = f"{die.vdd:g}"
-    lines.append(".nodeset " + " ".join(f"v(xmacro.{lib.FLOP}.{node})={high if level else '0'}"
-                                        for node, level in lib.FLOP_STATE.items()))
-    lines.append(f".nodeset v(xmacro.xretctl.slpq)={high} v(xmacro.slp)={high} v(xmacro.slpb)=0")
+    # retention state of the control
+    lines += ["", "* retention control"]
+    lines += nodesets(control)
 
     # seed the input flops at their low inputs
     lines.append(".nodeset " + " ".join(f"v(xmacro.xctrl.{flop}.a_891_413)=0" for flop in lib.INPUT_FLOPS))
 
     # Start each DOUT latch (NOR pair M and N, DOUT = not M) opposite to the first read so
-    # that every bit of it must cross, and each capture flop at that DOUT
+    # that every bit of it must cross
     first = word(READ_ORDER[0])
     for bit in range(BITS):
         m = die.vdd if first >> bit & 1 else 0.0
-        lines.append(f".nodeset v(xmacro.xsense{bit}.m)={m:g} v(xmacro.xsense{bit}.n)={die.vdd - m:g} "
-                     f"v(xcapture{bit}.a_891_413)={die.vdd - m:g}")
+        lines.append(f".nodeset v(xmacro.xsense{bit}.m)={m:g} v(xmacro.xsense{bit}.n)={die.vdd - m:g}")
+
+    # Seed every capture flop's slave at 0. A slave at 1 leaves its stack node between two
+    # off devices, which made the matrix singular at -40 C
+    lines.append(".nodeset " + " ".join(f"v(xcapture{bit}.a_891_413)=0" for bit in range(BITS)))
 
     lines.append(".end")
     return "\n".join(lines) + "\n"
+
+
+def nodesets(volts, per_line=8):
+    """.nodeset lines for nodes named inside the macro."""
+    items = [f"v(xmacro.{node})={value:.7g}" for node, value in volts.items()]
+    return [".nodeset " + " ".join(items[index:index + per_line]) for index in range(0, len(items), per_line)]
 
 
 def saved():
@@ -195,6 +214,8 @@ def transient(vdd):
 def measures(vdd):
     half = vdd / 2
     lines = [f"meas tran t_ret_fall when v(ret)={half:g} fall=1",
+             "meas tran op_vvdd find v(xmacro.vvdd) at=0",
+             "meas tran op_vvss find v(xmacro.vvss) at=0",
              f"meas tran slp_start find v(xmacro.slp) at={START_CHECK_NS:g}n",
              f"meas tran t_vvdd_back when v(xmacro.vvdd)={(1 - RAIL_SHARE) * vdd:g} rise=last "
              f"from={RET_FALL_NS:g}n to={FIRST_READ_NS:g}n",
@@ -249,7 +270,7 @@ def parse(text):
 
 
 def required():
-    names = ["t_ret_fall", "slp_start"]
+    names = ["t_ret_fall", "op_vvdd", "op_vvss", "slp_start"]
     for index in range(WORDS):
         names += [f"vvdd_read{index}", f"vvss_read{index}", f"vvdd_low{index}", f"vvss_high{index}"]
         names += [f"q{index}_{bit}" for bit in range(BITS)]
@@ -386,12 +407,25 @@ class Spice:
     def __init__(self, die, path):
         self.log = open(path.with_suffix(".log"), "w")
         self.stopped = False
+        self.marked = None
         self.process = subprocess.Popen(
             ["ngspice", "-p", path.name], cwd=die.folder, env=lib.spice_environment(die), text=True, bufsize=1,
             stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
 
-    def run(self, commands, stop=None):
-        """Send commands and return what ngspice printed; a line matching stop ends the process."""
+    def cpu(self):
+        """CPU seconds of the ngspice process so far, or None where /proc is not there."""
+        try:
+            fields = Path(f"/proc/{self.process.pid}/stat").read_text().rsplit(")", 1)[1].split()
+        except OSError:
+            return None
+        return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
+    def run(self, commands, stop=None, mark=None):
+        """Send commands and return what ngspice printed.
+
+        A line matching stop ends the process. The first line matching mark
+        records the process's CPU time in marked.
+        """
         # Write from a thread of its own, because ngspice fills its output pipe while the
         # measures still wait in the input pipe, and one writer would then deadlock
         text = "\n".join(commands + [f"echo {self.DONE}"]) + "\n"
@@ -406,6 +440,8 @@ class Spice:
             if line.strip() == self.DONE:
                 break
             lines.append(line)
+            if mark is not None and self.marked is None and mark.search(line):
+                self.marked = self.cpu()
             if stop is not None and stop.search(line):
                 self.process.kill()
                 self.process.wait()
@@ -432,81 +468,112 @@ class Spice:
         self.log.close()
 
 
-def retention_point(open_session, die, gmin):
-    """Lowest gmin from gmin up at which Newton iteration reaches retention with the control set.
+@dataclass
+class Cost:
+    """CPU seconds of one wake deck in ngspice, by phase."""
 
-    open_session(gmin) gives a loaded session. Returns the session, still open for
-    the transient, and its gmin.
+    gmin: float
+    setup: float | None = None
+    operating_point: float | None = None
+    transient: float | None = None
+
+    def describe(self):
+        parts = [f"{name.replace('_', ' ')} {value:.0f} s" for name, value in
+                 (("setup", self.setup), ("operating_point", self.operating_point), ("transient", self.transient))
+                 if value is not None]
+        return f"gmin {self.gmin:g}: " + (", ".join(parts) if parts else "no CPU figures")
+
+
+def wake_transient(open_session, die, gmin, relax=False):
+    """The wake transient at the lowest gmin from gmin up whose operating point ngspice reaches.
+
+    open_session(gmin) gives a loaded session. The transient's own operating
+    point is the retention state, so no separate op is run. Where relax is
+    set, that point is ngspice's transient op from the nodeset state and must
+    finish, and Newton iteration's failure before it is expected. Returns the
+    printed text, the gmin and the CPU cost of every deck tried.
     """
+    costs = []
     for value in [step for step in lib.GMIN_STEPS if step >= gmin]:
         spice = open_session(value)
-        begin = time.monotonic()
+        cost = Cost(value, setup=spice.cpu())
+        costs.append(cost)
 
         # End the process once Newton iteration gives up. Its fallback transient op from
         # zero took 9 to 12 minutes at -40 C, and its answer would be refused anyway
-        text = spice.run(["op", "print v(xmacro.slp) v(xmacro.vvdd) v(xmacro.vvss)"], stop=lib.FALLBACK)
-        spent = time.monotonic() - begin
+        try:
+            text = spice.run(transient(die.vdd), stop=None if relax else lib.FALLBACK, mark=SOLVED)
+            if spice.marked is not None and cost.setup is not None:
+                cost.operating_point = spice.marked - cost.setup
+                end = spice.cpu()
+                cost.transient = None if end is None else end - spice.marked
+        finally:
+            spice.close()
+        say(cost.describe())
+
+        if relax:
+            if lib.SETTLED.search(text):
+                return text, value, costs
+            say(f"gmin {value:g}: the relaxation did not finish")
+            continue
 
         # stop on a singular matrix, which at -40 C only a gmin that moves the rails mends
         if lib.SINGULAR.search(text):
-            spice.close()
             node = re.search(r"singular matrix:\s*check node (\S+)", text, re.I)
             raise WakeError(f"singular matrix at gmin {value:g}{' at node ' + node.group(1) if node else ''}")
         if spice.stopped:
-            spice.close()
-            say(f"gmin {value:g}: no operating point by Newton iteration ({spent:.0f} s)")
+            say(f"gmin {value:g}: no operating point by Newton iteration")
             continue
-        if lib.FATAL.search(text):
-            spice.close()
-            raise WakeError(f"ngspice reported an error at the operating point, see {spice.log.name}")
-
-        # check the control held retention
-        values = lib.parse_printed(text)
-        if "v(xmacro.slp)" not in values:
-            spice.close()
-            raise WakeError(f"no SLP printed at the operating point, see {spice.log.name}")
-        if logic(values["v(xmacro.slp)"], die.vdd) != 1:
-            spice.close()
-            say(f"gmin {value:g}: the control left retention (SLP {values['v(xmacro.slp)']:.3f} V)")
-            continue
-        say(f"gmin {value:g}: VVDD {values['v(xmacro.vvdd)']:.4f} V, VVSS {values['v(xmacro.vvss)']:.4f} V "
-            f"({spent:.0f} s)")
-        return spice, value
-    raise WakeError("no gmin gives the retention operating point by Newton iteration")
+        return text, value, costs
+    raise WakeError("no gmin gives the retention operating point")
 
 
-def run(die, code, rails, gmin):
-    """Solve the retention point, then run the wake transient from it in the same process."""
-    say(f"code {code}, rails guessed at {rails[0]:.3f} V and {rails[1]:.3f} V")
+def check_reference(values, reference, limit=lib.GMIN_SHIFT_LIMIT_V):
+    """Largest rail difference, in volts, between the macro's retention state and the array deck's.
+
+    The macro drives its own control and periphery, and must hold the rails
+    that the retention bench solves on the array deck.
+    """
+    shift = max(abs(values["op_vvdd"] - reference.vvdd), abs(values["op_vvss"] - reference.vvss))
+    if shift > limit:
+        raise WakeError(f"the macro holds the rails at {values['op_vvdd']:.4f} and {values['op_vvss']:.4f} V, "
+                        f"the array deck at {reference.vvdd:.4f} and {reference.vvss:.4f} V")
+    return shift
+
+
+def run(die, code, reference, control):
+    """The wake transient from the retention state, its parsed measures, gmin and costs."""
+    say(f"code {code}, array deck rails {reference.vvdd:.4f} V and {reference.vvss:.4f} V at gmin {reference.gmin:g}")
+
+    # Below 0 C the retention state relaxes by ngspice's transient op, as on the array deck
+    relax = lib.relaxes(die)
 
     def open_session(value):
         path = die.folder / f"wake_gmin{value:g}.sp"
-        path.write_text(deck(die, code, rails, value))
+        path.write_text(deck(die, code, reference, control, value))
         spice = Spice(die, path)
-        text = spice.run(saved() + [SHORT_OPTRAN])
+        text = spice.run(saved() + [lib.relaxation_command() if relax else SHORT_OPTRAN])
         if lib.FATAL.search(text):
             spice.close()
             raise WakeError(f"ngspice reported an error on loading {path.name}, see {spice.log.name}")
         return spice
 
-    spice, gmin = retention_point(open_session, die, gmin)
+    say(f"wake transient to {STOP_NS:g} ns")
+    text, gmin, costs = wake_transient(open_session, die, reference.gmin, relax)
+    return parse(text), gmin, costs
+
+
+def reference_point(die, code, searched):
+    """The kept code on the array deck at the corner, solved as the retention bench holds it."""
+    session = lib.Session(die, PATTERN, lib.GMIN_FLOOR, log=say, guess=(searched.vvdd, searched.vvss),
+                          tag="_wake", first_code=code, kind="array")
     try:
-        say(f"wake transient to {STOP_NS:g} ns")
-        begin = time.monotonic()
-        text = spice.run(transient(die.vdd))
-        say(f"transient took {time.monotonic() - begin:.0f} s")
+        point, session = lib.solve_intact(session, code, say, near=searched)
     finally:
-        spice.close()
-    if lib.FALLBACK.search(text) or lib.SINGULAR.search(text):
-        raise WakeError(f"the transient's own operating point failed at gmin {gmin:g}, see {spice.log.name}")
-    return parse(text), gmin
-
-
-def guess_rails(die, code, searched):
-    """Retention rails at the corner's supply from the searched point, moved with the taps."""
-    taps = lib.ladder_guess(die.netlist, lib.SEARCH_VDD)
-    scale = die.vdd / lib.SEARCH_VDD - 1
-    return searched.vvdd + taps[f"p{code}"] * scale, max(searched.vvss + taps[f"n{code}"] * scale, 0.0)
+        session.close()
+    if point.failed:
+        raise WakeError(f"the array deck loses {len(point.failed)} cells at code {code} at the corner")
+    return point
 
 
 def main():
@@ -516,14 +583,20 @@ def main():
         raise WakeError("the wake bench runs the nominal die only")
 
     # search at the search conditions
+    begin = cpu_seconds()
     code, error, _, points = lib.search_die(die, log=say)
     searched = points.get((code, PATTERN))
     if searched is None:
         raise WakeError(f"the search solved no checkerboard point at the kept code {code}")
-    gmin = max(point.gmin for point in points.values())
+
+    # the kept code on the array deck at the corner
+    reference = reference_point(die, code, searched)
+    control = lib.flop_levels(die.vdd)
+    say(f"search and array deck took {cpu_seconds() - begin:.0f} s of CPU")
 
     # wake transient and its reads
-    (values, missed), gmin = run(die, code, guess_rails(die, code, searched), gmin)
+    (values, missed), gmin, costs = run(die, code, reference, control)
+    shift = check_reference(values, reference)
     if missed:
         say(f"{len(missed)} DOUT or rail edges not found: {', '.join(sorted(missed)[:8])}")
     wake = judge(values, die.vdd)
@@ -533,8 +606,9 @@ def main():
             f"rails {'restored' if read.rails_restored else 'not restored'}")
 
     lines, failure = report(wake)
-    lines += [f"trim_code = {code}", f"trim_error = {error}", f"vvdd_ret_v = {values['start_vvdd']:.6g}",
-              f"vvss_ret_v = {values['start_vvss']:.6g}", f"gmin_used = {gmin:g}"]
+    lines += [f"trim_code = {code}", f"trim_error = {error}", f"vvdd_ret_v = {values['op_vvdd']:.6g}",
+              f"vvss_ret_v = {values['op_vvss']:.6g}", f"array_rail_shift_mv = {shift * 1e3:.4g}",
+              f"gmin_used = {gmin:g}", f"gmin_array = {reference.gmin:g}"]
     print("\n".join(lines), flush=True)
     if failure:
         raise WakeError(failure)

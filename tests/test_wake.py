@@ -20,7 +20,7 @@ def die(tmp_path):
 
 def good_values(vdd=VDD, rails=(0.5, 0.05)):
     """Measures of a clean wake: every read 2 ns after its edge, rails back, cells at VDD and VSS."""
-    values = {"t_ret_fall": RET_FALL_S, "slp_start": vdd}
+    values = {"t_ret_fall": RET_FALL_S, "slp_start": vdd, "op_vvdd": rails[0], "op_vvss": rails[1]}
     for tag, (high, low) in (("start", rails), ("end", (vdd, 0.0))):
         values[f"{tag}_vvdd"], values[f"{tag}_vvss"] = high, low
         for row in range(wake.WORDS):
@@ -65,9 +65,21 @@ def test_every_read_flips_every_dout_bit():
         assert wake.word(before) ^ wake.word(after) == 0xFFFF, (before, after)
 
 
-def test_deck_reads_every_word_once_after_ret_falls(tmp_path, monkeypatch):
-    monkeypatch.setattr(lib, "ladder_guess", lambda netlist, vdd: {f"{side}{k}": 0.1 * k for side in "pn" for k in range(8)})
-    text = wake.deck(die(tmp_path), 2, (0.6, 0.05), 1e-20)
+def reference(vvdd=0.6, vvss=0.05, gmin=1e-20):
+    """An array-deck point of the checkerboard with every value the wake deck reads."""
+    values = {"v(vvdd)": vvdd, "v(vvss)": vvss, "v(vgp)": 0.2, "v(vgn)": 0.1}
+    values.update({tap: 0.01 * index for index, tap in enumerate(lib.TAPS)})
+    for row in range(wake.WORDS):
+        for bit in range(wake.BITS):
+            values[f"v(xcore.q_{row}_{bit})"] = vvdd - 0.003 if pattern_bit(row, bit, wake.PATTERN) else vvss
+    return lib.OperatingPoint(2, wake.PATTERN, gmin, values)
+
+
+CONTROL = {"xretctl.xflop.a_1108_47": 1.8, "xretctl.xflop.a_1217_47": 1.31, "slp": 1.8, "slpb": 4e-10}
+
+
+def test_deck_reads_every_word_once_after_ret_falls(tmp_path):
+    text = wake.deck(die(tmp_path), 2, reference(), CONTROL, 1e-20)
 
     # check RET, EN and the address at each read edge
     assert pwl_level(text, "ret", wake.RET_FALL_NS - 0.5) == 1
@@ -94,13 +106,56 @@ def test_deck_reads_every_word_once_after_ret_falls(tmp_path, monkeypatch):
     for bit in range(wake.BITS):
         m = float(re.search(rf"v\(xmacro\.xsense{bit}\.m\)=(\S+)", text)[1])
         assert (m > 1.0) == bool(first >> bit & 1), f"bit {bit}"
-    assert "v(xmacro.vgp)=0.2" in text
-    assert "v(xmacro.xretctl.xflop.a_1108_47)=1.8" in text and "#" not in text.split("nodeset", 1)[1]
+    assert "#" not in text.split("nodeset", 1)[1]
 
     # check every judged measure is in the deck
     measured = set(re.findall(r"^meas tran (\S+) ", "\n".join(wake.transient(VDD)), re.M))
     assert set(wake.required()) <= measured
     assert {f"t_dout{index}_{bit}" for index in range(wake.WORDS) for bit in range(wake.BITS)} <= measured
+
+
+def nodeset_values(text):
+    return {node: float(value) for node, value in re.findall(r"v\(([^)]+)\)=(\S+)",
+                                                              "\n".join(re.findall(r"^\.nodeset .*$", text, re.M)))}
+
+
+def test_deck_starts_from_the_array_deck_and_the_control_alone(tmp_path):
+    point = reference(0.5399, 0.2037)
+    seeded = nodeset_values(wake.deck(die(tmp_path), 1, point, CONTROL, 1e-20))
+    print(len(seeded), "nodesets")
+
+    # rails, every cell, taps and mux outputs as the array deck solved them
+    assert seeded["xmacro.vvdd"] == pytest.approx(0.5399) and seeded["xmacro.vvss"] == pytest.approx(0.2037)
+    for row in range(wake.WORDS):
+        for bit in range(wake.BITS):
+            assert seeded[f"xmacro.xcore.q_{row}_{bit}"] == pytest.approx(point.values[f"v(xcore.q_{row}_{bit})"])
+    assert seeded["xmacro.vgp"] == 0.2 and seeded["xmacro.vgn"] == 0.1
+    assert all(seeded[f"xmacro.{tap[2:-1]}"] == pytest.approx(point.values[tap]) for tap in lib.TAPS)
+
+    # every node of the control, inside the macro
+    for node, volts in CONTROL.items():
+        assert seeded[f"xmacro.{node}"] == pytest.approx(volts)
+    assert not any(node.startswith("xretctl") or node in ("slp", "slpb") for node in seeded)
+
+    # capture flops' slaves at 0, whatever DOUT starts at
+    assert all(seeded[f"xcapture{bit}.a_891_413"] == 0 for bit in range(wake.BITS))
+
+
+def test_deck_refuses_an_array_point_without_its_cells(tmp_path):
+    point = reference()
+    del point.values["v(xcore.q_7_3)"]
+    with pytest.raises(KeyError):
+        wake.deck(die(tmp_path), 1, point, CONTROL, 1e-20)
+
+
+def test_macro_rails_must_agree_with_the_array_deck():
+    point = reference(0.5399, 0.2037)
+    values = {"op_vvdd": 0.5399 + 0.0009, "op_vvss": 0.2037 - 0.0004}
+    assert wake.check_reference(values, point) == pytest.approx(0.0009)
+    values["op_vvss"] = 0.2037 + 0.0011
+    with pytest.raises(wake.WakeError, match="array deck"):
+        wake.check_reference(values, point)
+    print("macro within 1 mV of the array deck passes, 1.1 mV off fails")
 
 
 def test_clean_wake_counts_every_bit():
@@ -188,7 +243,7 @@ def test_late_first_read_moves_the_wake_to_the_next_word():
 
 
 def test_missing_measure_fails():
-    for name in ("q3_5", "vvss_read9", "end_qb_15_15", "t_ret_fall", "slp_start"):
+    for name in ("q3_5", "vvss_read9", "end_qb_15_15", "t_ret_fall", "slp_start", "op_vvss"):
         values = good_values()
         del values[name]
         with pytest.raises(wake.WakeError, match=name):
@@ -236,16 +291,21 @@ def test_log_with_a_failed_find_or_another_error_fails():
 
 
 class FakeSpice:
-    """Answers one operating point with a canned log."""
+    """Answers one wake transient with a canned log."""
 
     def __init__(self, answer, opened):
-        self.answer, self.stopped, self.closed = answer, False, False
+        self.answer, self.stopped, self.closed, self.marked = answer, False, False, None
         self.log = type("Log", (), {"name": "fake.log"})()
         opened.append(self)
 
-    def run(self, commands, stop=None):
+    def cpu(self):
+        return 10.0 if self.marked is None else 40.0
+
+    def run(self, commands, stop=None, mark=None):
         if stop is not None and stop.search(self.answer):
             self.stopped = True
+        elif mark is not None and mark.search(self.answer):
+            self.marked = 25.0
         return self.answer
 
     def close(self):
@@ -253,38 +313,36 @@ class FakeSpice:
 
 
 def sessions(*answers):
-    """open_session for retention_point, one canned log per gmin, and the list of sessions opened."""
+    """open_session for wake_transient, one canned log per gmin, and the list of sessions opened."""
     opened, queue = [], list(answers)
     return (lambda gmin: FakeSpice(queue.pop(0), opened)), opened
 
 
-SOLVED = "v(xmacro.slp) = 1.8\nv(xmacro.vvdd) = 0.50\nv(xmacro.vvss) = 0.05\n"
+SOLVED = "Initial Transient Solution\nop_vvdd = 0.50\nop_vvss = 0.05\n"
 FELL_BACK = "Note: Transient op started\n"
 CORNER = lib.Die(header=None, netlist=None, folder=None, vdd=VDD, temp=-40.0)
 
 
-def test_operating_point_moves_gmin_up_after_a_transient_op():
+def test_transient_moves_gmin_up_after_a_transient_op():
     open_session, opened = sessions(FELL_BACK, SOLVED)
-    spice, gmin = wake.retention_point(open_session, CORNER, 1e-20)
-    print("gmin used", gmin, "sessions", len(opened))
-    assert gmin == 1e-19 and spice is opened[1]
-    assert opened[0].stopped and opened[0].closed and not opened[1].closed
+    text, gmin, costs = wake.wake_transient(open_session, CORNER, 1e-20)
+    print("gmin used", gmin, "sessions", len(opened), [cost.describe() for cost in costs])
+    assert gmin == 1e-19 and text == SOLVED
+    assert opened[0].stopped and all(spice.closed for spice in opened)
+    assert [cost.gmin for cost in costs] == [1e-20, 1e-19]
+    assert costs[0].operating_point is None
+    assert (costs[1].setup, costs[1].operating_point, costs[1].transient) == (10.0, 15.0, 15.0)
 
 
-def test_operating_point_refuses_a_cleared_control_and_a_singular_matrix():
-    cleared = SOLVED.replace("slp) = 1.8", "slp) = 0.0")
-    open_session, opened = sessions(cleared, SOLVED)
-    assert wake.retention_point(open_session, CORNER, 1e-20)[1] == 1e-19
-    assert opened[0].closed
-
+def test_transient_stops_on_a_singular_matrix_and_after_the_last_gmin():
     singular = "Warning: singular matrix:  check node xmacro.xretctl.xflop.a_1217_47\n" + FELL_BACK
     open_session, opened = sessions(singular, SOLVED)
     with pytest.raises(wake.WakeError, match="a_1217_47"):
-        wake.retention_point(open_session, CORNER, 1e-20)
+        wake.wake_transient(open_session, CORNER, 1e-20)
     assert len(opened) == 1 and opened[0].closed
 
     open_session, opened = sessions(*[FELL_BACK] * len(lib.GMIN_STEPS))
     with pytest.raises(wake.WakeError, match="no gmin"):
-        wake.retention_point(open_session, CORNER, 1e-20)
-    assert all(spice.closed for spice in opened)
-    print("cleared control, singular matrix and no Newton point handled")
+        wake.wake_transient(open_session, CORNER, 1e-20)
+    assert len(opened) == len(lib.GMIN_STEPS) and all(spice.closed for spice in opened)
+    print("singular matrix and no Newton point handled")
