@@ -8,7 +8,7 @@ You run it at one corner with ``signoff sim signoff/scarlet_hold.toml wake --cor
 Sequence
 --------
 
-The bench first runs the retention search of the die at 1.62 V and 125 C, as the retention bench does, and keeps its code. It then writes one deck of the whole macro at the corner's own supply and temperature. The checkerboard is placed in the cells by nodesets at rails guessed from the searched point, with the guess moved by the tap voltages for the corner's supply. The retention flop, the input flops, the DOUT latches and the capture flops get nodesets too. CLK runs at 50 MHz with 0.1 ns edges, and every input is driven through 100 ohm. Each DOUT is loaded by a sky130_fd_sc_hd__dfxtp_1 capture flop on the same clock.
+The bench first runs the retention search of the die at 1.62 V and 125 C, as the retention bench does, and keeps its code. It then solves the kept code with the checkerboard on the array deck at the corner's own supply and temperature, exactly as the retention bench holds it, and solves sh_retctl alone from gmin 1e-18 down. Both answers seed one deck of the whole macro at the corner. Every cell's Q, the rails, the ladder taps, VGP and VGN come from the array deck, and every node of the control from its own solution. The input flops, the DOUT latches and the capture flops get nodesets too, with every capture flop's slave at 0. CLK runs at 50 MHz with 0.1 ns edges, and every input is driven through 100 ohm. Each DOUT is loaded by a sky130_fd_sc_hd__dfxtp_1 capture flop on the same clock.
 
 .. list-table:: Events of one run
    :header-rows: 1
@@ -34,7 +34,7 @@ The bench first runs the retention search of the die at 1.62 V and 125 C, as the
 
 Word 15 is the critical row, so it is read first. The rows alternate in parity after it, so every DOUT bit of the checkerboard flips on every read and each read shows its own edge on all 16 bits. The DOUT latches start opposite to the first read for the same reason.
 
-The retention operating point is solved by Newton iteration alone, in one ngspice session that then runs the transient. Gmin and source stepping are turned off, because gmin stepping can clear the retention flop. Where Newton iteration falls back to a transient op, or leaves SLP low, the bench raises gmin one decade and solves again, up to the last of the shared gmin steps (1e-18). A singular matrix stops the run at once.
+The retention state is the wake transient's own operating point, so no separate op is run. It is solved by Newton iteration alone, because gmin and source stepping can clear the retention flop, with vntol at 0.1 mV, since stack nodes between off devices carry about 1e-20 S at -40 C. Where Newton iteration falls back to a transient op, the bench ends ngspice at once and solves again one decade higher in gmin in a fresh process, up to the last of the shared gmin steps (1e-18). A singular matrix stops the run at once. The macro's rails at 0 ns must agree with the array deck's within 1 mV, whatever gmin the macro needed, so a figure never rests on a gmin that moves the rails.
 
 Judging a run
 -------------
@@ -44,6 +44,8 @@ Judging a run
 
    * - Check
      - Rule
+   * - Retention state
+     - VVDD and VVSS at 0 ns within 1 mV of the array deck's rails at the kept code
    * - Retention before wake
      - SLP above 90 % of VDD at 1 ns, and every cell within 10 % of the cell voltage of its own rail
    * - Rails restored
@@ -77,9 +79,11 @@ A DOUT crossing or a rail's entry into its band may find no edge, and such a mea
    * - vvdd_lowest_v, vvss_highest_v
      - Lowest VVDD and highest VVSS over all 16 read cycles, read disturbance included
    * - vvdd_ret_v, vvss_ret_v
-     - Rails of the retention state at 1 ns
-   * - trim_code, trim_error, gmin_used
-     - Kept code, the search's error flag, and the gmin of the operating point
+     - Rails of the macro's retention state at 0 ns
+   * - array_rail_shift_mv
+     - Larger difference of the two rails between the macro and the array deck
+   * - trim_code, trim_error, gmin_used, gmin_array
+     - Kept code, the search's error flag, and the gmin of the macro's and the array deck's operating points
 
 Results
 -------

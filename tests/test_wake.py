@@ -346,3 +346,26 @@ def test_transient_stops_on_a_singular_matrix_and_after_the_last_gmin():
         wake.wake_transient(open_session, CORNER, 1e-20)
     assert len(opened) == len(lib.GMIN_STEPS) and all(spice.closed for spice in opened)
     print("singular matrix and no Newton point handled")
+
+
+RELAXED = ("Warning: singular matrix:  check node xmacro.xretctl.xflop.a_1217_47\n"
+           "Note: Transient op started\nNote: Transient op finished successfully\n" + SOLVED)
+UNSETTLED = "Note: Transient op started\n"
+
+
+def test_cold_transient_takes_a_finished_relaxation_despite_the_singular_warning():
+    open_session, opened = sessions(RELAXED)
+    text, gmin, costs = wake.wake_transient(open_session, CORNER, 1e-20, relax=True)
+    print("relaxed at gmin", gmin, costs[0].describe())
+    assert gmin == 1e-20 and text == RELAXED and not opened[0].stopped
+
+
+def test_cold_transient_refuses_a_relaxation_that_did_not_finish():
+    open_session, opened = sessions(UNSETTLED, RELAXED)
+    assert wake.wake_transient(open_session, CORNER, 1e-20, relax=True)[1] == 1e-19
+    assert all(spice.closed for spice in opened)
+
+    open_session, opened = sessions(*[UNSETTLED] * len(lib.GMIN_STEPS))
+    with pytest.raises(wake.WakeError, match="no gmin"):
+        wake.wake_transient(open_session, CORNER, 1e-20, relax=True)
+    print("an unfinished relaxation moves gmin up, and none at any gmin fails")
