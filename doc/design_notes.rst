@@ -125,6 +125,15 @@ Wake counted cells against their own rails
 Failed wake operating points cost minutes
    When Newton iteration fails, ngspice falls back to a transient op that starts from zero. On the whole macro at sf, -40 C that fallback took 9 to 12 minutes at each of gmin 1e-18 and 1e-17, and the wake run passed its 30-minute limit. The wake bench now turns gmin and source stepping off, ends ngspice as soon as the fallback starts and solves the next gmin in a fresh process, stops at once on a singular matrix, and raises gmin no further than the shared steps allow (1e-18). A cold run now stops after 1.5 to 4 minutes.
 
+Cold whole macro found no Newton point
+   At ss and sf, 1.62 V, -40 C, Newton iteration on the whole macro found no retention point at gmin 1e-20, 1e-19 or 1e-18 from any start tried: the flop's logic levels, every node of sh_retctl solved alone, the array deck's rails and cells, every node of a 1e-16 solution of the macro, itl1 of 150 to 3,000, vntol of 1 uV to 10 mV, and spice3 gmin stepping from 1e-16 inside one session. The matrix was singular at the retention flop's stack node a_1217_47 and, once that was seeded, at the stack node of a capture flop whose slave held 1. At sf even 1e-16 failed. Below 0 C the wake bench now relaxes the macro by ngspice's transient op from the nodeset state, as the retention bench does on the array deck, and the capture flops' slaves start at 0.
+
+Wake rails not compared with the retention bench
+   The wake bench took its retention state from a rail guess moved from the 125 C search, so nothing showed that the macro held the rails that the retention bench reports at the corner. At ss the macro's only Newton point (gmin 1e-16) put VVDD at 0.953 V against about 0.46 V on the array deck. The bench now solves the kept code on the array deck at the corner first, seeds the macro with that point, and fails when the macro's rails differ from it by more than 1 mV.
+
+Wake operating point solved twice
+   The wake bench ran op to check the retention state and then tran, whose own operating point ngspice solves again from the nodesets. The separate op is gone, and the state is judged from the transient at 0 and 1 ns.
+
 Runs killed by stray processes
    A sign-off run stopped by hand left its retention scripts running, since each ngspice session sits in a process group of its own. They went on starting sessions beside the next run and the kernel killed processes of both for want of memory. Every process of a stopped run must be ended, by its working folder where the group is gone.
 
