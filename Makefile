@@ -13,7 +13,7 @@ LEVELS := build/levels/sh_ctrl.spice build/levels/sh_retctl.spice
 GENERATED := spice/sh_core.spice spice/sh_macro.spice
 STIMULI := benches/array_stimulus.spice benches/rowcol_stimulus.spice
 
-.PHONY: all deps netlists spice symbols layout layout-plot sim test rtl-test sweep entry crossings crossings-periphery crossings-retention signoff clean
+.PHONY: all deps netlists spice symbols layout layout-plot sim test rtl-test sweep entry rail-droop crossings crossings-periphery crossings-retention signoff clean
 
 all: deps netlists spice layout
 
@@ -88,6 +88,16 @@ sweep: netlists
 # retention entry transients at 125 C, about 25 minutes
 entry: all
 	$(PYTHON) benches/entry.py
+
+# rail droop and bump of the drawn core in writes and reads, outside CI, about 4 minutes a corner
+RAIL_DROOP_CORNERS := tt ss ff
+rail-droop: all
+	@mkdir -p build/rail_droop; failed=0; for corner in $(RAIL_DROOP_CORNERS); do \
+	  echo "rail-droop: $$corner"; \
+	  signoff sim benches/rail_droop.toml rail_droop --corner $$corner --out build/rail_droop/$$corner \
+	    > build/rail_droop/$$corner.log 2>&1 || { failed=1; echo "rail-droop: $$corner failed, see build/rail_droop/$$corner.log"; }; \
+	  grep '^rail_droop ' build/rail_droop/$$corner.log || true; \
+	done; exit $$failed
 
 # Crossings of the ranges, outside CI: each block's shortest bench once per crossing,
 # as BENCH:CORNER or BENCH:CORNER:SETTING. Corners other than the five are in benches/crossings.toml.
