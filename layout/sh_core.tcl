@@ -331,23 +331,30 @@ proc tie_straps {straps x1 y1 x2 y2} {
     }
 }
 
-# draw the rail decoupling: two rows of 12 fingers W=7 L=7, gates on VVDD, a substrate tap row above each
+# draw the rail decoupling: three rows of 12 fingers W=7.6 L=7, a substrate tap row above each
 set decap_x 2.0
+set decap_width 7.6
+set decap_pitch [expr {$decap_width + 1.49}]
 set decap_y [expr {$array_height + 1.705}]
-proc decap_row {x0 y0} {
-    global vvss_straps vvdd_straps
-    set x1 [fingers $x0 $y0 7 7 12 ndiff ndc]
-    gates $x0 $y0 7 12 [expr {$y0 - 0.13}] [expr {$y0 + 7.42}]
+proc decap_row {x0 y0 gate channel} {
+    global vvss_straps vvdd_straps decap_width
+    set top [expr {$y0 + $decap_width}]
+    set x1 [fingers $x0 $y0 $decap_width 7 12 ndiff ndc]
+    gates $x0 $y0 7 12 [expr {$y0 - 0.13}] [expr {$top + 0.42}]
     for {set k 0} {$k < 12} {incr k} {
         set x [expr {$x0 + 0.29 + $k * 7.29}]
-        licon_row pc [expr {$x + 0.13}] [expr {$y0 + 7.2}] [expr {$x + 6.87}] [expr {$y0 + 7.37}]
-        rect li [expr {$x + 0.05}] [expr {$y0 + 7.2}] [expr {$x + 6.95}] [expr {$y0 + 7.37}]
-        mcon_row [expr {$x + 0.13}] [expr {$y0 + 7.2}] [expr {$x + 6.87}] [expr {$y0 + 7.37}]
+        licon_row pc [expr {$x + 0.13}] [expr {$top + 0.2}] [expr {$x + 6.87}] [expr {$top + 0.37}]
+        rect li [expr {$x + 0.05}] [expr {$top + 0.2}] [expr {$x + 6.95}] [expr {$top + 0.37}]
+        mcon_row [expr {$x + 0.13}] [expr {$top + 0.2}] [expr {$x + 6.87}] [expr {$top + 0.37}]
     }
-    rect m1 $x0 [expr {$y0 + 7.14}] $x1 [expr {$y0 + 7.43}]
-    tie_straps $vvdd_straps $x0 [expr {$y0 + 7.14}] $x1 [expr {$y0 + 7.43}]
+    rect m1 $x0 [expr {$top + 0.14}] $x1 [expr {$top + 0.43}]
+    if {$gate eq "VDD"} {
+        tie_vdd $x0 [expr {$top + 0.14}]
+    } else {
+        tie_straps $vvdd_straps $x0 [expr {$top + 0.14}] $x1 [expr {$top + 0.43}]
+    }
 
-    # tie sources and drains to VVSS
+    # tie sources and drains to VSS or VVSS
     foreach y {2.2 4.5} {
         set y [expr {$y0 + $y}]
         for {set k 0} {$k <= 12} {incr k} {
@@ -355,24 +362,32 @@ proc decap_row {x0 y0} {
             mcon_row [expr {$x - 0.085}] [expr {$y + 0.075}] [expr {$x + 0.085}] [expr {$y + 0.245}]
         }
         rect m1 $x0 $y $x1 [expr {$y + 0.32}]
-        tie_straps $vvss_straps $x0 $y $x1 [expr {$y + 0.32}]
+        if {$channel eq "VSS"} {
+            tie_vss $x0 $y
+        } else {
+            tie_straps $vvss_straps $x0 $y $x1 [expr {$y + 0.32}]
+        }
     }
 
     # add the substrate tap row
-    set y [expr {$y0 + 7.8}]
+    set y [expr {$top + 0.8}]
     rect psd $x0 $y $x1 [expr {$y + 0.29}]
     licon_row psc [expr {$x0 + 0.12}] [expr {$y + 0.06}] [expr {$x1 - 0.12}] [expr {$y + 0.23}]
     rect li [expr {$x0 + 0.04}] [expr {$y + 0.06}] [expr {$x1 - 0.04}] [expr {$y + 0.23}]
     mcon_row [expr {$x0 + 0.12}] [expr {$y + 0.06}] [expr {$x1 - 0.12}] [expr {$y + 0.23}]
     tie_vss $x0 $y
 }
+
+# Hold each rail against a fixed supply, because a capacitor between the rails lifts VVSS by most
+# of the VVDD step at wake and leaves the small footer to pull it back
 puts "sh_core: drawing the rail decoupling"
-decap_row $decap_x $decap_y
-decap_row $decap_x [expr {$decap_y + 8.49}]
+decap_row $decap_x $decap_y VVDD VSS
+decap_row $decap_x [expr {$decap_y + $decap_pitch}] VDD VVSS
+decap_row $decap_x [expr {$decap_y + 2 * $decap_pitch}] VDD VVSS
 
 # draw the switches and clamps above the decoupling
 puts "sh_core: drawing the switches and clamps"
-set switch_y [expr {$decap_y + 2 * 8.49 + 0.1}]
+set switch_y [expr {$decap_y + 3 * $decap_pitch + 0.1}]
 set top [expr {$switch_y + 6.5}]
 
 # run a met2 port line from a device to the top edge and label it

@@ -44,7 +44,7 @@ def core():
         "* rails",
         "xheader SLP VDD VVDD sh_header",
         "xfooter SLPB VVSS VSS sh_footer",
-        "xraildecap VVDD VVSS VSS sh_raildecap",
+        "xraildecap VDD VVDD VVSS VSS sh_raildecap",
         "xvclamp VGP VDD VVDD VSS sh_vclamp",
         "xgclamp VGN VVSS VSS sh_gclamp",
         ".ends sh_core",

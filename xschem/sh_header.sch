@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Header switch, VDD to VVDD, off while SLP is high} -60 -360 0 0 0.3 0.3 {}
-T {L=0.35 cuts the off current a thousandfold against L=0.15 at ff, 125 C; W=80 gives about 95 ohm, so VVDD is back within 5% about 5 ns after SLP falls with the 9 pF rail decoupling} 40 -160 0 0 0.15 0.15 {}
+T {L=0.35 cuts the off current a thousandfold against L=0.15 at ff, 125 C; W=80 gives about 95 ohm, so VVDD is back within 5% 1.6 to 3.2 ns after SLP falls against its 4.5 pF of rail decoupling} 40 -160 0 0 0.15 0.15 {}
 C {ipin.sym} -300 -250 0 0 {name=p1 lab=SLP}
 C {iopin.sym} -300 -220 0 0 {name=p2 lab=VDD}
 C {iopin.sym} -300 -190 0 0 {name=p3 lab=VVDD}

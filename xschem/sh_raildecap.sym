@@ -4,14 +4,17 @@ format="@name @pinlist @symname"
 template="name=x1"
 }
 T {@symname} -72 -6 0 0 0.3 0.3 {}
-T {@name} 135 -42 0 0 0.2 0.2 {}
-P 4 5 130 -30 -130 -30 -130 30 130 30 130 -30 {}
-B 5 147.5 -22.5 152.5 -17.5 {name=VVDD dir=inout}
-L 7 130 -20 150 -20 {}
-T {VVDD} 125 -24 0 1 0.2 0.2 {}
-B 5 147.5 -2.5 152.5 2.5 {name=VVSS dir=inout}
-L 7 130 0 150 0 {}
-T {VVSS} 125 -4 0 1 0.2 0.2 {}
-B 5 147.5 17.5 152.5 22.5 {name=VSS dir=inout}
-L 7 130 20 150 20 {}
-T {VSS} 125 16 0 1 0.2 0.2 {}
+T {@name} 135 -52 0 0 0.2 0.2 {}
+P 4 5 130 -40 -130 -40 -130 40 130 40 130 -40 {}
+B 5 147.5 -32.5 152.5 -27.5 {name=VDD dir=inout}
+L 7 130 -30 150 -30 {}
+T {VDD} 125 -34 0 1 0.2 0.2 {}
+B 5 147.5 -12.5 152.5 -7.5 {name=VVDD dir=inout}
+L 7 130 -10 150 -10 {}
+T {VVDD} 125 -14 0 1 0.2 0.2 {}
+B 5 147.5 7.5 152.5 12.5 {name=VVSS dir=inout}
+L 7 130 10 150 10 {}
+T {VVSS} 125 6 0 1 0.2 0.2 {}
+B 5 147.5 27.5 152.5 32.5 {name=VSS dir=inout}
+L 7 130 30 150 30 {}
+T {VSS} 125 26 0 1 0.2 0.2 {}
