@@ -50,7 +50,7 @@ Core
 
 The replica column is the same cell, placed 0.6 um to the right of bit 15, so that its word lines stay apart from the array's. Its cells tie QB to VVDD with one li strap over the right pull-up, and its BLB contacts are joined to VDD below the array. Replica rows 0 to 3 are tied to RWL and rows 4 to 15 to VSS by two met2 straps on the right. A tap row with a VDD n-well tap and a VSS substrate tap is placed below and above the array, which keeps every transistor of the array within 9 um of a tap. VVSS never touches the substrate, because it only ever lands on n-diffusion inside the substrate.
 
-The rail straps run up from every column through the tap row and both decoupling rows to the buses, so every column is fed alike. The decoupling rows are two nfet_01v8 devices of 12 fingers W=7 L=7 (1,176 um2 of gate), with their gates on VVDD and their sources and drains on VVSS. Each row has its own substrate tap row above it. Above the decoupling, the vclamp (16 fingers of nfet_03v3_nvt W=0.42 L=0.8), the header (16 fingers of pfet_01v8 W=5 L=0.35 in its own VDD well), the footer (two stacked pairs of nfet_01v8 fingers W=4 L=0.15) and the gclamp (pfet_01v8_lvt W=4 L=0.5 in its own n-well, tapped to VVSS) share one strip. The met3 buses run over that strip. VDD and VSS also reach the tap rows through two met2 spines on the right.
+The rail straps run up from every column through the tap row and the three decoupling rows to the buses, so every column is fed alike. Each decoupling row is an nfet_01v8 device of 12 fingers W=7.6 L=7 (638 um2 of gate) with its own substrate tap row above it. The lowest row has its gate on VVDD and its sources and drains on VSS, and the two rows above it have their gates on VDD and their sources and drains on VVSS. No capacitance is placed between the rails, because at wake it would lift VVSS with VVDD (Design notes, Core layout). Above the decoupling, the vclamp (16 fingers of nfet_03v3_nvt W=0.42 L=0.8), the header (16 fingers of pfet_01v8 W=5 L=0.35 in its own VDD well), the footer (two stacked pairs of nfet_01v8 fingers W=4 L=0.15) and the gclamp (pfet_01v8_lvt W=4 L=0.5 in its own n-well, tapped to VVSS) share one strip. The met3 buses run over that strip. VDD and VSS also reach the tap rows through two met2 spines on the right.
 
 .. list-table:: Ports, each labelled in the top cell
    :header-rows: 1
