@@ -14,7 +14,7 @@ vslpb slpb_source 0 pwl(0 0 2n 0 2.1n {vdd})
 rslpb slpb_source SLPB 200
 
 * follower gates from the ladder at code 1, through the mux's megaohm source
-vvgp vgp_source 0 {0.1057*vdd}
+vvgp vgp_source 0 {0.195*vdd}
 rvgp vgp_source VGP 1meg
 vvgn vgn_source 0 {0.0701*vdd}
 rvgn vgn_source VGN 1meg
@@ -73,23 +73,23 @@ rrwl RWL 0 1k
 
 * Seed the rails near their clamped levels and a checkerboard on Q of every cell. Without it the
 * cold operating point falls to gmin stepping and leaves every cell on its metastable point.
-.nodeset v(vvdd)={0.3*vdd} v(vvss)={0.06*vdd}
-.nodeset v(xcore.q_0_0)={0.3*vdd} v(xcore.q_0_1)={0.06*vdd} v(xcore.q_0_2)={0.3*vdd} v(xcore.q_0_3)={0.06*vdd} v(xcore.q_0_4)={0.3*vdd} v(xcore.q_0_5)={0.06*vdd} v(xcore.q_0_6)={0.3*vdd} v(xcore.q_0_7)={0.06*vdd} v(xcore.q_0_8)={0.3*vdd} v(xcore.q_0_9)={0.06*vdd} v(xcore.q_0_10)={0.3*vdd} v(xcore.q_0_11)={0.06*vdd} v(xcore.q_0_12)={0.3*vdd} v(xcore.q_0_13)={0.06*vdd} v(xcore.q_0_14)={0.3*vdd} v(xcore.q_0_15)={0.06*vdd}
-.nodeset v(xcore.q_1_0)={0.06*vdd} v(xcore.q_1_1)={0.3*vdd} v(xcore.q_1_2)={0.06*vdd} v(xcore.q_1_3)={0.3*vdd} v(xcore.q_1_4)={0.06*vdd} v(xcore.q_1_5)={0.3*vdd} v(xcore.q_1_6)={0.06*vdd} v(xcore.q_1_7)={0.3*vdd} v(xcore.q_1_8)={0.06*vdd} v(xcore.q_1_9)={0.3*vdd} v(xcore.q_1_10)={0.06*vdd} v(xcore.q_1_11)={0.3*vdd} v(xcore.q_1_12)={0.06*vdd} v(xcore.q_1_13)={0.3*vdd} v(xcore.q_1_14)={0.06*vdd} v(xcore.q_1_15)={0.3*vdd}
-.nodeset v(xcore.q_2_0)={0.3*vdd} v(xcore.q_2_1)={0.06*vdd} v(xcore.q_2_2)={0.3*vdd} v(xcore.q_2_3)={0.06*vdd} v(xcore.q_2_4)={0.3*vdd} v(xcore.q_2_5)={0.06*vdd} v(xcore.q_2_6)={0.3*vdd} v(xcore.q_2_7)={0.06*vdd} v(xcore.q_2_8)={0.3*vdd} v(xcore.q_2_9)={0.06*vdd} v(xcore.q_2_10)={0.3*vdd} v(xcore.q_2_11)={0.06*vdd} v(xcore.q_2_12)={0.3*vdd} v(xcore.q_2_13)={0.06*vdd} v(xcore.q_2_14)={0.3*vdd} v(xcore.q_2_15)={0.06*vdd}
-.nodeset v(xcore.q_3_0)={0.06*vdd} v(xcore.q_3_1)={0.3*vdd} v(xcore.q_3_2)={0.06*vdd} v(xcore.q_3_3)={0.3*vdd} v(xcore.q_3_4)={0.06*vdd} v(xcore.q_3_5)={0.3*vdd} v(xcore.q_3_6)={0.06*vdd} v(xcore.q_3_7)={0.3*vdd} v(xcore.q_3_8)={0.06*vdd} v(xcore.q_3_9)={0.3*vdd} v(xcore.q_3_10)={0.06*vdd} v(xcore.q_3_11)={0.3*vdd} v(xcore.q_3_12)={0.06*vdd} v(xcore.q_3_13)={0.3*vdd} v(xcore.q_3_14)={0.06*vdd} v(xcore.q_3_15)={0.3*vdd}
-.nodeset v(xcore.q_4_0)={0.3*vdd} v(xcore.q_4_1)={0.06*vdd} v(xcore.q_4_2)={0.3*vdd} v(xcore.q_4_3)={0.06*vdd} v(xcore.q_4_4)={0.3*vdd} v(xcore.q_4_5)={0.06*vdd} v(xcore.q_4_6)={0.3*vdd} v(xcore.q_4_7)={0.06*vdd} v(xcore.q_4_8)={0.3*vdd} v(xcore.q_4_9)={0.06*vdd} v(xcore.q_4_10)={0.3*vdd} v(xcore.q_4_11)={0.06*vdd} v(xcore.q_4_12)={0.3*vdd} v(xcore.q_4_13)={0.06*vdd} v(xcore.q_4_14)={0.3*vdd} v(xcore.q_4_15)={0.06*vdd}
-.nodeset v(xcore.q_5_0)={0.06*vdd} v(xcore.q_5_1)={0.3*vdd} v(xcore.q_5_2)={0.06*vdd} v(xcore.q_5_3)={0.3*vdd} v(xcore.q_5_4)={0.06*vdd} v(xcore.q_5_5)={0.3*vdd} v(xcore.q_5_6)={0.06*vdd} v(xcore.q_5_7)={0.3*vdd} v(xcore.q_5_8)={0.06*vdd} v(xcore.q_5_9)={0.3*vdd} v(xcore.q_5_10)={0.06*vdd} v(xcore.q_5_11)={0.3*vdd} v(xcore.q_5_12)={0.06*vdd} v(xcore.q_5_13)={0.3*vdd} v(xcore.q_5_14)={0.06*vdd} v(xcore.q_5_15)={0.3*vdd}
-.nodeset v(xcore.q_6_0)={0.3*vdd} v(xcore.q_6_1)={0.06*vdd} v(xcore.q_6_2)={0.3*vdd} v(xcore.q_6_3)={0.06*vdd} v(xcore.q_6_4)={0.3*vdd} v(xcore.q_6_5)={0.06*vdd} v(xcore.q_6_6)={0.3*vdd} v(xcore.q_6_7)={0.06*vdd} v(xcore.q_6_8)={0.3*vdd} v(xcore.q_6_9)={0.06*vdd} v(xcore.q_6_10)={0.3*vdd} v(xcore.q_6_11)={0.06*vdd} v(xcore.q_6_12)={0.3*vdd} v(xcore.q_6_13)={0.06*vdd} v(xcore.q_6_14)={0.3*vdd} v(xcore.q_6_15)={0.06*vdd}
-.nodeset v(xcore.q_7_0)={0.06*vdd} v(xcore.q_7_1)={0.3*vdd} v(xcore.q_7_2)={0.06*vdd} v(xcore.q_7_3)={0.3*vdd} v(xcore.q_7_4)={0.06*vdd} v(xcore.q_7_5)={0.3*vdd} v(xcore.q_7_6)={0.06*vdd} v(xcore.q_7_7)={0.3*vdd} v(xcore.q_7_8)={0.06*vdd} v(xcore.q_7_9)={0.3*vdd} v(xcore.q_7_10)={0.06*vdd} v(xcore.q_7_11)={0.3*vdd} v(xcore.q_7_12)={0.06*vdd} v(xcore.q_7_13)={0.3*vdd} v(xcore.q_7_14)={0.06*vdd} v(xcore.q_7_15)={0.3*vdd}
-.nodeset v(xcore.q_8_0)={0.3*vdd} v(xcore.q_8_1)={0.06*vdd} v(xcore.q_8_2)={0.3*vdd} v(xcore.q_8_3)={0.06*vdd} v(xcore.q_8_4)={0.3*vdd} v(xcore.q_8_5)={0.06*vdd} v(xcore.q_8_6)={0.3*vdd} v(xcore.q_8_7)={0.06*vdd} v(xcore.q_8_8)={0.3*vdd} v(xcore.q_8_9)={0.06*vdd} v(xcore.q_8_10)={0.3*vdd} v(xcore.q_8_11)={0.06*vdd} v(xcore.q_8_12)={0.3*vdd} v(xcore.q_8_13)={0.06*vdd} v(xcore.q_8_14)={0.3*vdd} v(xcore.q_8_15)={0.06*vdd}
-.nodeset v(xcore.q_9_0)={0.06*vdd} v(xcore.q_9_1)={0.3*vdd} v(xcore.q_9_2)={0.06*vdd} v(xcore.q_9_3)={0.3*vdd} v(xcore.q_9_4)={0.06*vdd} v(xcore.q_9_5)={0.3*vdd} v(xcore.q_9_6)={0.06*vdd} v(xcore.q_9_7)={0.3*vdd} v(xcore.q_9_8)={0.06*vdd} v(xcore.q_9_9)={0.3*vdd} v(xcore.q_9_10)={0.06*vdd} v(xcore.q_9_11)={0.3*vdd} v(xcore.q_9_12)={0.06*vdd} v(xcore.q_9_13)={0.3*vdd} v(xcore.q_9_14)={0.06*vdd} v(xcore.q_9_15)={0.3*vdd}
-.nodeset v(xcore.q_10_0)={0.3*vdd} v(xcore.q_10_1)={0.06*vdd} v(xcore.q_10_2)={0.3*vdd} v(xcore.q_10_3)={0.06*vdd} v(xcore.q_10_4)={0.3*vdd} v(xcore.q_10_5)={0.06*vdd} v(xcore.q_10_6)={0.3*vdd} v(xcore.q_10_7)={0.06*vdd} v(xcore.q_10_8)={0.3*vdd} v(xcore.q_10_9)={0.06*vdd} v(xcore.q_10_10)={0.3*vdd} v(xcore.q_10_11)={0.06*vdd} v(xcore.q_10_12)={0.3*vdd} v(xcore.q_10_13)={0.06*vdd} v(xcore.q_10_14)={0.3*vdd} v(xcore.q_10_15)={0.06*vdd}
-.nodeset v(xcore.q_11_0)={0.06*vdd} v(xcore.q_11_1)={0.3*vdd} v(xcore.q_11_2)={0.06*vdd} v(xcore.q_11_3)={0.3*vdd} v(xcore.q_11_4)={0.06*vdd} v(xcore.q_11_5)={0.3*vdd} v(xcore.q_11_6)={0.06*vdd} v(xcore.q_11_7)={0.3*vdd} v(xcore.q_11_8)={0.06*vdd} v(xcore.q_11_9)={0.3*vdd} v(xcore.q_11_10)={0.06*vdd} v(xcore.q_11_11)={0.3*vdd} v(xcore.q_11_12)={0.06*vdd} v(xcore.q_11_13)={0.3*vdd} v(xcore.q_11_14)={0.06*vdd} v(xcore.q_11_15)={0.3*vdd}
-.nodeset v(xcore.q_12_0)={0.3*vdd} v(xcore.q_12_1)={0.06*vdd} v(xcore.q_12_2)={0.3*vdd} v(xcore.q_12_3)={0.06*vdd} v(xcore.q_12_4)={0.3*vdd} v(xcore.q_12_5)={0.06*vdd} v(xcore.q_12_6)={0.3*vdd} v(xcore.q_12_7)={0.06*vdd} v(xcore.q_12_8)={0.3*vdd} v(xcore.q_12_9)={0.06*vdd} v(xcore.q_12_10)={0.3*vdd} v(xcore.q_12_11)={0.06*vdd} v(xcore.q_12_12)={0.3*vdd} v(xcore.q_12_13)={0.06*vdd} v(xcore.q_12_14)={0.3*vdd} v(xcore.q_12_15)={0.06*vdd}
-.nodeset v(xcore.q_13_0)={0.06*vdd} v(xcore.q_13_1)={0.3*vdd} v(xcore.q_13_2)={0.06*vdd} v(xcore.q_13_3)={0.3*vdd} v(xcore.q_13_4)={0.06*vdd} v(xcore.q_13_5)={0.3*vdd} v(xcore.q_13_6)={0.06*vdd} v(xcore.q_13_7)={0.3*vdd} v(xcore.q_13_8)={0.06*vdd} v(xcore.q_13_9)={0.3*vdd} v(xcore.q_13_10)={0.06*vdd} v(xcore.q_13_11)={0.3*vdd} v(xcore.q_13_12)={0.06*vdd} v(xcore.q_13_13)={0.3*vdd} v(xcore.q_13_14)={0.06*vdd} v(xcore.q_13_15)={0.3*vdd}
-.nodeset v(xcore.q_14_0)={0.3*vdd} v(xcore.q_14_1)={0.06*vdd} v(xcore.q_14_2)={0.3*vdd} v(xcore.q_14_3)={0.06*vdd} v(xcore.q_14_4)={0.3*vdd} v(xcore.q_14_5)={0.06*vdd} v(xcore.q_14_6)={0.3*vdd} v(xcore.q_14_7)={0.06*vdd} v(xcore.q_14_8)={0.3*vdd} v(xcore.q_14_9)={0.06*vdd} v(xcore.q_14_10)={0.3*vdd} v(xcore.q_14_11)={0.06*vdd} v(xcore.q_14_12)={0.3*vdd} v(xcore.q_14_13)={0.06*vdd} v(xcore.q_14_14)={0.3*vdd} v(xcore.q_14_15)={0.06*vdd}
-.nodeset v(xcore.q_15_0)={0.06*vdd} v(xcore.q_15_1)={0.3*vdd} v(xcore.q_15_2)={0.06*vdd} v(xcore.q_15_3)={0.3*vdd} v(xcore.q_15_4)={0.06*vdd} v(xcore.q_15_5)={0.3*vdd} v(xcore.q_15_6)={0.06*vdd} v(xcore.q_15_7)={0.3*vdd} v(xcore.q_15_8)={0.06*vdd} v(xcore.q_15_9)={0.3*vdd} v(xcore.q_15_10)={0.06*vdd} v(xcore.q_15_11)={0.3*vdd} v(xcore.q_15_12)={0.06*vdd} v(xcore.q_15_13)={0.3*vdd} v(xcore.q_15_14)={0.06*vdd} v(xcore.q_15_15)={0.3*vdd}
+.nodeset v(vvdd)={0.4*vdd} v(vvss)={0.06*vdd}
+.nodeset v(xcore.q_0_0)={0.4*vdd} v(xcore.q_0_1)={0.06*vdd} v(xcore.q_0_2)={0.4*vdd} v(xcore.q_0_3)={0.06*vdd} v(xcore.q_0_4)={0.4*vdd} v(xcore.q_0_5)={0.06*vdd} v(xcore.q_0_6)={0.4*vdd} v(xcore.q_0_7)={0.06*vdd} v(xcore.q_0_8)={0.4*vdd} v(xcore.q_0_9)={0.06*vdd} v(xcore.q_0_10)={0.4*vdd} v(xcore.q_0_11)={0.06*vdd} v(xcore.q_0_12)={0.4*vdd} v(xcore.q_0_13)={0.06*vdd} v(xcore.q_0_14)={0.4*vdd} v(xcore.q_0_15)={0.06*vdd}
+.nodeset v(xcore.q_1_0)={0.06*vdd} v(xcore.q_1_1)={0.4*vdd} v(xcore.q_1_2)={0.06*vdd} v(xcore.q_1_3)={0.4*vdd} v(xcore.q_1_4)={0.06*vdd} v(xcore.q_1_5)={0.4*vdd} v(xcore.q_1_6)={0.06*vdd} v(xcore.q_1_7)={0.4*vdd} v(xcore.q_1_8)={0.06*vdd} v(xcore.q_1_9)={0.4*vdd} v(xcore.q_1_10)={0.06*vdd} v(xcore.q_1_11)={0.4*vdd} v(xcore.q_1_12)={0.06*vdd} v(xcore.q_1_13)={0.4*vdd} v(xcore.q_1_14)={0.06*vdd} v(xcore.q_1_15)={0.4*vdd}
+.nodeset v(xcore.q_2_0)={0.4*vdd} v(xcore.q_2_1)={0.06*vdd} v(xcore.q_2_2)={0.4*vdd} v(xcore.q_2_3)={0.06*vdd} v(xcore.q_2_4)={0.4*vdd} v(xcore.q_2_5)={0.06*vdd} v(xcore.q_2_6)={0.4*vdd} v(xcore.q_2_7)={0.06*vdd} v(xcore.q_2_8)={0.4*vdd} v(xcore.q_2_9)={0.06*vdd} v(xcore.q_2_10)={0.4*vdd} v(xcore.q_2_11)={0.06*vdd} v(xcore.q_2_12)={0.4*vdd} v(xcore.q_2_13)={0.06*vdd} v(xcore.q_2_14)={0.4*vdd} v(xcore.q_2_15)={0.06*vdd}
+.nodeset v(xcore.q_3_0)={0.06*vdd} v(xcore.q_3_1)={0.4*vdd} v(xcore.q_3_2)={0.06*vdd} v(xcore.q_3_3)={0.4*vdd} v(xcore.q_3_4)={0.06*vdd} v(xcore.q_3_5)={0.4*vdd} v(xcore.q_3_6)={0.06*vdd} v(xcore.q_3_7)={0.4*vdd} v(xcore.q_3_8)={0.06*vdd} v(xcore.q_3_9)={0.4*vdd} v(xcore.q_3_10)={0.06*vdd} v(xcore.q_3_11)={0.4*vdd} v(xcore.q_3_12)={0.06*vdd} v(xcore.q_3_13)={0.4*vdd} v(xcore.q_3_14)={0.06*vdd} v(xcore.q_3_15)={0.4*vdd}
+.nodeset v(xcore.q_4_0)={0.4*vdd} v(xcore.q_4_1)={0.06*vdd} v(xcore.q_4_2)={0.4*vdd} v(xcore.q_4_3)={0.06*vdd} v(xcore.q_4_4)={0.4*vdd} v(xcore.q_4_5)={0.06*vdd} v(xcore.q_4_6)={0.4*vdd} v(xcore.q_4_7)={0.06*vdd} v(xcore.q_4_8)={0.4*vdd} v(xcore.q_4_9)={0.06*vdd} v(xcore.q_4_10)={0.4*vdd} v(xcore.q_4_11)={0.06*vdd} v(xcore.q_4_12)={0.4*vdd} v(xcore.q_4_13)={0.06*vdd} v(xcore.q_4_14)={0.4*vdd} v(xcore.q_4_15)={0.06*vdd}
+.nodeset v(xcore.q_5_0)={0.06*vdd} v(xcore.q_5_1)={0.4*vdd} v(xcore.q_5_2)={0.06*vdd} v(xcore.q_5_3)={0.4*vdd} v(xcore.q_5_4)={0.06*vdd} v(xcore.q_5_5)={0.4*vdd} v(xcore.q_5_6)={0.06*vdd} v(xcore.q_5_7)={0.4*vdd} v(xcore.q_5_8)={0.06*vdd} v(xcore.q_5_9)={0.4*vdd} v(xcore.q_5_10)={0.06*vdd} v(xcore.q_5_11)={0.4*vdd} v(xcore.q_5_12)={0.06*vdd} v(xcore.q_5_13)={0.4*vdd} v(xcore.q_5_14)={0.06*vdd} v(xcore.q_5_15)={0.4*vdd}
+.nodeset v(xcore.q_6_0)={0.4*vdd} v(xcore.q_6_1)={0.06*vdd} v(xcore.q_6_2)={0.4*vdd} v(xcore.q_6_3)={0.06*vdd} v(xcore.q_6_4)={0.4*vdd} v(xcore.q_6_5)={0.06*vdd} v(xcore.q_6_6)={0.4*vdd} v(xcore.q_6_7)={0.06*vdd} v(xcore.q_6_8)={0.4*vdd} v(xcore.q_6_9)={0.06*vdd} v(xcore.q_6_10)={0.4*vdd} v(xcore.q_6_11)={0.06*vdd} v(xcore.q_6_12)={0.4*vdd} v(xcore.q_6_13)={0.06*vdd} v(xcore.q_6_14)={0.4*vdd} v(xcore.q_6_15)={0.06*vdd}
+.nodeset v(xcore.q_7_0)={0.06*vdd} v(xcore.q_7_1)={0.4*vdd} v(xcore.q_7_2)={0.06*vdd} v(xcore.q_7_3)={0.4*vdd} v(xcore.q_7_4)={0.06*vdd} v(xcore.q_7_5)={0.4*vdd} v(xcore.q_7_6)={0.06*vdd} v(xcore.q_7_7)={0.4*vdd} v(xcore.q_7_8)={0.06*vdd} v(xcore.q_7_9)={0.4*vdd} v(xcore.q_7_10)={0.06*vdd} v(xcore.q_7_11)={0.4*vdd} v(xcore.q_7_12)={0.06*vdd} v(xcore.q_7_13)={0.4*vdd} v(xcore.q_7_14)={0.06*vdd} v(xcore.q_7_15)={0.4*vdd}
+.nodeset v(xcore.q_8_0)={0.4*vdd} v(xcore.q_8_1)={0.06*vdd} v(xcore.q_8_2)={0.4*vdd} v(xcore.q_8_3)={0.06*vdd} v(xcore.q_8_4)={0.4*vdd} v(xcore.q_8_5)={0.06*vdd} v(xcore.q_8_6)={0.4*vdd} v(xcore.q_8_7)={0.06*vdd} v(xcore.q_8_8)={0.4*vdd} v(xcore.q_8_9)={0.06*vdd} v(xcore.q_8_10)={0.4*vdd} v(xcore.q_8_11)={0.06*vdd} v(xcore.q_8_12)={0.4*vdd} v(xcore.q_8_13)={0.06*vdd} v(xcore.q_8_14)={0.4*vdd} v(xcore.q_8_15)={0.06*vdd}
+.nodeset v(xcore.q_9_0)={0.06*vdd} v(xcore.q_9_1)={0.4*vdd} v(xcore.q_9_2)={0.06*vdd} v(xcore.q_9_3)={0.4*vdd} v(xcore.q_9_4)={0.06*vdd} v(xcore.q_9_5)={0.4*vdd} v(xcore.q_9_6)={0.06*vdd} v(xcore.q_9_7)={0.4*vdd} v(xcore.q_9_8)={0.06*vdd} v(xcore.q_9_9)={0.4*vdd} v(xcore.q_9_10)={0.06*vdd} v(xcore.q_9_11)={0.4*vdd} v(xcore.q_9_12)={0.06*vdd} v(xcore.q_9_13)={0.4*vdd} v(xcore.q_9_14)={0.06*vdd} v(xcore.q_9_15)={0.4*vdd}
+.nodeset v(xcore.q_10_0)={0.4*vdd} v(xcore.q_10_1)={0.06*vdd} v(xcore.q_10_2)={0.4*vdd} v(xcore.q_10_3)={0.06*vdd} v(xcore.q_10_4)={0.4*vdd} v(xcore.q_10_5)={0.06*vdd} v(xcore.q_10_6)={0.4*vdd} v(xcore.q_10_7)={0.06*vdd} v(xcore.q_10_8)={0.4*vdd} v(xcore.q_10_9)={0.06*vdd} v(xcore.q_10_10)={0.4*vdd} v(xcore.q_10_11)={0.06*vdd} v(xcore.q_10_12)={0.4*vdd} v(xcore.q_10_13)={0.06*vdd} v(xcore.q_10_14)={0.4*vdd} v(xcore.q_10_15)={0.06*vdd}
+.nodeset v(xcore.q_11_0)={0.06*vdd} v(xcore.q_11_1)={0.4*vdd} v(xcore.q_11_2)={0.06*vdd} v(xcore.q_11_3)={0.4*vdd} v(xcore.q_11_4)={0.06*vdd} v(xcore.q_11_5)={0.4*vdd} v(xcore.q_11_6)={0.06*vdd} v(xcore.q_11_7)={0.4*vdd} v(xcore.q_11_8)={0.06*vdd} v(xcore.q_11_9)={0.4*vdd} v(xcore.q_11_10)={0.06*vdd} v(xcore.q_11_11)={0.4*vdd} v(xcore.q_11_12)={0.06*vdd} v(xcore.q_11_13)={0.4*vdd} v(xcore.q_11_14)={0.06*vdd} v(xcore.q_11_15)={0.4*vdd}
+.nodeset v(xcore.q_12_0)={0.4*vdd} v(xcore.q_12_1)={0.06*vdd} v(xcore.q_12_2)={0.4*vdd} v(xcore.q_12_3)={0.06*vdd} v(xcore.q_12_4)={0.4*vdd} v(xcore.q_12_5)={0.06*vdd} v(xcore.q_12_6)={0.4*vdd} v(xcore.q_12_7)={0.06*vdd} v(xcore.q_12_8)={0.4*vdd} v(xcore.q_12_9)={0.06*vdd} v(xcore.q_12_10)={0.4*vdd} v(xcore.q_12_11)={0.06*vdd} v(xcore.q_12_12)={0.4*vdd} v(xcore.q_12_13)={0.06*vdd} v(xcore.q_12_14)={0.4*vdd} v(xcore.q_12_15)={0.06*vdd}
+.nodeset v(xcore.q_13_0)={0.06*vdd} v(xcore.q_13_1)={0.4*vdd} v(xcore.q_13_2)={0.06*vdd} v(xcore.q_13_3)={0.4*vdd} v(xcore.q_13_4)={0.06*vdd} v(xcore.q_13_5)={0.4*vdd} v(xcore.q_13_6)={0.06*vdd} v(xcore.q_13_7)={0.4*vdd} v(xcore.q_13_8)={0.06*vdd} v(xcore.q_13_9)={0.4*vdd} v(xcore.q_13_10)={0.06*vdd} v(xcore.q_13_11)={0.4*vdd} v(xcore.q_13_12)={0.06*vdd} v(xcore.q_13_13)={0.4*vdd} v(xcore.q_13_14)={0.06*vdd} v(xcore.q_13_15)={0.4*vdd}
+.nodeset v(xcore.q_14_0)={0.4*vdd} v(xcore.q_14_1)={0.06*vdd} v(xcore.q_14_2)={0.4*vdd} v(xcore.q_14_3)={0.06*vdd} v(xcore.q_14_4)={0.4*vdd} v(xcore.q_14_5)={0.06*vdd} v(xcore.q_14_6)={0.4*vdd} v(xcore.q_14_7)={0.06*vdd} v(xcore.q_14_8)={0.4*vdd} v(xcore.q_14_9)={0.06*vdd} v(xcore.q_14_10)={0.4*vdd} v(xcore.q_14_11)={0.06*vdd} v(xcore.q_14_12)={0.4*vdd} v(xcore.q_14_13)={0.06*vdd} v(xcore.q_14_14)={0.4*vdd} v(xcore.q_14_15)={0.06*vdd}
+.nodeset v(xcore.q_15_0)={0.06*vdd} v(xcore.q_15_1)={0.4*vdd} v(xcore.q_15_2)={0.06*vdd} v(xcore.q_15_3)={0.4*vdd} v(xcore.q_15_4)={0.06*vdd} v(xcore.q_15_5)={0.4*vdd} v(xcore.q_15_6)={0.06*vdd} v(xcore.q_15_7)={0.4*vdd} v(xcore.q_15_8)={0.06*vdd} v(xcore.q_15_9)={0.4*vdd} v(xcore.q_15_10)={0.06*vdd} v(xcore.q_15_11)={0.4*vdd} v(xcore.q_15_12)={0.06*vdd} v(xcore.q_15_13)={0.4*vdd} v(xcore.q_15_14)={0.06*vdd} v(xcore.q_15_15)={0.4*vdd}
 
 * Solve retention at the retention bench's gmin, because the default 1e-12 on every junction lifts VVDD
 * by hundreds of millivolts at 27 C and below
@@ -98,6 +98,10 @@ rrwl RWL 0 1k
 
 * cell voltage back within 5% of the supply
 .control
+* Below 0 C Newton iteration finds no point at gmin 1e-20 and gmin stepping from zero leaves the
+* cells metastable, so the operating point relaxes by a 100 s transient op from the nodesets instead,
+* as in the retention bench; above 0 C the first Newton iteration converges and the relaxation never runs
+optran 1 0 0 0.1 100 0
 * one analysis only: batch mode would run a .tran card a second time after this block
 tran 10p 20n
 let supply = v(vdd)[0]
