@@ -29,6 +29,17 @@ def butterfly(die, point, name, gmin):
                     vdd=die.vdd, options=f"gmin={gmin:g}")
 
 
+def decade_check(point):
+    """Whether a held point is solved again one decade lower in gmin.
+
+    A point that Newton iteration solved at the gmin floor, which only happens at
+    27 C and above, rests on picoamperes or more, which 1e-20 S cannot move.
+    Points above the floor, and relaxed points, whose cold currents come near
+    gmin itself, are checked.
+    """
+    return point.gmin > lib.GMIN_FLOOR or point.relaxed
+
+
 def hold(die, code, points, pattern, kind, extra=None):
     """The kept code at the corner's own supply and temperature, for one pattern.
 
@@ -48,7 +59,7 @@ def hold(die, code, points, pattern, kind, extra=None):
         if point.failed:
             raise lib.RetentionError(f"the kept code {code} loses {len(point.failed)} cells of pattern {pattern} "
                                      f"at {die.vdd} V, {die.temp} C")
-        shift = lib.gmin_shift(session, [point])
+        shift = lib.gmin_shift(session, [point]) if decade_check(point) else None
         if extra:
             session = extra(session, point)
     finally:
@@ -127,11 +138,14 @@ def main():
 
     # hold butterfly at the smaller cell voltage of the two patterns
     snm = butterfly(die, weakest, "hold_kept", gmin)
-    snm_shift = abs(butterfly(die, weakest, "hold_kept_lower_gmin", gmin / 10) - snm)
-    rail_shift = max(shifts.values())
-    for what, shift in (("rails", rail_shift), ("hold SNM", snm_shift)):
-        if shift > lib.GMIN_SHIFT_LIMIT_V:
-            raise lib.RetentionError(f"the {what} move {shift * 1e3:.2f} mV with gmin one decade below {gmin:g}")
+    checked = [shift for shift in shifts.values() if shift is not None]
+    rail_shift = snm_shift = None
+    if checked:
+        snm_shift = abs(butterfly(die, weakest, "hold_kept_lower_gmin", gmin / 10) - snm)
+        rail_shift = max(checked)
+        for what, shift in (("rails", rail_shift), ("hold SNM", snm_shift)):
+            if shift > lib.GMIN_SHIFT_LIMIT_V:
+                raise lib.RetentionError(f"the {what} move {shift * 1e3:.2f} mV with gmin one decade below {gmin:g}")
 
     figures = [
         ("hold_snm_mv", snm * 1e3),
@@ -161,7 +175,11 @@ def main():
         figures += [(f"i_macro_vss_{block}_ua", amperes * 1e6) for block, amperes in macro["vss"].items()]
     if ungated is not None:
         figures += [("ret_ratio", ungated["vss"]["core"] / i_ret), ("i_ungated_ua", ungated["vss"]["core"] * 1e6)]
-    figures += [("gmin_rail_shift_mv", rail_shift * 1e3), ("gmin_snm_shift_mv", snm_shift * 1e3)]
+    if checked:
+        figures += [("gmin_rail_shift_mv", rail_shift * 1e3), ("gmin_snm_shift_mv", snm_shift * 1e3)]
+    else:
+        print(f"# both holds solved by Newton iteration at the gmin floor {lib.GMIN_FLOOR:g}, "
+              "so no decade below was run")
 
     # figures that no row judges, on the nominal die only
     if die.nominal:

@@ -16,6 +16,7 @@ from tools.intact import IntactError, failing_cells, pattern_bit  # noqa: E402
 
 MACRO = ROOT / "spice" / "sh_macro.spice"
 CORE = ROOT / "spice" / "sh_core.spice"
+DECAP_INSTANCE = "xraildecap"
 LEVELS = [ROOT / "build" / "levels" / "sh_retctl.spice", ROOT / "build" / "levels" / "sh_ctrl.spice"]
 ROWS = COLUMNS = 16
 BITS = 16
@@ -48,8 +49,8 @@ ITERATIONS = 400
 
 # Below 0 C Newton iteration finds no operating point at the gmin floor from any start
 # tried, and gmin stepping clears the control flop. Points there relax instead, by
-# ngspice's transient op from the nodeset state. The rails settle within seconds at sf
-# and ss, -40 C: 10, 100 and 1000 s of relaxation agree within 0.1 mV. Longer steps
+# ngspice's transient op from the nodeset state, on a core without its rail decoupling.
+# With the decoupling, VVSS at ss, -40 C was still 36 mV short after 100 s. Longer steps
 # than a thousandth of the stop make the transient slower, not faster
 RELAX_BELOW_C = 0.0
 RELAX_STOP_S = 100.0
@@ -60,6 +61,22 @@ SETTLED = re.compile(r"transient op finished successfully", re.I)
 def relaxes(die):
     """Whether the die's operating points relax rather than solve by Newton iteration."""
     return die.temp < RELAX_BELOW_C
+
+
+def relaxation_core(die):
+    """sh_core without its rail decoupling, written into the die's folder for relaxed decks.
+
+    The decoupling devices carry no DC current but their junction leakage (the kit's
+    models have no gate current), yet their 15 pF on the rails against femtoamperes
+    at -40 C make the relaxation take thousands of seconds to settle.
+    """
+    text = CORE.read_text()
+    lines = [line for line in text.splitlines() if line.split()[:1] == [DECAP_INSTANCE]]
+    if len(lines) != 1:
+        raise RetentionError(f"{CORE} holds {len(lines)} instances {DECAP_INSTANCE}, not one")
+    path = die.folder / "sh_core_relaxed.spice"
+    path.write_text(text.replace(lines[0] + "\n", "* rail decoupling left out for the relaxation\n", 1))
+    return path
 
 
 def relaxation_command(stop=RELAX_STOP_S):
@@ -396,7 +413,7 @@ def deck(die, pattern, gmin, retention=True, guess=None, first_code=7, kind="mac
         f".include {die.netlist}",
         *(f".include {path}" for path in LEVELS),
         f".include {ROOT / 'spice' / 'sh_rowdec.spice'}",
-        f".include {ROOT / 'spice' / 'sh_core.spice'}",
+        f".include {relaxation_core(die) if relaxes(die) else CORE}",
         f".option gmin={gmin:g} reltol={RELTOL:g} vntol={VNTOL:g} klu itl1={ITERATIONS}",
         "",
         "* supply, an ammeter on each block's VSS",

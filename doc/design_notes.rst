@@ -112,6 +112,9 @@ Cold operating point singular with extracted kit cells
 
    What worked is ngspice's transient op from the nodeset state, run long enough to settle (``optran 1 0 0 0.1 100 0``, 100 s in steps of 0.1 s). The capacitance of each node keeps the matrix well conditioned on the way, and the end state is a DC solution once nothing moves. On the sf nominal die at code 1 and 1e-20 it gave VVDD 0.5399 V and VVSS 0.2036 V with the pattern and the flop held, against 0.5399 V and 0.2034 V from Newton iteration at 1e-19, and 10, 100 and 1000 s agreed within 0.07 mV. It costs about 2,400 iterations (24 s) whatever the step, since longer steps need more iterations each. The retention bench now relaxes every point of a die below 0 C this way at gmin 1e-20, checks it one decade lower in the same way, and prints relaxed_holds.
 
+Relaxation short of settling at ss
+   At ss, -40 C the array draws about a femtoampere, and the gclamp's subthreshold conductance against the 9.8 pF of decoupling on VVSS gives a time constant of several hundred seconds. The 100 s relaxation therefore stopped early: on the ss nominal die at code 1 it gave VVDD 0.5726 V and VVSS 0.0266 V, against 0.5787 V and 0.0626 V after 10,000 s. The one-decade gmin check could not see it, because both decades stopped alike. The decoupling devices carry no DC current (the kit's models have no gate current, and their junctions leak attoamperes at -40 C), so relaxed decks now leave them out of the array deck's core. The same die then gave 0.5788 V and 0.0629 V after 100 s, and its hold SNM fell from 210.8 to 200.2 mV (``signoff sim signoff/scarlet_hold.toml retention --corner ss --samples 0``, schematic). The wake deck needs the decoupling in its transient, so the macro relaxes for 10,000 s there.
+
 Cold rails sit closer together
    The plan expected the rails to drift outward at -40 C, but the gclamp (lvt pfet near Vsg = 0) loses current faster with temperature than the array that it sinks, so VVSS rises. At sf, code 1, VVSS sat at 0.204 V cold against 0.080 V at the 125 C search, the cell had 0.336 V, and the nominal die only 51 mV of hold SNM, so the guard step found hot was short cold. Code 1 now sits at 0.195 VDD instead of 0.106 VDD (R9 of sh_ladder longer and R16 shorter, total unchanged), which gives a 0.31 V first step at 1.62 V. The taps above move up with it and keep their steps. The gclamp gate on VSS and a VGN that tracks the lvt threshold were not taken, because the first gives less (about 73 mV at sf by estimate) and the second adds a block to the always-on path. A first try at 0.18 VDD gave a 0.428 V cold cell at sf, short of the 100 mV aimed at.
 

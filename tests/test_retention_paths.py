@@ -85,6 +85,26 @@ def test_relaxation_below_zero_celsius_only():
     assert lib.relaxation_command(100.0) == "optran 1 0 0 0.1 100 0"
 
 
+def test_relaxation_core_drops_the_decoupling_only(tmp_path, monkeypatch):
+    print("the relaxed core loses its one decoupling instance and nothing else; a core without one fails")
+
+    class Die:
+        folder = tmp_path
+
+    core = tmp_path / "core.spice"
+    core.write_text(".subckt sh_core VDD VSS\nxheader VDD SLP VVDD VDD sh_header\n"
+                    "xraildecap VDD VVDD VVSS VSS sh_raildecap\nxfooter VSS SLPB VVSS sh_footer\n.ends\n")
+    monkeypatch.setattr(lib, "CORE", core)
+    relaxed = lib.relaxation_core(Die).read_text().splitlines()
+    assert not any(line.startswith("xraildecap") for line in relaxed)
+    assert any(line.startswith("xheader") for line in relaxed) and any(line.startswith("xfooter") for line in relaxed)
+    assert len(relaxed) == 5
+
+    core.write_text(".subckt sh_core VDD VSS\nxheader VDD SLP VVDD VDD sh_header\n.ends\n")
+    with pytest.raises(lib.RetentionError, match="0 instances xraildecap"):
+        lib.relaxation_core(Die)
+
+
 def test_lost_control_both_ways():
     print("SLP low in retention, or high with RET low, is lost control; gmin stepping is named")
     with pytest.raises(lib.ControlLost, match="after gmin stepping"):
@@ -282,3 +302,16 @@ def test_macro_lines_split_the_grounds(tmp_path):
     path.write_text(".subckt other VDD VSS\n.ends other\n")
     with pytest.raises(lib.RetentionError):
         lib.macro_lines(path)
+
+
+def test_decade_check_skipped_only_for_newton_points_at_the_floor():
+    print("Newton points at the floor skip the decade below; raised or relaxed points keep it")
+    from benches.retention import decade_check
+
+    class Point:
+        def __init__(self, gmin, relaxed):
+            self.gmin, self.relaxed = gmin, relaxed
+
+    assert not decade_check(Point(lib.GMIN_FLOOR, False))
+    assert decade_check(Point(lib.GMIN_FLOOR * 10, False))
+    assert decade_check(Point(lib.GMIN_FLOOR, True))
