@@ -13,7 +13,7 @@ LEVELS := build/levels/sh_ctrl.spice build/levels/sh_retctl.spice
 GENERATED := spice/sh_core.spice spice/sh_macro.spice
 STIMULI := benches/array_stimulus.spice benches/rowcol_stimulus.spice
 
-.PHONY: all deps netlists spice symbols layout layout-plot sim test rtl-test sweep entry rail-droop crossings crossings-periphery crossings-retention signoff clean
+.PHONY: all deps netlists spice symbols layout layout-plot sim test rtl-test sweep entry entry-recorded rail-droop crossings crossings-periphery crossings-retention recorded supply-search gmin-decade signoff clean
 
 all: deps netlists spice layout
 
@@ -126,6 +126,37 @@ define run_crossings
 	    > $$folder.log 2>&1 || { failed=1; echo "crossings: $$bench at $$corner $$setting failed, see $$folder.log"; }; \
 	  grep '^row ' $$folder.log || true; \
 	done; exit $$failed
+endef
+
+# Recorded retention runs outside CI, each on the nominal die into build/recorded/NAME.
+# supply-search finds the code at 1.98 V and 125 C and holds it at 1.62 V, at ff and fs.
+# gmin-decade runs the ss search and holds with every gmin step one decade lower.
+RECORDED := build/recorded
+recorded: supply-search gmin-decade entry-recorded
+
+supply-search: all
+	@$(call run_recorded,supply_search.ff,RETENTION_SEARCH_VDD=1.98,$(CROSSINGS) retention --corner ff --at vdd=1.62)
+	@$(call run_recorded,supply_search.fs,RETENTION_SEARCH_VDD=1.98,$(CROSSINGS) retention --corner fs --at vdd=1.62)
+
+gmin-decade: all
+	@$(call run_recorded,gmin_decade.ss,RETENTION_GMIN_FLOOR=1e-21,$(CONFIG) retention --corner ss)
+
+# Entry at ss and 125 C at code 0 and 1.62 V, and one cold entry, one core each
+entry-recorded: all
+	$(PYTHON) benches/entry.py --process ss --vdd 1.62 --temp 125 --code 0 --stop-us 5000 --tmax-ns 200 \
+	  --clock-cycles 100 --jobs 1 --no-plot --out $(RECORDED)/entry
+	$(PYTHON) benches/entry.py --process ss --vdd 1.62 --temp -40 --code 1 --stop-us 2000 --tmax-ns 500 \
+	  --gmin 1e-20 --clock-cycles 100 --jobs 1 --no-plot --out $(RECORDED)/entry
+
+# Run one recorded signoff sim with its setting and keep its log. The run fails if
+# signoff does, or if the bench's own log does not name the setting as in force.
+define run_recorded
+	mkdir -p $(RECORDED); echo "recorded: $(1) with $(2)"; \
+	env $(2) signoff sim $(3) --samples 0 -j 1 --out $(RECORDED)/$(1) > $(RECORDED)/$(1).log 2>&1 \
+	  || { echo "recorded: $(1) failed, see $(RECORDED)/$(1).log"; exit 1; }; \
+	grep '^row ' $(RECORDED)/$(1).log || true; \
+	grep -rh --include=command.log '^# recorded-run settings' $(RECORDED)/$(1)/spec \
+	  || { echo "recorded: $(1) ran without $(2) in force"; exit 1; }
 endef
 
 signoff: all

@@ -59,6 +59,8 @@ def hold(die, code, points, pattern, kind, extra=None):
 def main():
     die = lib.Die.from_environment()
     say(f"{die.corner or 'corner'}: VDD {die.vdd} V, {die.temp} C, seed '{die.seed}', folder {die.folder}")
+    if lib.SETTINGS_NOTE:
+        say(lib.SETTINGS_NOTE)
 
     # search in DC at the search conditions, both patterns from the same die
     code, error, outcomes, points = lib.search_die(die, log=say)
@@ -174,8 +176,8 @@ def main():
         except SnmError as failure:
             say(f"code {code - 1}: {failure}")
             print(f"# code {code - 1} is monostable at this corner, so the SNM gain per step is not given")
-        if abs(die.vdd - lib.SEARCH_VDD) > 1e-9:
-            low = die.at(lib.SEARCH_VDD, die.temp, die.folder / "low_supply")
+        if abs(die.vdd - lib.LOW_VDD) > 1e-9:
+            low = die.at(lib.LOW_VDD, die.temp, die.folder / "low_supply")
             session = lib.Session(low, 0, lib.GMIN_FLOOR, log=say, tag="_low", first_code=code,
                                   guess=(holds[0].vvdd, holds[0].vvss))
             try:
@@ -186,6 +188,8 @@ def main():
                 raise lib.RetentionError(f"the kept code {code} loses {len(point.failed)} cells at {low.vdd} V")
             figures.append(("hold_snm_low_supply_mv", butterfly(low, point, "hold_low_supply", gmin) * 1e3))
 
+    if lib.SETTINGS_NOTE:
+        print(f"# {lib.SETTINGS_NOTE}")
     print(f"# ladder current with the kit's tc1 and tc2, factor {ladder_factor:.3f} at {die.temp:g} C, "
           "which ngspice drops")
     for name, value in figures:

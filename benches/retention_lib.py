@@ -24,14 +24,78 @@ PATTERNS = (0, 1)
 
 # The search runs at the lowest supply and the highest temperature of use. The
 # taps scale with VDD, and a cold die's rails have not been pulled in by leakage
-SEARCH_VDD = 1.62
+DEFAULT_SEARCH_VDD = 1.62
 SEARCH_TEMP = 125.0
+
+# Supply range of use; the low end is where the hold SNM of a 1.98 V corner is checked again
+LOW_VDD = 1.62
+HIGH_VDD = 1.98
 
 # Lowest gmin first. A point whose Newton iteration fails moves one decade up; at
 # the floor gmin is far below the femtoampere leakage of a cold cell. The steps stop
 # at 1e-18, since 1e-16 already moved the rails at -40 C by hundreds of millivolts
-GMIN_STEPS = (1e-20, 1e-19, 1e-18)
+DEFAULT_GMIN_FLOOR = 1e-20
+GMIN_DECADES = 3
+
+# Recorded runs outside CI can move the search supply or the gmin floor through these
+# variables. Unset or empty, the defaults above hold
+SEARCH_VDD_VARIABLE = "RETENTION_SEARCH_VDD"
+GMIN_FLOOR_VARIABLE = "RETENTION_GMIN_FLOOR"
+
+
+class SettingError(ValueError):
+    """A recorded-run variable that holds no usable value."""
+
+
+def _setting_number(environment, name):
+    text = environment.get(name, "").strip()
+    if not text:
+        return None
+    try:
+        value = float(text)
+    except ValueError:
+        raise SettingError(f"{name}={text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise SettingError(f"{name}={text!r} is not a finite number")
+    return value
+
+
+def recorded_settings(environment):
+    """Search supply and gmin steps, from the recorded-run variables or the defaults.
+
+    The search supply must lie in the range of use. The gmin floor may only
+    go down, because a floor above the default would let the figures rest on gmin.
+    """
+    search_vdd = _setting_number(environment, SEARCH_VDD_VARIABLE)
+    if search_vdd is None:
+        search_vdd = DEFAULT_SEARCH_VDD
+    elif not LOW_VDD <= search_vdd <= HIGH_VDD:
+        raise SettingError(f"{SEARCH_VDD_VARIABLE}={search_vdd:g} is outside {LOW_VDD:g} to {HIGH_VDD:g} V")
+    floor = _setting_number(environment, GMIN_FLOOR_VARIABLE)
+    if floor is None:
+        floor = DEFAULT_GMIN_FLOOR
+    elif not 0 < floor <= DEFAULT_GMIN_FLOOR:
+        raise SettingError(f"{GMIN_FLOOR_VARIABLE}={floor:g} must be above 0 and at most {DEFAULT_GMIN_FLOOR:g} S")
+    # round each step so that the default floor gives exactly 1e-20, 1e-19 and 1e-18
+    return search_vdd, tuple(float(f"{floor * 10 ** decade:.12g}") for decade in range(GMIN_DECADES))
+
+
+def settings_note(search_vdd, gmin_steps):
+    """One line that names the settings in force where they differ from the defaults, or None."""
+    moved = []
+    if search_vdd != DEFAULT_SEARCH_VDD:
+        moved.append(f"search at {search_vdd:g} V ({SEARCH_VDD_VARIABLE})")
+    if gmin_steps[0] != DEFAULT_GMIN_FLOOR:
+        moved.append(f"gmin floor {gmin_steps[0]:g} S ({GMIN_FLOOR_VARIABLE})")
+    return "recorded-run settings: " + ", ".join(moved) if moved else None
+
+
+try:
+    SEARCH_VDD, GMIN_STEPS = recorded_settings(os.environ)
+except SettingError as error:
+    raise SystemExit(f"retention_lib: {error}") from None
 GMIN_FLOOR = GMIN_STEPS[0]
+SETTINGS_NOTE = settings_note(SEARCH_VDD, GMIN_STEPS)
 
 # Largest move of a judged voltage when gmin is one decade lower
 GMIN_SHIFT_LIMIT_V = 1e-3
