@@ -114,11 +114,12 @@ ITERATIONS = 400
 # Below 0 C Newton iteration finds no operating point at the gmin floor from any start
 # tried, and gmin stepping clears the control flop. Points there relax instead, by
 # ngspice's transient op from the nodeset state, on a core without its rail decoupling.
-# With the decoupling, VVSS at ss, -40 C was still 36 mV short after 100 s. Longer steps
-# than a thousandth of the stop make the transient slower, not faster
+# With the decoupling, VVSS at ss, -40 C was still 36 mV short after 100 s. Without it,
+# 1,000 s in 100 steps lands within 0.2 mV of 10,000 s and takes half the iterations of
+# 100 s in 1,000 steps
 RELAX_BELOW_C = 0.0
-RELAX_STOP_S = 100.0
-RELAX_STEPS = 1000
+RELAX_STOP_S = 1000.0
+RELAX_STEPS = 100
 SETTLED = re.compile(r"transient op finished successfully", re.I)
 
 
@@ -143,9 +144,11 @@ def relaxation_core(die):
     return path
 
 
-def relaxation_command(stop=RELAX_STOP_S):
+def relaxation_command(stop=RELAX_STOP_S, steps=RELAX_STEPS):
     """ngspice command that makes the next op a transient from the nodeset state to stop seconds."""
-    return f"optran 1 0 0 {stop / RELAX_STEPS:g} {stop:g} 0"
+    if stop <= 0 or steps < 1:
+        raise RetentionError(f"relaxation of {stop:g} s in {steps} steps")
+    return f"optran 1 0 0 {stop / steps:g} {stop:g} 0"
 
 
 # Bench source impedance on every driven input

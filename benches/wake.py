@@ -58,6 +58,7 @@ SHORT_OPTRAN = "optran 1 0 0 0.02n 1n 0"
 # The wake deck keeps the rail decoupling, which the transient needs. Its 15 pF against
 # femtoamperes at ss, -40 C settle in about 650 s, so the macro relaxes for 10,000 s
 WAKE_RELAX_STOP_S = 1e4
+WAKE_RELAX_STEPS = 1000
 
 # ngspice prints this once the transient's own operating point has converged
 SOLVED = re.compile(r"^\s*Initial Transient Solution", re.M)
@@ -556,7 +557,7 @@ def run(die, code, reference, control):
         path = die.folder / f"wake_gmin{value:g}.sp"
         path.write_text(deck(die, code, reference, control, value))
         spice = Spice(die, path)
-        text = spice.run(saved() + [lib.relaxation_command(WAKE_RELAX_STOP_S) if relax else SHORT_OPTRAN])
+        text = spice.run(saved() + [lib.relaxation_command(WAKE_RELAX_STOP_S, WAKE_RELAX_STEPS) if relax else SHORT_OPTRAN])
         if lib.FATAL.search(text):
             spice.close()
             raise WakeError(f"ngspice reported an error on loading {path.name}, see {spice.log.name}")

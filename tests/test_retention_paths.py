@@ -73,7 +73,7 @@ def test_relaxed_point_must_finish_its_transient():
 
 
 def test_relaxation_below_zero_celsius_only():
-    print("dice below 0 C relax for 100 s in steps of 0.1 s, the others solve by Newton")
+    print("dice below 0 C relax for 1000 s in steps of 10 s, the others solve by Newton")
 
     class Cold:
         temp = -40.0
@@ -82,7 +82,11 @@ def test_relaxation_below_zero_celsius_only():
         temp = 27.0
 
     assert lib.relaxes(Cold) and not lib.relaxes(Warm)
-    assert lib.relaxation_command(100.0) == "optran 1 0 0 0.1 100 0"
+    assert lib.relaxation_command() == "optran 1 0 0 10 1000 0"
+    assert lib.relaxation_command(1e4, 1000) == "optran 1 0 0 10 10000 0"
+    for stop, steps in ((0.0, 100), (1000.0, 0)):
+        with pytest.raises(lib.RetentionError):
+            lib.relaxation_command(stop, steps)
 
 
 def test_relaxation_core_drops_the_decoupling_only(tmp_path, monkeypatch):
