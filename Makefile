@@ -22,7 +22,7 @@ deps: build/deps.stamp
 
 build/deps.stamp:
 	@mkdir -p build
-	$(PYTHON) -m pip install -q --no-cache-dir --disable-pip-version-check numpy scipy pytest matplotlib cocotb
+	$(PYTHON) -m pip install -q --no-cache-dir --disable-pip-version-check numpy pytest matplotlib
 	@touch $@
 
 # leaf netlists
