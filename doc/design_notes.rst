@@ -115,6 +115,8 @@ Cold operating point singular with extracted kit cells
 Relaxation short of settling at ss
    At ss, -40 C the array draws about a femtoampere, and the gclamp's subthreshold conductance against the 9.8 pF of decoupling on VVSS gives a time constant of several hundred seconds. The 100 s relaxation therefore stopped early: on the ss nominal die at code 1 it gave VVDD 0.5726 V and VVSS 0.0266 V, against 0.5787 V and 0.0626 V after 10,000 s. The one-decade gmin check could not see it, because both decades stopped alike. The decoupling devices carry no DC current (the kit's models have no gate current, and their junctions leak attoamperes at -40 C), so relaxed decks now leave them out of the array deck's core. The same die then gave 0.5788 V and 0.0629 V after 100 s, and its hold SNM fell from 210.8 to 200.2 mV (``signoff sim signoff/scarlet_hold.toml retention --corner ss --samples 0``, schematic). The wake deck needs the decoupling in its transient, so the macro relaxes for 10,000 s there.
 
+   The relaxation was then set from three runs of the same command with only its stop and step count changed. On the decks without decoupling, 1,000 s in 100 steps gave VVDD 0.57901 V, VVSS 0.06414 V and 199.79 mV of hold SNM, and 10,000 s in 100 steps gave 0.57897 V, 0.06397 V and 199.84 mV. The 1,000 s relaxation needs about 1,060 iterations against 2,080 for 100 s in 1,000 steps, so the bench now relaxes for 1,000 s in 100 steps. A 100,000 s run was stopped after 20 minutes unfinished.
+
 Cold rails sit closer together
    The plan expected the rails to drift outward at -40 C, but the gclamp (lvt pfet near Vsg = 0) loses current faster with temperature than the array that it sinks, so VVSS rises. At sf, code 1, VVSS sat at 0.204 V cold against 0.080 V at the 125 C search, the cell had 0.336 V, and the nominal die only 51 mV of hold SNM, so the guard step found hot was short cold. Code 1 now sits at 0.195 VDD instead of 0.106 VDD (R9 of sh_ladder longer and R16 shorter, total unchanged), which gives a 0.31 V first step at 1.62 V. The taps above move up with it and keep their steps. The gclamp gate on VSS and a VGN that tracks the lvt threshold were not taken, because the first gives less (about 73 mV at sf by estimate) and the second adds a block to the always-on path. A first try at 0.18 VDD gave a 0.428 V cold cell at sf, short of the 100 mV aimed at.
 
@@ -203,4 +205,7 @@ Core configuration without a bench
    The first core configuration held only the area row. signoff fails the specification of a configuration of kind analog whose rows are all sizes, so the core got a bench of its own (core_wake) beside the area row.
 
 Rails restore slower than the wake budget
-   Not fixed. The core_wake bench releases the switches through 200 ohm from retention at code 1. The extracted core brings its cell voltage within 5% of VDD 10.1 to 11.7 ns after SLP falls (``signoff run signoff/scarlet_hold_core.toml``), against the plan's 10 ns. The schematic core takes 10.2 ns at tt, so the layout adds nothing. VVDD is back in 7.9 ns at tt, and VVSS is last. The rail decoupling lifts VVSS as the header pulls VVDD up, and the 8 um footer, sized for retention leakage, must then discharge the 9 pF alone. The first access edge comes about 19 ns after RET falls, so the wake row keeps its margin. A wider footer would mend it at a cost in retention leakage.
+   The core_wake bench releases the switches through 200 ohm from retention at code 1. With 9 pF of decoupling between the rails, the extracted core took 10.1 to 11.7 ns after SLP fell to bring its cell voltage within 5% of VDD, against the plan's 10 ns, because the decoupling lifted VVSS as the header pulled VVDD up and the 8 um footer then discharged it alone. The decoupling is now split, 4.9 pF from VVDD to VSS and 9.8 pF from VVSS to VDD, with none between the rails, so VVSS no longer follows VVDD up.
+
+Extracted core relaxed to the wrong state
+   The core_wake bench first took its retention state from a relaxed operating point, as the retention bench does. At ss, -40 C the extracted core then settled with VVDD at 1.613 V, VVSS at 0.312 V and one corner cell flipped (1.607 V and 0.310 V after 10,000 s), because the femtoampere junction currents that set the DC point differ between the drawn and the schematic devices. The measure of VVDD's rise found nothing and the run gave no figure. The bench now starts from initial conditions: the rails at 0.4 and 0.06 VDD, about where code 1 clamps them, and the checkerboard on every cell. The extracted core then restores its cell voltage in 2.95 ns at tt, 3.93 ns at ss, 2.72 ns at ff, 4.07 ns at sf and 2.86 ns at fs, with all four corner cells kept (``signoff sim signoff/scarlet_hold_core.toml core_wake --corner CORNER``).

@@ -74,7 +74,7 @@ The rail straps run up from every column through the tap row and the three decou
 Checks
 ------
 
-The drawn core has its own configuration of kind analog, signoff/scarlet_hold_core.toml. You run all of its checks with ``signoff run signoff/scarlet_hold_core.toml``, which takes about 4 minutes on one core. ``signoff extract signoff/scarlet_hold_core.toml sh_core`` writes the extracted netlist alone in seconds.
+The drawn core has its own configuration of kind analog, signoff/scarlet_hold_core.toml. You run all of its checks with ``signoff run signoff/scarlet_hold_core.toml``, which took 4 minutes 53 seconds on two cores and ended SIGNOFF PASS. The results below are from that run. ``signoff extract signoff/scarlet_hold_core.toml sh_core`` writes the extracted netlist alone in seconds.
 
 .. list-table:: Checks of the drawn core
    :header-rows: 1
@@ -84,17 +84,19 @@ The drawn core has its own configuration of kind analog, signoff/scarlet_hold_co
    * - DRC, the kit's KLayout deck and Magic's full rules
      - no violation
    * - LVS in netgen against spice/sh_core.spice
-     - 1,654 devices and 58 ports match
+     - 1,655 devices and 58 ports match
    * - Extraction, capacitance only
-     - 1,207 fF of wiring
+     - 1,305 fF of wiring
    * - Area, the core's bounding box (at most 5,000 um2)
-     - 3,997 um2, 95.5 um by 41.8 um
+     - 4,980 um2, 95.53 um by 52.13 um
    * - Planted fault, the gclamp's well tapped to VSS
      - caught by LVS
    * - Cell voltage within 5% of VDD after SLP falls (at most 10 ns), bench core_wake on the extracted core
-     - tt 10.10, ss 11.73, ff 10.55, sf 10.86, fs 11.62 ns, missed
+     - tt 2.95, ss 3.93, ff 2.72, sf 4.07, fs 2.86 ns
+   * - Corner cells of the checkerboard correct 18 ns after SLP falls (at least 4), bench core_wake
+     - 4 at every corner
 
-signoff requires a configuration of kind analog to simulate its block, so the core has a bench of its own. core_wake starts from retention at code 1 with the bit lines precharged and the word lines low, releases the header and footer through 200 ohm, and measures the time from SLP falling to a cell voltage within 5% of VDD. The 10 ns bound is the plan's wake budget for the rails, and Design notes (Core layout) records why it is missed.
+signoff requires a configuration of kind analog to simulate its block, so the core has a bench of its own. core_wake starts from retention at code 1, given as initial conditions (the rails at 0.4 and 0.06 VDD and a checkerboard in every cell), with the bit lines precharged and the word lines low. It releases the header and footer through 200 ohm and measures the time from SLP falling to a cell voltage within 5% of VDD. The 10 ns bound is the plan's wake budget for the rails. Design notes (Core layout) records why the bench no longer relaxes to its start, and how the split decoupling brought the restore time from 10.1 to 11.7 ns down to these figures.
 
 signoff/scarlet_hold.toml gives sh_core the same layout key. Every deck that includes spice/sh_macro.spice (the array and rowcol benches) therefore simulates the extracted core, with word 15 and bit 15 checked and the other cells as extracted loads. The retention and wake benches type out their own schematic core.
 

@@ -90,13 +90,13 @@ The ladder taps are fixed fractions of VDD. VGP carries most of the code. VGN st
      - 7
    * - VGP (Pk)
      - 0.002
-     - 0.106
-     - 0.216
-     - 0.325
-     - 0.439
-     - 0.556
-     - 0.681
-     - 0.822
+     - 0.195
+     - 0.305
+     - 0.414
+     - 0.528
+     - 0.645
+     - 0.770
+     - 0.911
    * - VGN (Nk)
      - 0.08
      - 0.07
@@ -107,7 +107,7 @@ The ladder taps are fixed fractions of VDD. VGP carries most of the code. VGN st
      - 0.02
      - 0.01
 
-.. list-table:: Rails and currents per code, tt, 1.8 V, 27 C, nominal die (retention transient, currents in nA)
+.. list-table:: Rails and currents per code, tt, 1.8 V, 27 C, nominal die, ladder before the wider first step (code 1 at 0.106 VDD) (retention transient, currents in nA)
    :header-rows: 1
 
    * - Code
@@ -201,7 +201,7 @@ The ladder taps are fixed fractions of VDD. VGP carries most of the code. VGN st
      - 0.0069
      - 0.00021
 
-.. list-table:: Rails and currents per code, ff, 1.98 V, 125 C, nominal die (currents in nA)
+.. list-table:: Rails and currents per code, ff, 1.98 V, 125 C, nominal die, ladder before the wider first step (code 1 at 0.106 VDD) (currents in nA)
    :header-rows: 1
 
    * - Code
@@ -296,7 +296,7 @@ The ladder taps are fixed fractions of VDD. VGP carries most of the code. VGN st
      - 0.097
 
 
-The followers carry the array's current where the core current exceeds the switches' leakage. At 27 and 125 C at every process corner, each follower carries more than 5/6 of its rail's current at code 1 (code 2 at sf, 125 C, where code 1 loses every cell). At -40 C the cells leak femtoamperes, and the rails then settle where the remaining junction and switch leakages balance.
+The followers carry the array's current where the core current exceeds the switches' leakage. At 27 and 125 C at every process corner, each follower carried more than 5/6 of its rail's current at code 1 with the ladder before the wider first step (code 2 at sf, 125 C, where that ladder's code 1 lost every cell). At -40 C the cells leak femtoamperes, and the rails then settle where the remaining junction and switch leakages balance.
 
 Ladder temperature coefficient
 ------------------------------
@@ -312,7 +312,7 @@ The bench has two decks. The array deck holds sh_core, the ladder, the mux, sh_r
 
 1. Two ngspice processes in pipe mode, one per pattern, hold the array deck at 1.62 V and 125 C. The pattern is a nodeset on Q of each cell, at a guess of the rails. Both draw the same die, which the bench checks on the ladder taps.
 2. For each code from 7 down both processes solve the operating point, and the search stops after the first code with a lost cell. A cell is intact only if each storage node lies within 10% of the cell voltage from its own rail (tools/intact.py). Every solution must also keep SLP and SLPB in the retention state, the ladder taps inside the supply and in order, the word lines low and every latch output at a rail.
-3. A fall back to a transient op moves gmin up one decade, to 1e-18 at most. A singular matrix fails at once. Below 0 C (ss and sf) Newton iteration finds no point at the gmin floor, so every point of such a die at its corner relaxes instead: ngspice's transient op runs from the nodeset state for 100 s in steps of 0.1 s (``optran 1 0 0 0.1 100 0``), and its end state stands only if the transient finishes and the checks of step 2 pass. The relaxed deck leaves out the rail decoupling, which carries no DC current but would take thousands of seconds to charge through femtoamperes. A solution with lost control or lost cells is solved again once by a new process that starts at the code's own mux outputs and at the failed solution's rails, or at a nearby code's rails moved by the tap difference where the control was lost. That second answer stands.
+3. A fall back to a transient op moves gmin up one decade, to 1e-18 at most. A singular matrix fails at once. Below 0 C (ss and sf) Newton iteration finds no point at the gmin floor, so every point of such a die at its corner relaxes instead: ngspice's transient op runs from the nodeset state for 1,000 s in steps of 10 s (``optran 1 0 0 10 1000 0``), and its end state stands only if the transient finishes and the checks of step 2 pass. The relaxed deck leaves out the rail decoupling, which carries no DC current but would take thousands of seconds to charge through femtoamperes. A solution with lost control or lost cells is solved again once by a new process that starts at the code's own mux outputs and at the failed solution's rails, or at a nearby code's rails moved by the tap difference where the control was lost. That second answer stands.
 4. rtl/trim_search.sv runs in Icarus on the outcomes (tools/run_search.py) and returns the kept code.
 5. The kept code is held at the corner's own supply and temperature on the array deck, the inverse first and then the checkerboard, each in a process that starts at the searched rails. A 100 ns transient from the checkerboard's operating point gives the currents.
 6. Each hold that needed a gmin above the floor, or that relaxed, is solved again one decade lower in gmin (1e-21 from the floor) in the same way, from a fresh deck at the point's own rails if the session's guess fails, and the butterfly of step 8 is run again one decade lower too. A move of the rails or of the hold SNM above 1 mV, or no answer, fails the run. A hold that Newton iteration solved at the floor, at 27 C or above, rests on picoamperes or more, which 1e-20 S cannot move, so it skips this step and the run says so.
@@ -356,7 +356,7 @@ Known limits
 ------------
 
 * gmin = 1e-16 still moved the rails at sf, -40 C by up to 250 mV and made every code pass. The bench starts at 1e-20 and goes no higher than 1e-18.
-* At -40 C Newton iteration finds no operating point at the gmin floor, because the extracted retention flop leaves the matrix singular or nearly so, and gmin stepping clears the flop or puts every cell on its metastable point. The bench relaxes those points instead (step 3). A relaxed point is checked one decade lower in gmin, for its control and for every cell, but no Newton iteration confirms it, and its settling rests on two recorded comparisons: 10, 100 and 1000 s agreed within 0.07 mV on the sf nominal die, and at ss 100 s without the decoupling gave the rails of 10,000 s with it within 0.3 mV (see the design notes).
+* At -40 C Newton iteration finds no operating point at the gmin floor, because the extracted retention flop leaves the matrix singular or nearly so, and gmin stepping clears the flop or puts every cell on its metastable point. The bench relaxes those points instead (step 3). A relaxed point is checked one decade lower in gmin, for its control and for every cell, but no Newton iteration confirms it, and its settling rests on three recorded comparisons: 10, 100 and 1000 s agreed within 0.07 mV on the sf nominal die, at ss 100 s without the decoupling gave the rails of 10,000 s with it within 0.3 mV, and 1,000 s, the setting in use, gave those of 10,000 s within 0.2 mV (see the design notes).
 * Code 0 gives 0.34 V at tt rather than 0.25 V, because VGP cannot go below VSS and the native follower sits 0.39 V above it at 6 pA.
-* Above code 1 the steps are 111 to 142 mV of cell voltage at 1.62 V and 125 C, mostly below the 140 mV of the plan, because VVSS rises with the code. The step from code 0 to code 1 is 0.17 to 0.23 V at every corner.
+* On the ss nominal die at 1.62 V and 125 C the cell voltage steps by 171 mV from code 0 to code 1 (0.400 to 0.571 V) and by 111 to 126 mV above it, below the 140 mV of the plan, because VVSS rises with the code (``signoff sim signoff/scarlet_hold.toml retention --corner ss --samples 0``, schematic). The 0.31 V first step of VGP gives only 171 mV of cell, because the native follower's gate-source voltage falls as VVDD rises.
 * At -40 C the cells carry attoamperes, so the butterfly breaks the cell loop with 1e20 ohm on the open side. 1 Tohm carried more current than the cell and gave a single lobe.
