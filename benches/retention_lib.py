@@ -120,6 +120,12 @@ ITERATIONS = 400
 RELAX_BELOW_C = 0.0
 RELAX_STOP_S = 1000.0
 RELAX_STEPS = 100
+
+# Only the end of the relaxation counts, so its truncation-error control is loosened
+# (trtol, default 7). On an ss die at -40 C trtol = 1000 gave the same rails within
+# 0.01 mV in a third of the iterations, and one decade lower in gmin 430 iterations
+# where the default ran for more than 14 minutes
+RELAX_TRTOL = 1000.0
 SETTLED = re.compile(r"transient op finished successfully", re.I)
 
 
@@ -149,6 +155,11 @@ def relaxation_command(stop=RELAX_STOP_S, steps=RELAX_STEPS):
     if stop <= 0 or steps < 1:
         raise RetentionError(f"relaxation of {stop:g} s in {steps} steps")
     return f"optran 1 0 0 {stop / steps:g} {stop:g} 0"
+
+
+def relaxation_commands(stop=RELAX_STOP_S, steps=RELAX_STEPS):
+    """The relaxation and its truncation-error setting, as ngspice commands."""
+    return [relaxation_command(stop, steps), f"option trtol={RELAX_TRTOL:g}"]
 
 
 # Bench source impedance on every driven input
@@ -649,7 +660,7 @@ class Session:
         self.gmin = gmin
 
     def set_relaxation(self, stop):
-        self.run([relaxation_command(stop)])
+        self.run(relaxation_commands(stop))
         self.relax_stop = stop
 
     def operating_point(self):

@@ -55,10 +55,10 @@ NEWTON_LIMIT = 150
 VNTOL = 1e-4
 SHORT_OPTRAN = "optran 1 0 0 0.02n 1n 0"
 
-# The wake deck keeps the rail decoupling, which the transient needs. Its 15 pF against
-# femtoamperes at ss, -40 C settle in about 650 s, so the macro relaxes for 10,000 s
-WAKE_RELAX_STOP_S = 1e4
-WAKE_RELAX_STEPS = 1000
+# Below 0 C the macro's retention state relaxes without the rail decoupling, whose 15 pF
+# against femtoamperes kept a relaxation of the whole macro running past 30 minutes. The
+# transient then starts from that state, with the decoupling, by initial conditions
+STATE = re.compile(r"^\s*([A-Za-z_][^\s=#]*)\s*=\s*([-+]?[0-9][0-9.eE+-]*)\s*$", re.M)
 
 # ngspice prints this once the transient's own operating point has converged
 SOLVED = re.compile(r"^\s*Initial Transient Solution", re.M)
@@ -131,19 +131,21 @@ def cell_nodes():
     return [f"xmacro.xcore.{kind}_{row}_{bit}" for row in range(WORDS) for bit in range(BITS) for kind in ("q", "qb")]
 
 
-def deck(die, code, reference, control, gmin):
+def deck(die, code, reference, control, gmin, macro=MACRO, initial=None):
     """The whole macro held in retention at its DC state, then RET falls and every word is read.
 
     reference is the kept code's point on the array deck at the corner, whose
     rails, cells, taps and mux outputs seed the macro. control maps nodes of
-    sh_retctl, named as in the array deck, to their voltages.
+    sh_retctl, named as in the array deck, to their voltages. initial maps
+    every node of the deck to its voltage where the transient starts from
+    initial conditions instead of its own operating point.
     """
     values = reference.values
     lines = [
         f"* wake from retention, code {code}",
         f".include {die.header}",
         f".include {die.netlist}",
-        f".include {MACRO}",
+        f".include {macro}",
         f".option gmin={gmin:g} vntol={VNTOL:g} klu itl1={NEWTON_LIMIT}",
         "",
         "* supply",
@@ -195,6 +197,12 @@ def deck(die, code, reference, control, gmin):
     # off devices, which made the matrix singular at -40 C
     lines.append(".nodeset " + " ".join(f"v(xcapture{bit}.a_891_413)=0" for bit in range(BITS)))
 
+    # start from the relaxed retention state
+    if initial is not None:
+        items = [f"v({node})={value:.7g}" for node, value in initial.items()]
+        lines += ["", "* retention state relaxed without the rail decoupling"]
+        lines += [".ic " + " ".join(items[index:index + 8]) for index in range(0, len(items), 8)]
+
     lines.append(".end")
     return "\n".join(lines) + "\n"
 
@@ -212,8 +220,53 @@ def saved():
     return [f"save {' '.join(vectors[index:index + 16])}" for index in range(0, len(vectors), 16)]
 
 
-def transient(vdd):
-    return [f"tran 0.05n {STOP_NS:g}n 0 0.5n"] + measures(vdd)
+def transient(vdd, initial=False):
+    return [f"tran 0.05n {STOP_NS:g}n 0 0.5n{' uic' if initial else ''}"] + measures(vdd)
+
+
+def relaxed_macro(die):
+    """sh_macro on the core without its rail decoupling, written into the die's folder."""
+    core = lib.relaxation_core(die)
+    lines = []
+    for line in MACRO.read_text().splitlines():
+        words = line.split()
+        if words[:1] == [".include"]:
+            name = words[1].strip('"')
+            path = core if Path(name).name == "sh_core.spice" else (MACRO.parent / name).resolve()
+            line = f'.include "{path}"'
+        lines.append(line)
+    if sum(line.startswith(".include") and str(core) in line for line in lines) != 1:
+        raise WakeError(f"{MACRO.name} does not include sh_core.spice exactly once")
+    path = die.folder / "sh_macro_relaxed.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def parse_state(text):
+    """Node voltages printed after an operating point, without branch currents."""
+    state = {name.lower(): float(value) for name, value in STATE.findall(text)}
+    for node in ("vdd", "xmacro.vvdd", "xmacro.vvss"):
+        if node not in state:
+            raise WakeError(f"the relaxed retention state gives no voltage for {node}")
+    return state
+
+
+def relaxed_state(die, code, reference, control, gmin):
+    """Every node's voltage in retention, relaxed on the macro without its rail decoupling, or None."""
+    path = die.folder / f"wake_state_gmin{gmin:g}.sp"
+    path.write_text(deck(die, code, reference, control, gmin, macro=relaxed_macro(die)))
+    spice = Spice(die, path)
+    try:
+        spice.run(lib.relaxation_commands())
+        text = spice.run(["op", "print all"])
+    finally:
+        spice.close()
+    if lib.FATAL.search(text):
+        raise WakeError(f"ngspice reported an error on the relaxed retention state, see {spice.log.name}")
+    if not lib.SETTLED.search(text):
+        say(f"gmin {gmin:g}: the relaxation did not finish")
+        return None
+    return parse_state(text)
 
 
 def measures(vdd):
@@ -492,22 +545,25 @@ class Cost:
 def wake_transient(open_session, die, gmin, relax=False):
     """The wake transient at the lowest gmin from gmin up whose operating point ngspice reaches.
 
-    open_session(gmin) gives a loaded session. The transient's own operating
-    point is the retention state, so no separate op is run. Where relax is
-    set, that point is ngspice's transient op from the nodeset state and must
-    finish, and Newton iteration's failure before it is expected. Returns the
-    printed text, the gmin and the CPU cost of every deck tried.
+    open_session(gmin) gives a loaded session. Above 0 C the transient's own
+    operating point is the retention state, so no separate op is run. Where
+    relax is set, open_session gives None if the relaxed state did not settle
+    at that gmin, and otherwise a session whose transient starts from that
+    state by initial conditions. Returns the printed text, the gmin and the
+    CPU cost of every deck tried.
     """
     costs = []
     for value in [step for step in lib.GMIN_STEPS if step >= gmin]:
         spice = open_session(value)
+        if spice is None:
+            continue
         cost = Cost(value, setup=spice.cpu())
         costs.append(cost)
 
         # End the process once Newton iteration gives up. Its fallback transient op from
         # zero took 9 to 12 minutes at -40 C, and its answer would be refused anyway
         try:
-            text = spice.run(transient(die.vdd), stop=None if relax else lib.FALLBACK, mark=SOLVED)
+            text = spice.run(transient(die.vdd, initial=relax), stop=None if relax else lib.FALLBACK, mark=SOLVED)
             if spice.marked is not None and cost.setup is not None:
                 cost.operating_point = spice.marked - cost.setup
                 end = spice.cpu()
@@ -517,10 +573,7 @@ def wake_transient(open_session, die, gmin, relax=False):
         say(cost.describe())
 
         if relax:
-            if lib.SETTLED.search(text):
-                return text, value, costs
-            say(f"gmin {value:g}: the relaxation did not finish")
-            continue
+            return text, value, costs
 
         # stop on a singular matrix, which at -40 C only a gmin that moves the rails mends
         if lib.SINGULAR.search(text):
@@ -550,14 +603,20 @@ def run(die, code, reference, control):
     """The wake transient from the retention state, its parsed measures, gmin and costs."""
     say(f"code {code}, array deck rails {reference.vvdd:.4f} V and {reference.vvss:.4f} V at gmin {reference.gmin:g}")
 
-    # Below 0 C the retention state relaxes by ngspice's transient op, as on the array deck
+    # Below 0 C the retention state relaxes without the rail decoupling, as on the array deck
     relax = lib.relaxes(die)
 
     def open_session(value):
+        initial = None
+        if relax:
+            initial = relaxed_state(die, code, reference, control, value)
+            if initial is None:
+                return None
+            say(f"gmin {value:g}: relaxed state VVDD {initial['xmacro.vvdd']:.4f} V, VVSS {initial['xmacro.vvss']:.4f} V")
         path = die.folder / f"wake_gmin{value:g}.sp"
-        path.write_text(deck(die, code, reference, control, value))
+        path.write_text(deck(die, code, reference, control, value, initial=initial))
         spice = Spice(die, path)
-        text = spice.run(saved() + [lib.relaxation_command(WAKE_RELAX_STOP_S, WAKE_RELAX_STEPS) if relax else SHORT_OPTRAN])
+        text = spice.run(saved() + ([] if relax else [SHORT_OPTRAN]))
         if lib.FATAL.search(text):
             spice.close()
             raise WakeError(f"ngspice reported an error on loading {path.name}, see {spice.log.name}")

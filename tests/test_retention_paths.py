@@ -84,6 +84,7 @@ def test_relaxation_below_zero_celsius_only():
     assert lib.relaxes(Cold) and not lib.relaxes(Warm)
     assert lib.relaxation_command() == "optran 1 0 0 10 1000 0"
     assert lib.relaxation_command(1e4, 1000) == "optran 1 0 0 10 10000 0"
+    assert lib.relaxation_commands() == ["optran 1 0 0 10 1000 0", "option trtol=1000"]
     for stop, steps in ((0.0, 100), (1000.0, 0)):
         with pytest.raises(lib.RetentionError):
             lib.relaxation_command(stop, steps)

@@ -348,24 +348,51 @@ def test_transient_stops_on_a_singular_matrix_and_after_the_last_gmin():
     print("singular matrix and no Newton point handled")
 
 
-RELAXED = ("Warning: singular matrix:  check node xmacro.xretctl.xflop.a_1217_47\n"
-           "Note: Transient op started\nNote: Transient op finished successfully\n" + SOLVED)
-UNSETTLED = "Note: Transient op started\n"
+RELAXED = "op_vvdd = 0.50\nop_vvss = 0.05\n"
 
 
-def test_cold_transient_takes_a_finished_relaxation_despite_the_singular_warning():
+def test_cold_transient_starts_from_the_relaxed_state():
     open_session, opened = sessions(RELAXED)
     text, gmin, costs = wake.wake_transient(open_session, CORNER, 1e-20, relax=True)
     print("relaxed at gmin", gmin, costs[0].describe())
     assert gmin == 1e-20 and text == RELAXED and not opened[0].stopped
+    assert wake.transient(VDD, initial=True)[0].endswith(" uic")
+    assert not wake.transient(VDD)[0].endswith(" uic")
 
 
-def test_cold_transient_refuses_a_relaxation_that_did_not_finish():
-    open_session, opened = sessions(UNSETTLED, RELAXED)
+def test_cold_transient_moves_gmin_up_where_the_relaxation_did_not_finish():
+    answers = [None, RELAXED]
+    opened = []
+
+    def open_session(gmin):
+        answer = answers.pop(0)
+        return None if answer is None else FakeSpice(answer, opened)
+
     assert wake.wake_transient(open_session, CORNER, 1e-20, relax=True)[1] == 1e-19
-    assert all(spice.closed for spice in opened)
+    assert len(opened) == 1 and opened[0].closed
 
-    open_session, opened = sessions(*[UNSETTLED] * len(lib.GMIN_STEPS))
     with pytest.raises(wake.WakeError, match="no gmin"):
-        wake.wake_transient(open_session, CORNER, 1e-20, relax=True)
+        wake.wake_transient(lambda gmin: None, CORNER, 1e-20, relax=True)
     print("an unfinished relaxation moves gmin up, and none at any gmin fails")
+
+
+def test_relaxed_state_reads_node_voltages_only():
+    text = ("vdd = 1.620000e+00\nxmacro.vvdd = 5.790000e-01\nxmacro.vvss = 6.400000e-02\n"
+            "xmacro.xcore.q_0_0 = 5.789000e-01\nvsupply#branch = -1.2e-13\nNote: Transient op finished\n")
+    state = wake.parse_state(text)
+    print("state", state)
+    assert state == {"vdd": 1.62, "xmacro.vvdd": 0.579, "xmacro.vvss": 0.064, "xmacro.xcore.q_0_0": 0.5789}
+    with pytest.raises(wake.WakeError, match="xmacro.vvss"):
+        wake.parse_state("vdd = 1.62\nxmacro.vvdd = 0.579\n")
+
+
+def test_relaxed_macro_takes_the_core_without_decoupling(tmp_path):
+    die = lib.Die(header=None, netlist=None, folder=tmp_path, vdd=VDD, temp=-40.0)
+    path = wake.relaxed_macro(die)
+    includes = [line for line in path.read_text().splitlines() if line.startswith(".include")]
+    print("includes", includes)
+    assert sum("sh_core_relaxed.spice" in line for line in includes) == 1
+    assert not any(line.endswith('/sh_core.spice"') for line in includes)
+    assert all('"/' in line for line in includes)
+    assert not any(line.split()[:1] == [lib.DECAP_INSTANCE]
+                   for line in (tmp_path / "sh_core_relaxed.spice").read_text().splitlines())
