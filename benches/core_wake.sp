@@ -73,7 +73,9 @@ rrwl RWL 0 1k
 
 * Start from a retention state given as initial conditions: the rails near the clamps at code 1 and a
 * checkerboard in every cell. At -40 C the array leaks femtoamperes, so a relaxed operating point sets the
-* rails by junction balance alone and the extracted core settles with VVDD near VDD and some cells flipped
+* rails by junction balance alone and the extracted core settles with VVDD near VDD and some cells flipped.
+* Without uic the operating point holds these nodes and solves the rest, body nodes included, so the
+* transient starts from a consistent state
 .ic v(VDD)={vdd} v(vvdd)={0.4*vdd} v(vvss)={0.06*vdd}
 .ic v(slp_source)={vdd} v(slp)={vdd} v(slpb_source)=0 v(slpb)=0
 .ic v(vgp_source)={0.195*vdd} v(vgp)={0.195*vdd} v(vgn_source)={0.0701*vdd} v(vgn)={0.0701*vdd}
@@ -104,7 +106,7 @@ rrwl RWL 0 1k
 * cell voltage back within 5% of the supply
 .control
 * one analysis only: batch mode would run a .tran card a second time after this block
-tran 10p 20n uic
+tran 10p 20n
 let supply = v(vdd)[0]
 let half = supply / 2
 let target = 0.95 * supply

@@ -59,9 +59,10 @@ def hold(die, code, points, pattern, kind, extra=None):
         if point.failed:
             raise lib.RetentionError(f"the kept code {code} loses {len(point.failed)} cells of pattern {pattern} "
                                      f"at {die.vdd} V, {die.temp} C")
-        shift = lib.gmin_shift(session, [point]) if decade_check(point) else None
+        # extra first, so that a relaxed session still holds the point's own solution
         if extra:
             session = extra(session, point)
+        shift = lib.gmin_shift(session, [point]) if decade_check(point) else None
     finally:
         session.close()
     return point, shift

@@ -57,7 +57,9 @@ SHORT_OPTRAN = "optran 1 0 0 0.02n 1n 0"
 
 # Below 0 C the macro's retention state relaxes without the rail decoupling, whose 15 pF
 # against femtoamperes kept a relaxation of the whole macro running past 30 minutes. The
-# transient then starts from that state, with the decoupling, by initial conditions
+# deck with the decoupling then holds every node at that state by initial conditions
+# while it solves its operating point. Without uic the devices' internal body nodes are
+# solved too, where uic would start them at 0 V
 STATE = re.compile(r"^\s*([A-Za-z_][^\s=#]*)\s*=\s*([-+]?[0-9][0-9.eE+-]*)\s*$", re.M)
 
 # ngspice prints this once the transient's own operating point has converged
@@ -137,8 +139,8 @@ def deck(die, code, reference, control, gmin, macro=MACRO, initial=None):
     reference is the kept code's point on the array deck at the corner, whose
     rails, cells, taps and mux outputs seed the macro. control maps nodes of
     sh_retctl, named as in the array deck, to their voltages. initial maps
-    every node of the deck to its voltage where the transient starts from
-    initial conditions instead of its own operating point.
+    every node of the deck to a voltage at which initial conditions hold it
+    while the operating point is solved.
     """
     values = reference.values
     lines = [
@@ -220,8 +222,8 @@ def saved():
     return [f"save {' '.join(vectors[index:index + 16])}" for index in range(0, len(vectors), 16)]
 
 
-def transient(vdd, initial=False):
-    return [f"tran 0.05n {STOP_NS:g}n 0 0.5n{' uic' if initial else ''}"] + measures(vdd)
+def transient(vdd):
+    return [f"tran 0.05n {STOP_NS:g}n 0 0.5n"] + measures(vdd)
 
 
 def relaxed_macro(die):
@@ -548,9 +550,10 @@ def wake_transient(open_session, die, gmin, relax=False):
     open_session(gmin) gives a loaded session. Above 0 C the transient's own
     operating point is the retention state, so no separate op is run. Where
     relax is set, open_session gives None if the relaxed state did not settle
-    at that gmin, and otherwise a session whose transient starts from that
-    state by initial conditions. Returns the printed text, the gmin and the
-    CPU cost of every deck tried.
+    at that gmin, and otherwise a session that holds every node at that state
+    by initial conditions while it solves the operating point, and releases
+    them in the transient. Returns the printed text, the gmin and the CPU cost
+    of every deck tried.
     """
     costs = []
     for value in [step for step in lib.GMIN_STEPS if step >= gmin]:
@@ -563,7 +566,7 @@ def wake_transient(open_session, die, gmin, relax=False):
         # End the process once Newton iteration gives up. Its fallback transient op from
         # zero took 9 to 12 minutes at -40 C, and its answer would be refused anyway
         try:
-            text = spice.run(transient(die.vdd, initial=relax), stop=None if relax else lib.FALLBACK, mark=SOLVED)
+            text = spice.run(transient(die.vdd), stop=None if relax else lib.FALLBACK, mark=SOLVED)
             if spice.marked is not None and cost.setup is not None:
                 cost.operating_point = spice.marked - cost.setup
                 end = spice.cpu()

@@ -34,7 +34,11 @@ The bench first runs the retention search of the die at 1.62 V and 125 C, as the
 
 Word 15 is the critical row, so it is read first. The rows alternate in parity after it, so every DOUT bit of the checkerboard flips on every read and each read shows its own edge on all 16 bits. The DOUT latches start opposite to the first read for the same reason.
 
-The retention state is the wake transient's own operating point, so no separate op is run. It is solved by Newton iteration alone, because gmin and source stepping can clear the retention flop, with vntol at 0.1 mV, since stack nodes between off devices carry about 1e-20 S at -40 C. Where Newton iteration falls back to a transient op, the bench ends ngspice at once and solves again one decade higher in gmin in a fresh process, up to the last of the shared gmin steps (1e-18). A singular matrix stops the run at once. The macro's rails at 0 ns must agree with the array deck's within 1 mV, whatever gmin the macro needed, so a figure never rests on a gmin that moves the rails.
+Above 0 C the retention state is the wake transient's own operating point, so no separate op is run. It is solved by Newton iteration alone, because gmin and source stepping can clear the retention flop, with vntol at 0.1 mV, since stack nodes between off devices carry about 1e-20 S at -40 C. Where Newton iteration falls back to a transient op, the bench ends ngspice at once and solves again one decade higher in gmin in a fresh process, up to the last of the shared gmin steps (1e-18). A singular matrix stops the run at once.
+
+Below 0 C Newton iteration finds no retention point of the whole macro at any of those gmin steps, so the state is found in two steps. The macro without its rail decoupling first relaxes by ngspice's transient op from the nodeset state, for 1,000 s in 100 steps, as the retention bench does on the array deck, and every node voltage of the result is printed. The wake deck, with the decoupling, then holds every node at that voltage by initial conditions while it solves its operating point, and releases them for the transient. The decoupling carries no DC current, so the two decks share their DC state, and the 15 pF against femtoamperes no longer has to settle in the relaxation.
+
+The macro's rails at 0 ns must agree with the array deck's within 1 mV, whatever gmin the macro needed, so a figure never rests on a gmin that moves the rails.
 
 Judging a run
 -------------

@@ -356,7 +356,6 @@ def test_cold_transient_starts_from_the_relaxed_state():
     text, gmin, costs = wake.wake_transient(open_session, CORNER, 1e-20, relax=True)
     print("relaxed at gmin", gmin, costs[0].describe())
     assert gmin == 1e-20 and text == RELAXED and not opened[0].stopped
-    assert wake.transient(VDD, initial=True)[0].endswith(" uic")
     assert not wake.transient(VDD)[0].endswith(" uic")
 
 
