@@ -55,11 +55,11 @@ NEWTON_LIMIT = 150
 VNTOL = 1e-4
 SHORT_OPTRAN = "optran 1 0 0 0.02n 1n 0"
 
-# Below 0 C the macro's retention state relaxes without the rail decoupling, whose 15 pF
-# against femtoamperes kept a relaxation of the whole macro running past 30 minutes. The
-# deck with the decoupling then holds every node at that state by initial conditions
-# while it solves its operating point. Without uic the devices' internal body nodes are
-# solved too, where uic would start them at 0 V
+# Below 0 C the whole macro found no Newton point, and its relaxation with the rail
+# decoupling ran past 30 minutes, and past 25 without it at ss. The wake deck there holds
+# the core, the retention control, the rails and the taps at the array deck's relaxed
+# state by initial conditions while Newton iteration solves the rest. Without uic the
+# devices' internal body nodes are solved too, where uic would start them at 0 V
 STATE = re.compile(r"^\s*([A-Za-z_][^\s=#]*)\s*=\s*([-+]?[0-9][0-9.eE+-]*)\s*$", re.M)
 
 # ngspice prints this once the transient's own operating point has converged
@@ -202,7 +202,7 @@ def deck(die, code, reference, control, gmin, macro=MACRO, initial=None):
     # start from the relaxed retention state
     if initial is not None:
         items = [f"v({node})={value:.7g}" for node, value in initial.items()]
-        lines += ["", "* retention state relaxed without the rail decoupling"]
+        lines += ["", "* array deck's relaxed retention state, held while the operating point is solved"]
         lines += [".ic " + " ".join(items[index:index + 8]) for index in range(0, len(items), 8)]
 
     lines.append(".end")
@@ -226,49 +226,20 @@ def transient(vdd):
     return [f"tran 0.05n {STOP_NS:g}n 0 0.5n"] + measures(vdd)
 
 
-def relaxed_macro(die):
-    """sh_macro on the core without its rail decoupling, written into the die's folder."""
-    core = lib.relaxation_core(die)
-    lines = []
-    for line in MACRO.read_text().splitlines():
-        words = line.split()
-        if words[:1] == [".include"]:
-            name = words[1].strip('"')
-            path = core if Path(name).name == "sh_core.spice" else (MACRO.parent / name).resolve()
-            line = f'.include "{path}"'
-        lines.append(line)
-    if sum(line.startswith(".include") and str(core) in line for line in lines) != 1:
-        raise WakeError(f"{MACRO.name} does not include sh_core.spice exactly once")
-    path = die.folder / "sh_macro_relaxed.spice"
-    path.write_text("\n".join(lines) + "\n")
-    return path
-
-
 def parse_state(text):
-    """Node voltages printed after an operating point, without branch currents."""
+    """Node voltages printed after an operating point, without branch currents or device nodes."""
     state = {name.lower(): float(value) for name, value in STATE.findall(text)}
-    for node in ("vdd", "xmacro.vvdd", "xmacro.vvss"):
+    for node in ("vvdd", "vvss", "slp"):
         if node not in state:
             raise WakeError(f"the relaxed retention state gives no voltage for {node}")
     return state
 
 
-def relaxed_state(die, code, reference, control, gmin):
-    """Every node's voltage in retention, relaxed on the macro without its rail decoupling, or None."""
-    path = die.folder / f"wake_state_gmin{gmin:g}.sp"
-    path.write_text(deck(die, code, reference, control, gmin, macro=relaxed_macro(die)))
-    spice = Spice(die, path)
-    try:
-        spice.run(lib.relaxation_commands())
-        text = spice.run(["op", "print all"])
-    finally:
-        spice.close()
-    if lib.FATAL.search(text):
-        raise WakeError(f"ngspice reported an error on the relaxed retention state, see {spice.log.name}")
-    if not lib.SETTLED.search(text):
-        say(f"gmin {gmin:g}: the relaxation did not finish")
-        return None
-    return parse_state(text)
+def held_nodes(state):
+    """The array deck's core, retention control, rails and taps, named inside the macro."""
+    top = {"vvdd", "vvss", "vgp", "vgn", "slp", "slpb"} | {tap[2:-1] for tap in lib.TAPS}
+    return {f"xmacro.{node}": value for node, value in state.items()
+            if node in top or node.startswith(("xcore.", "xretctl."))}
 
 
 def measures(vdd):
@@ -549,11 +520,10 @@ def wake_transient(open_session, die, gmin, relax=False):
 
     open_session(gmin) gives a loaded session. Above 0 C the transient's own
     operating point is the retention state, so no separate op is run. Where
-    relax is set, open_session gives None if the relaxed state did not settle
-    at that gmin, and otherwise a session that holds every node at that state
-    by initial conditions while it solves the operating point, and releases
-    them in the transient. Returns the printed text, the gmin and the CPU cost
-    of every deck tried.
+    relax is set, the session holds the array deck's relaxed state by initial
+    conditions while it solves the operating point, and releases it in the
+    transient. open_session may give None, which moves on to the next gmin.
+    Returns the printed text, the gmin and the CPU cost of every deck tried.
     """
     costs = []
     for value in [step for step in lib.GMIN_STEPS if step >= gmin]:
@@ -566,7 +536,7 @@ def wake_transient(open_session, die, gmin, relax=False):
         # End the process once Newton iteration gives up. Its fallback transient op from
         # zero took 9 to 12 minutes at -40 C, and its answer would be refused anyway
         try:
-            text = spice.run(transient(die.vdd), stop=None if relax else lib.FALLBACK, mark=SOLVED)
+            text = spice.run(transient(die.vdd), stop=lib.FALLBACK, mark=SOLVED)
             if spice.marked is not None and cost.setup is not None:
                 cost.operating_point = spice.marked - cost.setup
                 end = spice.cpu()
@@ -574,9 +544,6 @@ def wake_transient(open_session, die, gmin, relax=False):
         finally:
             spice.close()
         say(cost.describe())
-
-        if relax:
-            return text, value, costs
 
         # stop on a singular matrix, which at -40 C only a gmin that moves the rails mends
         if lib.SINGULAR.search(text):
@@ -606,16 +573,14 @@ def run(die, code, reference, control):
     """The wake transient from the retention state, its parsed measures, gmin and costs."""
     say(f"code {code}, array deck rails {reference.vvdd:.4f} V and {reference.vvss:.4f} V at gmin {reference.gmin:g}")
 
-    # Below 0 C the retention state relaxes without the rail decoupling, as on the array deck
+    # Below 0 C the macro holds the array deck's relaxed state while it solves its operating point
     relax = lib.relaxes(die)
 
+    initial = held_nodes(reference.state) if relax else None
+    if relax:
+        say(f"holding {len(initial)} nodes of the array deck's relaxed state")
+
     def open_session(value):
-        initial = None
-        if relax:
-            initial = relaxed_state(die, code, reference, control, value)
-            if initial is None:
-                return None
-            say(f"gmin {value:g}: relaxed state VVDD {initial['xmacro.vvdd']:.4f} V, VVSS {initial['xmacro.vvss']:.4f} V")
         path = die.folder / f"wake_gmin{value:g}.sp"
         path.write_text(deck(die, code, reference, control, value, initial=initial))
         spice = Spice(die, path)
@@ -636,6 +601,17 @@ def reference_point(die, code, searched):
                           tag="_wake", first_code=code, kind="array")
     try:
         point, session = lib.solve_intact(session, code, say, near=searched)
+
+        # Below 0 C solve the relaxed point again with every node saved, for the wake deck
+        point.state = None
+        if session.relax and not point.failed:
+            text = session.run(["save all", "op", "print all"], check=False)
+            if not lib.SETTLED.search(text):
+                raise WakeError("the array deck's relaxation with every node saved did not finish")
+            point.state = parse_state(text)
+            moved = max(abs(point.state["vvdd"] - point.vvdd), abs(point.state["vvss"] - point.vvss))
+            if moved > lib.GMIN_SHIFT_LIMIT_V:
+                raise WakeError(f"the array deck's second relaxation moved the rails by {moved * 1e3:.2f} mV")
     finally:
         session.close()
     if point.failed:

@@ -376,22 +376,20 @@ def test_cold_transient_moves_gmin_up_where_the_relaxation_did_not_finish():
 
 
 def test_relaxed_state_reads_node_voltages_only():
-    text = ("vdd = 1.620000e+00\nxmacro.vvdd = 5.790000e-01\nxmacro.vvss = 6.400000e-02\n"
-            "xmacro.xcore.q_0_0 = 5.789000e-01\nvsupply#branch = -1.2e-13\nNote: Transient op finished\n")
+    text = ("vdd = 1.620000e+00\nvvdd = 5.790000e-01\nvvss = 6.400000e-02\nslp = 1.62e+00\n"
+            "xcore.q_0_0 = 5.789000e-01\nvsupply#branch = -1.2e-13\n"
+            "m.xcore.x_0_0.xm1.msky130_fd_pr__pfet_01v8#body = 1.62e+00\nNote: Transient op finished\n")
     state = wake.parse_state(text)
     print("state", state)
-    assert state == {"vdd": 1.62, "xmacro.vvdd": 0.579, "xmacro.vvss": 0.064, "xmacro.xcore.q_0_0": 0.5789}
-    with pytest.raises(wake.WakeError, match="xmacro.vvss"):
-        wake.parse_state("vdd = 1.62\nxmacro.vvdd = 0.579\n")
+    assert state == {"vdd": 1.62, "vvdd": 0.579, "vvss": 0.064, "slp": 1.62, "xcore.q_0_0": 0.5789}
+    with pytest.raises(wake.WakeError, match="vvss"):
+        wake.parse_state("vvdd = 0.579\nslp = 1.62\n")
 
 
-def test_relaxed_macro_takes_the_core_without_decoupling(tmp_path):
-    die = lib.Die(header=None, netlist=None, folder=tmp_path, vdd=VDD, temp=-40.0)
-    path = wake.relaxed_macro(die)
-    includes = [line for line in path.read_text().splitlines() if line.startswith(".include")]
-    print("includes", includes)
-    assert sum("sh_core_relaxed.spice" in line for line in includes) == 1
-    assert not any(line.endswith('/sh_core.spice"') for line in includes)
-    assert all('"/' in line for line in includes)
-    assert not any(line.split()[:1] == [lib.DECAP_INSTANCE]
-                   for line in (tmp_path / "sh_core_relaxed.spice").read_text().splitlines())
+def test_macro_holds_the_core_control_rails_and_taps_only():
+    state = {"vdd": 1.62, "vvdd": 0.579, "vvss": 0.064, "vgp": 0.31, "p1": 0.31, "n1": 0.11, "slp": 1.62,
+             "xcore.q_0_0": 0.5789, "xretctl.xflop.a_1217_47": 0.2, "xladder.r9": 0.3, "pchb": 1.62}
+    held = wake.held_nodes(state)
+    print("held", sorted(held))
+    assert sorted(held) == ["xmacro.n1", "xmacro.p1", "xmacro.slp", "xmacro.vgp", "xmacro.vvdd", "xmacro.vvss",
+                            "xmacro.xcore.q_0_0", "xmacro.xretctl.xflop.a_1217_47"]
