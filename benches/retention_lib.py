@@ -116,10 +116,10 @@ ITERATIONS = 400
 # ngspice's transient op from the nodeset state, on a core without its rail decoupling.
 # With the decoupling, VVSS at ss, -40 C was still 36 mV short after 100 s. Without it,
 # 1,000 s in 100 steps lands within 0.2 mV of 10,000 s and takes half the iterations of
-# 100 s in 1,000 steps
+# 100 s in 1,000 steps, and 20 steps a third of those of 100 on a slow ss die, within 0.03 mV
 RELAX_BELOW_C = 0.0
 RELAX_STOP_S = 1000.0
-RELAX_STEPS = 100
+RELAX_STEPS = 20
 
 # Only the end of the relaxation counts, so its truncation-error control is loosened
 # (trtol, default 7). On an ss die at -40 C trtol = 1000 gave the same rails within

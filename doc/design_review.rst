@@ -72,3 +72,123 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - high
      - Each die's search runs at 1.62 V, and current, ratio and wake are measured at the corner's own supply. Hold SNM is also printed at 1.62 V (hold_snm_low_supply_mv).
      - retention and wake benches at ff and fs
+
+Review of the first cut
+-----------------------
+
+The landed first cut was then read as a design review: its netlists, benches and the logs of a whole CI run, with single blocks simulated again at one corner where a case needed a figure. Cases 13 to 27 are that review's cases, cases 28 to 31 came up while the core was drawn, and cases 32 and 33 while the corners were run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - At sf, 1.62 V, code 1 the cell had 0.463 V at 125 C but only 0.354 V at -40 C, because the gclamp (lvt pfet near Vsg = 0) loses current faster than the array that it sinks, so the guard step found hot was spent cold and the nominal die kept 51 mV of hold SNM.
+     - high
+     - Code 1 of the ladder moves from 0.106 to 0.195 VDD (R9 longer, R16 shorter, total unchanged), a 0.31 V first step of VGP at 1.62 V. The gclamp gate on VSS and a VGN that tracks the lvt threshold were not taken (design notes, Cold rails sit closer together).
+     - retention_hold_snm over 20 dice at every corner; retention runs at ss and sf with 20 dice; the retention crossings at ss and sf, 125 C
+   * - 14
+     - The SAE driver pull-up (pfet_01v8 W=6 L=0.15) leaked 1.0 uA at ff, 125 C with SAE low, 82% of the judged retention current.
+     - high (stretch)
+     - The pull-up is pfet_01v8_hvt W=8 (0.8 nA), and the replica column's periphery, with the SAE driver, now sits outside sh_core in sh_replica, so the core holds only the array, the replica cells and the rails.
+     - standby bench and the row periphery_standby_ff; retention_current and retention_current_stretch
+   * - 15
+     - Each WL driver pull-up leaked 0.55 uA at ff, 125 C, and the periphery drew 14.4 uA in retention against the array's 1.2 uA.
+     - medium
+     - Every periphery pfet that is off in retention is pfet_01v8_hvt (WL drivers, the RWL copy, the SAE detector and driver, the sense output latch and DOUT driver). WLs stay actively low. The periphery draws 0.164 uA.
+     - periphery_standby_ff; the whole macro's supply current printed by the retention run at ff
+   * - 16
+     - About 45 kit standard cells ran from the kit's plain SPICE without junction areas, so the WL pulse delay line, predecode and header drive were optimistic.
+     - medium
+     - Every kit cell runs from its extracted layout (parasitics = "c"). sh_ctrl and sh_retctl became levels that the decks include, because a listed cell hides the layout of the kit cells inside it.
+     - every bench with kit cells
+   * - 17
+     - An idle bench source stood in for the control in the retention bench: PCHB and the WL driver inputs came through 1 kOhm, the sense amplifiers and write drivers were off the bit lines, and CLK was held at 0.
+     - medium
+     - The macro deck runs sh_macro one level down, driven by its own sh_ctrl and row decoder with CLK stopped low through the bench source impedance. The array deck of the search holds PCHB and the driver inputs at the levels that a stopped CLK gives them in the macro, and the macro's retention point must match it within 1 mV.
+     - retention run at ff (whole macro deck); wake bench at every corner (macro rails against the array deck)
+   * - 18
+     - The vclamp device (nfet_03v3_nvt W=5 L=0.7) lies outside the binned library's characterised geometries.
+     - low
+     - 16 parallel nfet_03v3_nvt W=0.42 L=0.8, a characterised bin, which holds VVDD within 10 to 40 mV of the old device. A single W=4 L=0.5 sat 250 mV higher.
+     - retention bench; LVS of the drawn core
+   * - 19
+     - The access measure skipped a bit that never crossed, so a dead or late DOUT at ss, 125 C read 0 ns and passed.
+     - high
+     - Every live bit must cross the right way inside its window and end within 10% of its rail at the sample, or the run fails.
+     - tests/test_stimulus.py (a stuck bit, every bit stuck, a late bit, a slow bit first and last, a flipped bit, a glitch)
+   * - 20
+     - 13 of 100 retention runs crashed. At fs gmin stepping cleared the control flop at code 1, and at sf the ungated reference found no gmin that held the pattern, so hold SNM was not measured there.
+     - high
+     - A lost control state is solved again once from the code's own mux outputs instead of raising gmin. Below 0 C every point relaxes by ngspice's transient op from the nodeset state, 1,000 s in 100 steps with trtol 1000, on a core without its decoupling. The ungated reference runs at ff alone, where the ratio row needs it.
+     - tests/test_retention_paths.py (fallback, singular matrix, lost control, missing vector, wrong sign); every retention run of the sign-off
+   * - 21
+     - Nothing bounded how far gmin moved the judged figures, and the butterfly ran at whatever gmin the run needed.
+     - medium
+     - A run fails where its rails or hold SNM move by more than 1 mV one decade lower in gmin, or where the lower decade gives no answer. The check is skipped only for points that Newton iteration solved at the gmin floor, which happens at 27 C and above, and kept for relaxed points.
+     - tests/test_retention_paths.py; every retention run
+   * - 22
+     - The judged retention current left out the ladder's temperature coefficient, about 40 nA low at ff, 125 C.
+     - medium
+     - The kit's tc1 and tc2 are applied to the ladder current in i_ret_ua and ret_ratio.
+     - retention_current, retention_ratio
+   * - 23
+     - The retention control and the WL drivers returned to node 0 without an ammeter, so the retention figures left out blocks that stay on.
+     - medium
+     - The retention bench flattens sh_macro one level with every block's VSS on its own ammeter, and at ff prints the macro's VDD pin current beside the array figure. The README states what the specification's row counts.
+     - retention run at ff (i_macro_vdd_ua and the block currents)
+   * - 24
+     - Wake judged the cells against the rails seen at the end of the run, so a header that never turned on still counted 256.
+     - medium
+     - Every word is read through DOUT into capture flops after wake, a bit counts only with both rails within 5% at its read's edge, and the cells are judged against VDD and VSS.
+     - wake_time and wake_data_intact; tests/test_wake.py (rails that never recover give 0 bits and a failed run, a stuck DOUT bit 248 bits)
+   * - 25
+     - Hold SNM used the checkerboard's rails only.
+     - low
+     - The butterfly runs at the smaller cell voltage of the two patterns.
+     - retention_hold_snm
+   * - 26
+     - The tests missed the dead read, the retention failure paths and wake against rails that never recover, and the search lacked three cases.
+     - medium
+     - Tests of each, and the search cases "pattern 1 fails first", "only code 7 passes" and "code 0 passes" in tb/tb_trim_search.sv.
+     - make test
+   * - 27
+     - A general schematic writer produced six irregular periphery cells with a product switch in its environment, and development decks stood where benches belonged.
+     - low
+     - The writer is removed and the six schematics are kept by hand. The development column deck became the column bench, with the rows column_sae_split and column_function at every corner and the planted WL driver fault. Every figure in doc/ names its run.
+     - column bench at every corner
+   * - 28
+     - After SLP falls, the decoupling lifts VVSS while the header pulls VVDD up, and the 8 um footer takes 10.1 to 11.7 ns to bring the extracted core's cell voltage within 5% of VDD, against the 10 ns budget.
+     - medium
+     - The decoupling is split into 4.9 pF from VVDD to VSS and 9.8 pF from VVSS to VDD, with none between the rails. The extracted core now restores its cell voltage in 2.7 to 4.1 ns.
+     - core_wake, core_rails_restore at every corner
+   * - 29
+     - A replica column abutted to bit 15 would share the array rows' word line contacts, shorting WL to RWL or VSS.
+     - high
+     - The replica column sits 0.6 um apart, with its own straps to RWL and VSS.
+     - LVS of sh_core
+   * - 30
+     - A mirrored bit cell cannot mirror its cross-coupling as well, because mirrored wires meet on the axis.
+     - low
+     - The inverter gates cross on two poly rows. Devices, diffusion and contacts stay mirrored.
+     - LVS of sh_core
+   * - 31
+     - The gclamp's own well tapped to VSS would put the follower's body on the wrong rail.
+     - high
+     - The well is tapped to VVSS.
+     - the planted fault gclamp_well_on_vss, caught by LVS
+   * - 32
+     - The core wake bench relaxed the extracted core to its cold DC point, where VVDD sat near VDD and one corner cell had flipped, so no rise of VVDD was found and the run gave no figure.
+     - medium
+     - The bench starts from a retention state held by initial conditions while the operating point is solved: the rails at 0.4 and 0.06 VDD and a checkerboard in every cell.
+     - core_wake, core_rails_restore and core_wake_cells_kept at every corner
+   * - 33
+     - Cold relaxations ran past the benches' time-outs: some ss dice took more than 20 minutes, and the whole macro with its decoupling more than 30.
+     - high
+     - The relaxation sets trtol to 1000, relaxed sessions read their currents from the operating point, and the wake bench relaxes the macro without its decoupling and then holds that state by initial conditions.
+     - retention runs at ss and sf with 20 dice; wake at ss and sf

@@ -73,7 +73,7 @@ def test_relaxed_point_must_finish_its_transient():
 
 
 def test_relaxation_below_zero_celsius_only():
-    print("dice below 0 C relax for 1000 s in steps of 10 s, the others solve by Newton")
+    print("dice below 0 C relax for 1000 s in steps of 50 s, the others solve by Newton")
 
     class Cold:
         temp = -40.0
@@ -82,9 +82,9 @@ def test_relaxation_below_zero_celsius_only():
         temp = 27.0
 
     assert lib.relaxes(Cold) and not lib.relaxes(Warm)
-    assert lib.relaxation_command() == "optran 1 0 0 10 1000 0"
+    assert lib.relaxation_command() == "optran 1 0 0 50 1000 0"
     assert lib.relaxation_command(1e4, 1000) == "optran 1 0 0 10 10000 0"
-    assert lib.relaxation_commands() == ["optran 1 0 0 10 1000 0", "option trtol=1000"]
+    assert lib.relaxation_commands() == ["optran 1 0 0 50 1000 0", "option trtol=1000"]
     for stop, steps in ((0.0, 100), (1000.0, 0)):
         with pytest.raises(lib.RetentionError):
             lib.relaxation_command(stop, steps)
