@@ -347,6 +347,102 @@ The bench has two decks. The array deck holds sh_core, the ladder, the mux, sh_r
    * - snm_gain_mv_per_step, hold_snm_low_supply_mv
      - Nominal die only: hold SNM at the kept code less that one code lower, and hold SNM at 1.62 V
 
+Recorded runs
+-------------
+
+Two runs outside CI move one setting of the retention bench through an environment variable, on the nominal die. With either variable set, the bench prints a line that names the setting in force, and the make target fails if the line is missing. Each run writes its log to build/recorded/NAME.log.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variable
+     - Default
+     - Allowed values
+     - Make target
+   * - RETENTION_SEARCH_VDD
+     - 1.62 V
+     - 1.62 to 1.98 V
+     - ``make supply-search``
+   * - RETENTION_GMIN_FLOOR
+     - 1e-20 S
+     - above 0 and at most 1e-20 S
+     - ``make gmin-decade``
+
+Search supply
+~~~~~~~~~~~~~
+
+``make supply-search`` searches at 1.98 V and 125 C and holds the kept code at 1.62 V and 125 C, at ff and at fs (``RETENTION_SEARCH_VDD=1.98 signoff sim benches/crossings.toml retention --corner ff --at vdd=1.62 --samples 0 -j 1``, and the same with ``--corner fs``). The figures are from the schematic core with the kit cells on their extracted layout.
+
+.. list-table:: Searched at 1.98 V, held at 1.62 V, 125 C, nominal die
+   :header-rows: 1
+
+   * - Corner
+     - Kept code
+     - Cell at the search (V)
+     - VVDD, VVSS held (V)
+     - Cell held (V)
+     - Hold SNM (mV)
+     - Bits intact
+   * - ff
+     - 1
+     - 0.551
+     - 0.5538, 0.0850
+     - 0.469
+     - 152.9
+     - 512 of 512
+   * - fs
+     - 2
+     - 0.588
+     - 0.5448, 0.0719
+     - 0.473
+     - 92.3
+     - 512 of 512
+
+Neither corner loses data on the nominal die. At ff code 0 passes the search at 1.98 V but loses cells at 1.62 V, which is the loss that a high search supply risks, and the guard step covers it. The kept code at ff is the one that the search at 1.62 V keeps (see the corner crossings), with the same rails. At fs code 0 fails at 1.98 V, and code 2 keeps 92.3 mV at 1.62 V. Mismatch dice were not run at the high search supply, so the search still runs at 1.62 V.
+
+gmin one decade lower
+~~~~~~~~~~~~~~~~~~~~~
+
+``make gmin-decade`` runs the whole ss die, search and holds, with every gmin step one decade lower (``RETENTION_GMIN_FLOOR=1e-21 signoff sim signoff/scarlet_hold.toml retention --corner ss --samples 0 -j 1``). The reference is the same die at the default floor, from the ss crossing (``signoff sim benches/crossings.toml retention --corner ss --samples 0``). Both are schematic runs with the kit cells on their extracted layout.
+
+.. list-table:: ss, 1.62 V, -40 C, nominal die
+   :header-rows: 1
+
+   * - Figure
+     - gmin floor 1e-20
+     - gmin floor 1e-21
+     - Difference
+   * - Kept code
+     - 1
+     - 1
+     - none
+   * - VVDD held (V)
+     - 0.57901
+     - 0.57885
+     - -0.16 mV
+   * - VVSS held (V)
+     - 0.06414
+     - 0.06376
+     - -0.38 mV
+   * - Cell held (V)
+     - 0.51487
+     - 0.51509
+     - +0.22 mV
+   * - Hold SNM (mV)
+     - 199.79
+     - 199.86
+     - +0.07 mV
+   * - i_ret_ua
+     - 0.0852
+     - 0.0852
+     - none
+   * - gmin_rail_shift_mv
+     - 0.39
+     - 0.23
+     -
+
+The search at 125 C gave the same rails at every code to the 0.1 mV printed, and the same outcome. Only the first solve of code 0, before the bench seeds it again, lost a different number of cells. Both holds at -40 C were relaxed for 1,000 s. The code and the rails at ss therefore rest on the leakage of the devices and not on gmin.
+
 Wake bench
 ----------
 
