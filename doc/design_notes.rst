@@ -118,6 +118,9 @@ Relaxation short of settling at ss
 Cold rails sit closer together
    The plan expected the rails to drift outward at -40 C, but the gclamp (lvt pfet near Vsg = 0) loses current faster with temperature than the array that it sinks, so VVSS rises. At sf, code 1, VVSS sat at 0.204 V cold against 0.080 V at the 125 C search, the cell had 0.336 V, and the nominal die only 51 mV of hold SNM, so the guard step found hot was short cold. Code 1 now sits at 0.195 VDD instead of 0.106 VDD (R9 of sh_ladder longer and R16 shorter, total unchanged), which gives a 0.31 V first step at 1.62 V. The taps above move up with it and keep their steps. The gclamp gate on VSS and a VGN that tracks the lvt threshold were not taken, because the first gives less (about 73 mV at sf by estimate) and the second adds a block to the always-on path. A first try at 0.18 VDD gave a 0.428 V cold cell at sf, short of the 100 mV aimed at.
 
+Dwell too short at ss, 125 C
+   Not fixed. The search's dwell of 65,535 cycles of 20 ns (1.31 ms) rested on entry transients at ff and tt, whose slowest rail settled in 550 us. At ss, 1.62 V, 125 C and code 0 the array leaks far less, and VVDD comes within 10 mV of its DC retention value (0.411 V) only 4.88 ms after RET rises. At the end of the dwell it is still at 0.600 V, so the search judges code 0 with a 0.586 V cell, more than the 0.571 V of code 1 when settled, and a die whose cells fail between the two keeps a code one step low (``make entry-recorded``, schematic). The counter must be widened to 19 bits, for a dwell of about twice the ss figure.
+
 Benches
 -------
 
@@ -186,6 +189,12 @@ Each analysis ran twice
 
 Array bench limited to 20 ps steps
    The first array deck gave .tran a 20 ps step and no maximum, and ngspice then never stepped further than 20 ps. The whole macro took 186 s of analysis for 35 ns, so the 1.9 us run would have needed more than 2.5 hours. The benches now give a 2 ns maximum step and KLU, which cut the same 35 ns to 30 s at the same number of Newton iterations per point.
+
+Cold wake run outlasts its limit
+   Not fixed. At ss, 1.62 V, -40 C the wake bench relaxes the whole macro for 10,000 s in 1,000 steps before its transient. The search and the array deck took 203 s, and the relaxation had still not finished when signoff stopped the run at its limit of 30 minutes (``signoff sim benches/crossings.toml wake --corner ss --samples 0``), so rows wake_time and wake_data_intact have no figure at ss. A shorter relaxation of the macro, or a start from the array deck's relaxed state, could bring it inside the limit, and neither was tried here.
+
+Entry reference refused a Newton point below 0 C
+   Not fixed. The entry bench runs the kit cells from their plain netlists, where Newton iteration converges at -40 C and gmin 1e-20. Its DC reference takes the retention library's session, which below 0 C accepts only a point that ngspice's transient op has relaxed, so it refused the Newton points at 1e-20 and 1e-19 (at 1e-20, VVDD 0.5790 V and VVSS 0.0642 V at ss, code 1, against 0.5790 V and 0.0641 V from the retention bench). At 1e-18 the relaxation was still running after 55 minutes and was stopped, so the recorded cold entry has no DC reference.
 
 Core layout
 -----------
