@@ -26,7 +26,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The taps are fractions of VDD, so a code found at 1.98 V gives about 0.15 V less cell voltage at 1.62 V, and a die searched high and held low can lose data.
      - high
      - The search runs at the lowest supply of use, and the README says so.
-     - the retention and wake benches search at 1.62 V (case 12); the recorded run that searches at 1.98 V and holds at 1.62 V is open in signoff/pending until the corner work
+     - the retention and wake benches search at 1.62 V (case 12); the recorded run that searches at 1.98 V and holds at 1.62 V (``make supply-search``) kept code 1 at ff and code 2 at fs, and both held every bit at 1.62 V on the nominal die
    * - 4
      - Near the failure point at -40 C a node's time constant is tens to hundreds of microseconds, so a short dwell decides nothing, and .ic holds the nodes through the DC solve, so a cell that lost a lobe reads as intact.
      - high
@@ -51,12 +51,12 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - ngspice's default gmin of 1e-12 S outweighs the real leakage at -40 C, so the rails and code at ss and sf would be artifacts.
      - medium
      - Retention benches run at the lowest gmin that converges.
-     - each retention run prints the rails' move with gmin one decade lower at the kept code (gmin_rail_shift_mv); the recorded run over the whole search at ss, -40 C is open in signoff/pending until the corner work
+     - each retention run prints the rails' move with gmin one decade lower at the kept code (gmin_rail_shift_mv); the recorded run at ss, -40 C with every gmin step one decade lower (``make gmin-decade``) kept code 1 and moved the held rails by at most 0.38 mV
    * - 9
      - The search gives no retention dwell, so it wakes a die while the rails are still near VDD and VSS and keeps a code that loses data in a long sleep.
      - high
      - The search holds retention for dwell_cycles clock cycles, and the README requires a dwell longer than rail settling plus cell flip time at the search temperature.
-     - tb/tb_trim_search.sv cases "short dwell" and "long dwell"; entry transients at ff and tt, 125 C (benches/entry.py), which set the dwell at 65,535 cycles; the cocotb memory that loses data only after the dwell is open in signoff/pending
+     - tb/tb_trim_search.sv cases "short dwell" and "long dwell"; entry transients at ff and tt, 125 C (benches/entry.py), which set the dwell at 65,535 cycles; the entry at ss, 1.62 V, 125 C, code 0 (``make entry-recorded``) needs 4.88 ms, so that dwell is too short and this case is open; the cocotb memory that loses data only after the dwell is open in signoff/pending
    * - 10
      - A code found cold is not safe at 125 C, where array leakage pulls the rails in to their clamps.
      - high
