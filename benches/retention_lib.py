@@ -121,11 +121,16 @@ RELAX_BELOW_C = 0.0
 RELAX_STOP_S = 1000.0
 RELAX_STEPS = 20
 
-# Only the end of the relaxation counts, so its truncation-error control is loosened
-# (trtol, default 7). On an ss die at -40 C trtol = 1000 gave the same rails within
-# 0.01 mV in a third of the iterations, and one decade lower in gmin 430 iterations
-# where the default ran for more than 14 minutes
-RELAX_TRTOL = 1000.0
+# Only the end of a relaxation counts. Most dice settle in about 1,000 iterations with
+# ngspice's default truncation-error control, but on some the trapezoidal steps ring
+# and a relaxation takes over 12,000, and one decade lower in gmin did not end in 14
+# minutes. Those took 1,400 and 430 iterations with trtol at 1000 and 100 steps, which
+# on an ordinary die takes ten times as many. A session therefore loosens the control
+# once one of its relaxations has passed STIFF_ITERATIONS
+STIFF_ITERATIONS = 4000
+STIFF_STEPS = 100
+STIFF_TRTOL = 1000.0
+ITERATIONS_LINE = re.compile(r"^\s*Total iterations\s*=\s*(\d+)", re.M)
 SETTLED = re.compile(r"transient op finished successfully", re.I)
 
 
@@ -157,9 +162,17 @@ def relaxation_command(stop=RELAX_STOP_S, steps=RELAX_STEPS):
     return f"optran 1 0 0 {stop / steps:g} {stop:g} 0"
 
 
-def relaxation_commands(stop=RELAX_STOP_S, steps=RELAX_STEPS):
-    """The relaxation and its truncation-error setting, as ngspice commands."""
-    return [relaxation_command(stop, steps), f"option trtol={RELAX_TRTOL:g}"]
+def stiff_commands(stop=RELAX_STOP_S):
+    """The relaxation of a session whose trapezoidal steps ring, as ngspice commands."""
+    return [relaxation_command(stop, STIFF_STEPS), f"option trtol={STIFF_TRTOL:g}"]
+
+
+def total_iterations(text):
+    """ngspice's running count of Newton iterations from the output of rusage totiter."""
+    found = ITERATIONS_LINE.search(text)
+    if not found:
+        raise RetentionError("ngspice printed no iteration count")
+    return int(found.group(1))
 
 
 # Bench source impedance on every driven input
@@ -594,7 +607,7 @@ class Session:
     def __init__(self, die, pattern, gmin, log=print, retention=True, guess=None, tag="", first_code=7,
                  kind="array"):
         self.die, self.pattern, self.gmin, self.say = die, pattern, gmin, log
-        self.relax, self.relax_stop = relaxes(die), None
+        self.relax, self.relax_stop, self.stiff = relaxes(die), None, False
         self.retention, self.first_code, self.kind = retention, first_code, kind
         self.name = f"{'retention' if retention else 'ungated'}_{kind}_pattern{pattern}{tag}"
         self.path = die.folder / f"{self.name}.sp"
@@ -660,15 +673,25 @@ class Session:
         self.gmin = gmin
 
     def set_relaxation(self, stop):
-        self.run(relaxation_commands(stop))
+        self.run([relaxation_command(stop)])
         self.relax_stop = stop
 
     def operating_point(self):
         """Solve the operating point and check the control, the ladder and the periphery."""
         vectors = RAILS + TAPS + self.logic + storage_nodes()
+        before = total_iterations(self.run(["rusage totiter"])) if self.relax else 0
         text = self.run(["op"] + _print_lines(vectors), check=False)
         name = f"{self.name}, code {self.code}"
         values = judge_point(self.die, text, vectors, self.retention, name, self.gmin, self.log.name, self.relax)
+
+        # loosen the relaxation of this session once a relaxation has rung
+        if self.relax and not self.stiff:
+            iterations = total_iterations(self.run(["rusage totiter"])) - before
+            if iterations > STIFF_ITERATIONS:
+                self.stiff = True
+                self.run(stiff_commands(self.relax_stop))
+                self.say(f"{name}: relaxation took {iterations} iterations, so the session goes on with "
+                         f"trtol {STIFF_TRTOL:g} in {STIFF_STEPS} steps")
         check_periphery(self.die, values, name, self.held_low, self.latched)
         return values
 

@@ -584,7 +584,7 @@ def run(die, code, reference, control):
         path = die.folder / f"wake_gmin{value:g}.sp"
         path.write_text(deck(die, code, reference, control, value, initial=initial))
         spice = Spice(die, path)
-        text = spice.run(saved() + ([] if relax else [SHORT_OPTRAN]))
+        text = spice.run(saved() + [SHORT_OPTRAN])
         if lib.FATAL.search(text):
             spice.close()
             raise WakeError(f"ngspice reported an error on loading {path.name}, see {spice.log.name}")

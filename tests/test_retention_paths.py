@@ -84,7 +84,7 @@ def test_relaxation_below_zero_celsius_only():
     assert lib.relaxes(Cold) and not lib.relaxes(Warm)
     assert lib.relaxation_command() == "optran 1 0 0 50 1000 0"
     assert lib.relaxation_command(1e4, 1000) == "optran 1 0 0 10 10000 0"
-    assert lib.relaxation_commands() == ["optran 1 0 0 50 1000 0", "option trtol=1000"]
+    assert lib.stiff_commands() == ["optran 1 0 0 10 1000 0", "option trtol=1000"]
     for stop, steps in ((0.0, 100), (1000.0, 0)):
         with pytest.raises(lib.RetentionError):
             lib.relaxation_command(stop, steps)
@@ -320,3 +320,10 @@ def test_decade_check_skipped_only_for_newton_points_at_the_floor():
     assert not decade_check(Point(lib.GMIN_FLOOR, False))
     assert decade_check(Point(lib.GMIN_FLOOR * 10, False))
     assert decade_check(Point(lib.GMIN_FLOOR, True))
+
+
+def test_iteration_count_is_read_or_fails():
+    print("the relaxation's iteration count comes from rusage totiter, and its absence fails")
+    assert lib.total_iterations("Total iterations = 1060\nTransient iterations = 0\n") == 1060
+    with pytest.raises(lib.RetentionError):
+        lib.total_iterations("Transient iterations = 0\n")
