@@ -118,7 +118,7 @@ Relaxation short of settling at ss
    The relaxation was then set from three runs of the same command with only its stop and step count changed. On the decks without decoupling, 1,000 s in 100 steps gave VVDD 0.57901 V, VVSS 0.06414 V and 199.79 mV of hold SNM, and 10,000 s in 100 steps gave 0.57897 V, 0.06397 V and 199.84 mV. The 1,000 s relaxation needs about 1,060 iterations against 2,080 for 100 s in 1,000 steps, so the bench now relaxes for 1,000 s in 100 steps. A 100,000 s run was stopped after 20 minutes unfinished.
 
 Relaxations that ran past the time-out
-   With 1,000 s in 100 steps, two of the first five ss dice at -40 C passed the retention bench's 20-minute limit (``signoff sim signoff/scarlet_hold.toml retention --corner ss --samples 20``). The hold of one die at gmin 1e-20 took 12,322 iterations (192 s alone on one core), and its check one decade lower ran for more than 14 minutes without an end. The transient's truncation-error control kept its steps short although only the end state counts. The relaxation now sets trtol to 1000 (default 7): the same die settled in 4,164 iterations at 1e-20 and in 429 at 1e-21, and its rails moved by less than 0.01 mV against the default. With 20 steps of 50 s instead of 100 of 10 s it took 1,407 iterations at 1e-20, within 0.03 mV, so the relaxation now takes 20 steps. These runs were ngspice alone on the die's own hold deck.
+   With 1,000 s in 100 steps, two of the first five ss dice at -40 C passed the retention bench's 20-minute limit (``signoff sim signoff/scarlet_hold.toml retention --corner ss --samples 20``). The hold of one die at gmin 1e-20 took 12,322 iterations (192 s alone on one core), and its check one decade lower ran for more than 14 minutes without an end, while the nominal die settles in about 1,000 iterations at either gmin. Runs of ngspice alone on the two dice's hold decks showed no single setting that suits both. With trtol at 1000 (default 7) the slow die settled in 1,407 iterations at 1e-20 and 429 at 1e-21, but the nominal die took 10,566 and 23,387 and ended 0.4 mV away. Backward Euler, gear and xmu = 0.3 each slowed the nominal die tenfold, and 20 steps of 50 s gave the same count as 100 steps of 10 s. A relaxation now runs with the default control in 20 steps, and a session whose relaxation passes 4,000 iterations goes on with trtol 1000 in 100 steps. Started from its settled rails instead of the hot search's, the nominal die also ended 0.6 mV away in VVSS, which bounds how far 1,000 s settles.
 
    The wake bench relaxed the whole macro with its rail decoupling, and at ss 10,000 s in 1,000 steps and 100,000 s in 100 steps both passed the bench's 30-minute limit. Relaxed without the decoupling, the macro took 8.5 minutes at sf, where its rails agreed with the array deck's within 0.3 mV, and more than 30 minutes at ss. Starting that transient by uic also left the devices' internal body nodes at 0 V. Below 0 C the wake deck now holds the array deck's relaxed core, retention control, rails and taps by initial conditions while Newton iteration solves the rest of the macro, and releases them for the transient.
 

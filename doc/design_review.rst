@@ -192,3 +192,53 @@ The landed first cut was then read as a design review: its netlists, benches and
      - high
      - The relaxation sets trtol to 1000, relaxed sessions read their currents from the operating point, and the wake bench relaxes the macro without its decoupling and then holds that state by initial conditions.
      - retention runs at ss and sf with 20 dice; wake at ss and sf
+
+Review of the wider first step
+------------------------------
+
+The change of case 13 went to one reviewer who read only the specification and the changed plan (the retention document, the ladder schematic and the design note on the cold rails) and ran nothing. Cases 34 to 40 are that review's. Figures below are from the schematic. Partial 20-die runs were stopped early to free the machine, so their figures cover the dice named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or outcome
+     - Covered by
+   * - 34
+     - The ladder note claimed about 100 mV of cold hold SNM at sf with no run behind it, and only the nominal die had been run.
+     - high
+     - The sf nominal die keeps code 1 and holds 99.9 mV at -40 C (``signoff sim benches/crossings.toml retention --corner sf --samples 0``). The first six sf dice of 20 keep code 2 and hold 144.9 to 181.2 mV, and the first three ss dice with an answer hold 168.2 to 202.1 mV at code 1.
+     - retention_hold_snm at ss and sf over 20 dice in the sign-off run
+   * - 35
+     - Above code 1 the guard is an ordinary step of 111 to 126 mV of cell, about the cold loss, so a die whose lowest hot pass is code 1 could keep code 2 with little cold margin.
+     - high
+     - Every sf die run so far is such a die, and each holds at least 144.9 mV cold at code 2, because VVSS rises less at the higher code. No design change.
+     - retention_hold_snm at sf over 20 dice
+   * - 36
+     - Dice that split between two kept codes give a bimodal SNM, whose mean minus 3 sigma can fail although every die holds.
+     - medium
+     - The row is judged as the specification defines it. The nominal sf die keeps code 1 (99.9 mV) and the sampled dice run so far code 2, so a split at sf is possible.
+     - retention_hold_snm at sf over 20 dice; any miss is listed in signoff/pending
+   * - 37
+     - The documents disagreed about sf: one said code 1 loses every cell at 125 C, another that the nominal die kept code 1.
+     - medium
+     - The first statement belonged to the ladder before the change and is now marked so. With the wider step the sf nominal die passes code 0 at 125 C and keeps code 1.
+     - retention crossing sf at 125 C (``--at temp=125``)
+   * - 38
+     - The tap table, the per-code tables, the step sizes and the schematic note still described the old ladder.
+     - medium
+     - The tap table gives the new fractions, the per-code tables are marked as the old ladder's, the steps are given as measured (171 mV first, 111 to 126 mV above on the ss nominal die), and the schematic note is corrected.
+     - retention document, sh_ladder schematic
+   * - 39
+     - At the same kept code the wider step costs current at ff.
+     - low
+     - The ff nominal die keeps code 1 at 0.264 uA and a ratio of 16.1 (``signoff sim signoff/scarlet_hold.toml retention --corner ff --samples 0``), against 3 uA and 3.
+     - retention_current and retention_ratio over 20 dice
+   * - 40
+     - fs at -40 C is not among the corners and was not run.
+     - low
+     - Not run. fs is judged at 1.98 V and 125 C as the specification's corner gives it, and the cold crossings cover ss and sf only.
+     - none; open

@@ -7,7 +7,7 @@ E {}
 T {Trim ladder, res_xhigh_po string from VDD to VSS} -60 -360 0 0 0.3 0.3 {}
 T {14 Mohm in all gives 0.17 uA at ff, 1.98 V, res low as simulated, 0.21 uA with the kit tc1 and tc2 that ngspice drops} 40 -160 0 0 0.15 0.15 {}
 T {Taps are fractions of VDD. VGP sets the cell voltage. VGN stays near VSS and falls 1% of VDD a code, because the cells hold best with VVSS low, where the leaky pfets get the most reverse body bias} -60 -330 0 0 0.15 0.15 {}
-T {R9 puts code 1 at 0.195 VDD, 0.31 V above code 0 at 1.62 V. A die searched at 125 C that keeps code 1 loses about 0.12 V of cell voltage at sf, -40 C, as VVSS rises, and the wide step leaves it about 100 mV of hold SNM there. Codes 2 to 7 step 0.11 to 0.14 VDD (R10 to R15), at least 140 mV of cell voltage at 1.62 V} 600 -110 0 0 0.15 0.15 {}
+T {R9 puts code 1 at 0.195 VDD, 0.31 V of VGP above code 0 at 1.62 V, which gives 171 mV of cell voltage on the ss die at 125 C. A die searched at 125 C that keeps code 1 loses about 0.12 V of cell voltage at sf, -40 C, as VVSS rises, and the nominal sf die then holds 99.9 mV. Codes 2 to 7 step 0.11 to 0.14 VDD (R10 to R15), 111 to 126 mV of cell voltage at 1.62 V} 600 -110 0 0 0.15 0.15 {}
 C {iopin.sym} -300 -250 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -300 -220 0 0 {name=p2 lab=VSS}
 C {opin.sym} -300 -190 0 0 {name=p3 lab=P0}
