@@ -125,11 +125,13 @@ RELAX_STEPS = 20
 # ngspice's default truncation-error control, but on some the trapezoidal steps ring
 # and a relaxation takes over 12,000, and one decade lower in gmin did not end in 14
 # minutes. Those took 1,400 and 430 iterations with trtol at 1000 and 100 steps, which
-# on an ordinary die takes ten times as many. A session therefore loosens the control
-# once one of its relaxations has passed STIFF_ITERATIONS
+# on an ordinary die takes ten times as many. A die's sessions therefore loosen the
+# control once one of its relaxations has passed STIFF_ITERATIONS
 STIFF_ITERATIONS = 4000
 STIFF_STEPS = 100
 STIFF_TRTOL = 1000.0
+# One bench process runs one die, so a die found stiff stays so for its later sessions
+_stiff_die = {"found": False}
 ITERATIONS_LINE = re.compile(r"^\s*Total iterations\s*=\s*(\d+)", re.M)
 SETTLED = re.compile(r"transient op finished successfully", re.I)
 
@@ -625,6 +627,9 @@ class Session:
                                      + storage_nodes())])
         if self.relax:
             self.set_relaxation(RELAX_STOP_S)
+            if _stiff_die["found"]:
+                self.stiff = True
+                self.run(stiff_commands(self.relax_stop))
 
     def run(self, commands, check=True):
         """Send commands and return what ngspice printed for them."""
@@ -688,9 +693,9 @@ class Session:
         if self.relax and not self.stiff:
             iterations = total_iterations(self.run(["rusage totiter"])) - before
             if iterations > STIFF_ITERATIONS:
-                self.stiff = True
+                self.stiff = _stiff_die["found"] = True
                 self.run(stiff_commands(self.relax_stop))
-                self.say(f"{name}: relaxation took {iterations} iterations, so the session goes on with "
+                self.say(f"{name}: relaxation took {iterations} iterations, so the die goes on with "
                          f"trtol {STIFF_TRTOL:g} in {STIFF_STEPS} steps")
         check_periphery(self.die, values, name, self.held_low, self.latched)
         return values

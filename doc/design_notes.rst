@@ -118,7 +118,7 @@ Relaxation short of settling at ss
    The relaxation was then set from three runs of the same command with only its stop and step count changed. On the decks without decoupling, 1,000 s in 100 steps gave VVDD 0.57901 V, VVSS 0.06414 V and 199.79 mV of hold SNM, and 10,000 s in 100 steps gave 0.57897 V, 0.06397 V and 199.84 mV. The 1,000 s relaxation needs about 1,060 iterations against 2,080 for 100 s in 1,000 steps, so the bench now relaxes for 1,000 s in 100 steps. A 100,000 s run was stopped after 20 minutes unfinished.
 
 Relaxations that ran past the time-out
-   With 1,000 s in 100 steps, two of the first five ss dice at -40 C passed the retention bench's 20-minute limit (``signoff sim signoff/scarlet_hold.toml retention --corner ss --samples 20``). The hold of one die at gmin 1e-20 took 12,322 iterations (192 s alone on one core), and its check one decade lower ran for more than 14 minutes without an end, while the nominal die settles in about 1,000 iterations at either gmin. Runs of ngspice alone on the two dice's hold decks showed no single setting that suits both. With trtol at 1000 (default 7) the slow die settled in 1,407 iterations at 1e-20 and 429 at 1e-21, but the nominal die took 10,566 and 23,387 and ended 0.4 mV away. Backward Euler, gear and xmu = 0.3 each slowed the nominal die tenfold, and 20 steps of 50 s gave the same count as 100 steps of 10 s. A relaxation now runs with the default control in 20 steps, and a session whose relaxation passes 4,000 iterations goes on with trtol 1000 in 100 steps. Started from its settled rails instead of the hot search's, the nominal die also ended 0.6 mV away in VVSS, which bounds how far 1,000 s settles.
+   With 1,000 s in 100 steps, two of the first five ss dice at -40 C passed the retention bench's 20-minute limit (``signoff sim signoff/scarlet_hold.toml retention --corner ss --samples 20``). The hold of one die at gmin 1e-20 took 12,322 iterations (192 s alone on one core), and its check one decade lower ran for more than 14 minutes without an end, while the nominal die settles in about 1,000 iterations at either gmin. Runs of ngspice alone on the two dice's hold decks showed no single setting that suits both. With trtol at 1000 (default 7) the slow die settled in 1,407 iterations at 1e-20 and 429 at 1e-21, but the nominal die took 10,566 and 23,387 and ended 0.4 mV away. Backward Euler, gear and xmu = 0.3 each slowed the nominal die tenfold, and 20 steps of 50 s gave the same count as 100 steps of 10 s. A relaxation now runs with the default control in 20 steps, and a die whose relaxation passes 4,000 iterations goes on with trtol 1000 in 100 steps. Started from its settled rails instead of the hot search's, the nominal die also ended 0.6 mV away in VVSS, which bounds how far 1,000 s settles.
 
    The wake bench relaxed the whole macro with its rail decoupling, and at ss 10,000 s in 1,000 steps and 100,000 s in 100 steps both passed the bench's 30-minute limit. Relaxed without the decoupling, the macro took 8.5 minutes at sf, where its rails agreed with the array deck's within 0.3 mV, and more than 30 minutes at ss. Starting that transient by uic also left the devices' internal body nodes at 0 V. Below 0 C the wake deck now holds the array deck's relaxed core, retention control, rails and taps by initial conditions while Newton iteration solves the rest of the macro, and releases them for the transient.
 
@@ -189,7 +189,7 @@ Retention runs cut from 140 to 480 s to about 90 s
    Set-up of the array deck took 6.9 s (5.1 s of subcircuit and parameter expansion, 1.6 s of parsing), the same with mismatch on. The whole macro (12,670 equations) took 14 s to set up, and one operating point took 28.2 s in 172 iterations with nodesets at code 7's guesses, 12.2 s in 75 iterations with guesses at the solved code, 2.1 s in 74 iterations without cell nodesets, and 41 s in 93 iterations with Sparse.
 
 CI time of the retention rows
-   By the runs above, the 100 retention runs of a whole sign-off come to about 150 CPU-minutes: 20 ff runs at about 2.3 minutes, 40 tt and fs runs at about 1.5, and 40 cold runs that fail after 2.5 to 5. That is about 19 minutes of the 8 cores, against 357 CPU-minutes before. The whole sign-off was not run here.
+   The retention rows take 100 runs, 20 dice at each corner, and the wake rows five more. Measured this time on the machine of the sign-off with eight to eleven runs sharing its eight cores, a hot die took 3 to 5 minutes, most of it the search at 125 C (16 operating points and about four new sessions where Newton iteration lands on the metastable point). A cold die adds four relaxed operating points: about 1,000 iterations each on most dice, and 12,000 or more on the dice whose trapezoidal steps ring until the session loosens its control. The last whole sign-off on record took 53 minutes with the cold dice failing early. With every cold die now finishing, the 40 cold dice add about 40 minutes of the eight cores, so CI stays well above its aim of 30 minutes. The cuts that remain are seeding each search's low codes from the code above (about a quarter of a search) and one relaxation per pattern at most, which needs a cold operating point that does not rest on the decade check's second relaxation.
 
 Each analysis ran twice
    The array and rowcol decks had a .tran card and a .control block that called run. ngspice in batch mode ran the transient once for the card and again for the block, which doubled the CPU time, and the second pass broke the power measure. The transient is now started from the control block alone, which ends with quit.

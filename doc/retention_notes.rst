@@ -312,7 +312,7 @@ The bench has two decks. The array deck holds sh_core, the ladder, the mux, sh_r
 
 1. Two ngspice processes in pipe mode, one per pattern, hold the array deck at 1.62 V and 125 C. The pattern is a nodeset on Q of each cell, at a guess of the rails. Both draw the same die, which the bench checks on the ladder taps.
 2. For each code from 7 down both processes solve the operating point, and the search stops after the first code with a lost cell. A cell is intact only if each storage node lies within 10% of the cell voltage from its own rail (tools/intact.py). Every solution must also keep SLP and SLPB in the retention state, the ladder taps inside the supply and in order, the word lines low and every latch output at a rail.
-3. A fall back to a transient op moves gmin up one decade, to 1e-18 at most. A singular matrix fails at once. Below 0 C (ss and sf) Newton iteration finds no point at the gmin floor, so every point of such a die at its corner relaxes instead: ngspice's transient op runs from the nodeset state for 1,000 s in steps of 50 s (``optran 1 0 0 50 1000 0``), and a session whose relaxation passes 4,000 iterations goes on with trtol 1000 in steps of 10 s, and its end state stands only if the transient finishes and the checks of step 2 pass. The relaxed deck leaves out the rail decoupling, which carries no DC current but would take thousands of seconds to charge through femtoamperes. A solution with lost control or lost cells is solved again once by a new process that starts at the code's own mux outputs and at the failed solution's rails, or at a nearby code's rails moved by the tap difference where the control was lost. That second answer stands.
+3. A fall back to a transient op moves gmin up one decade, to 1e-18 at most. A singular matrix fails at once. Below 0 C (ss and sf) Newton iteration finds no point at the gmin floor, so every point of such a die at its corner relaxes instead: ngspice's transient op runs from the nodeset state for 1,000 s in steps of 50 s (``optran 1 0 0 50 1000 0``), and a die whose relaxation passes 4,000 iterations goes on with trtol 1000 in steps of 10 s, and its end state stands only if the transient finishes and the checks of step 2 pass. The relaxed deck leaves out the rail decoupling, which carries no DC current but would take thousands of seconds to charge through femtoamperes. A solution with lost control or lost cells is solved again once by a new process that starts at the code's own mux outputs and at the failed solution's rails, or at a nearby code's rails moved by the tap difference where the control was lost. That second answer stands.
 4. rtl/trim_search.sv runs in Icarus on the outcomes (tools/run_search.py) and returns the kept code.
 5. The kept code is held at the corner's own supply and temperature on the array deck, the inverse first and then the checkerboard, each in a process that starts at the searched rails. A 100 ns transient from the checkerboard's operating point gives the currents.
 6. Each hold that needed a gmin above the floor, or that relaxed, is solved again one decade lower in gmin (1e-21 from the floor) in the same way, from a fresh deck at the point's own rails if the session's guess fails, and the butterfly of step 8 is run again one decade lower too. A move of the rails or of the hold SNM above 1 mV, or no answer, fails the run. A hold that Newton iteration solved at the floor, at 27 C or above, rests on picoamperes or more, which 1e-20 S cannot move, so it skips this step and the run says so.
