@@ -58,8 +58,9 @@ SHORT_OPTRAN = "optran 1 0 0 0.02n 1n 0"
 # Below 0 C the whole macro found no Newton point, and its relaxation with the rail
 # decoupling ran past 30 minutes, and past 25 without it at ss. The wake deck there holds
 # the core, the retention control, the rails and the taps at the array deck's relaxed
-# state by initial conditions while Newton iteration solves the rest. Without uic the
-# devices' internal body nodes are solved too, where uic would start them at 0 V
+# state by initial conditions while the rest of the macro relaxes, as the array deck did.
+# Newton iteration on the rest found no point at 1e-20. Without uic the devices' internal
+# body nodes are solved too, where uic would start them at 0 V
 STATE = re.compile(r"^\s*([A-Za-z_][^\s=#]*)\s*=\s*([-+]?[0-9][0-9.eE+-]*)\s*$", re.M)
 
 # ngspice prints this once the transient's own operating point has converged
@@ -521,8 +522,9 @@ def wake_transient(open_session, die, gmin, relax=False):
     open_session(gmin) gives a loaded session. Above 0 C the transient's own
     operating point is the retention state, so no separate op is run. Where
     relax is set, the session holds the array deck's relaxed state by initial
-    conditions while it solves the operating point, and releases it in the
-    transient. open_session may give None, which moves on to the next gmin.
+    conditions while the rest of the operating point relaxes, which must
+    finish, and releases it in the transient. open_session may give None,
+    which moves on to the next gmin.
     Returns the printed text, the gmin and the CPU cost of every deck tried.
     """
     costs = []
@@ -536,7 +538,7 @@ def wake_transient(open_session, die, gmin, relax=False):
         # End the process once Newton iteration gives up. Its fallback transient op from
         # zero took 9 to 12 minutes at -40 C, and its answer would be refused anyway
         try:
-            text = spice.run(transient(die.vdd), stop=lib.FALLBACK, mark=SOLVED)
+            text = spice.run(transient(die.vdd), stop=None if relax else lib.FALLBACK, mark=SOLVED)
             if spice.marked is not None and cost.setup is not None:
                 cost.operating_point = spice.marked - cost.setup
                 end = spice.cpu()
@@ -544,6 +546,12 @@ def wake_transient(open_session, die, gmin, relax=False):
         finally:
             spice.close()
         say(cost.describe())
+
+        if relax:
+            if lib.SETTLED.search(text):
+                return text, value, costs
+            say(f"gmin {value:g}: the relaxation did not finish")
+            continue
 
         # stop on a singular matrix, which at -40 C only a gmin that moves the rails mends
         if lib.SINGULAR.search(text):
@@ -584,7 +592,7 @@ def run(die, code, reference, control):
         path = die.folder / f"wake_gmin{value:g}.sp"
         path.write_text(deck(die, code, reference, control, value, initial=initial))
         spice = Spice(die, path)
-        text = spice.run(saved() + [SHORT_OPTRAN])
+        text = spice.run(saved() + [lib.relaxation_command() if relax else SHORT_OPTRAN])
         if lib.FATAL.search(text):
             spice.close()
             raise WakeError(f"ngspice reported an error on loading {path.name}, see {spice.log.name}")

@@ -120,7 +120,7 @@ Relaxation short of settling at ss
 Relaxations that ran past the time-out
    With 1,000 s in 100 steps, two of the first five ss dice at -40 C passed the retention bench's 20-minute limit (``signoff sim signoff/scarlet_hold.toml retention --corner ss --samples 20``). The hold of one die at gmin 1e-20 took 12,322 iterations (192 s alone on one core), and its check one decade lower ran for more than 14 minutes without an end, while the nominal die settles in about 1,000 iterations at either gmin. Runs of ngspice alone on the two dice's hold decks showed no single setting that suits both. With trtol at 1000 (default 7) the slow die settled in 1,407 iterations at 1e-20 and 429 at 1e-21, but the nominal die took 10,566 and 23,387 and ended 0.4 mV away. Backward Euler, gear and xmu = 0.3 each slowed the nominal die tenfold, and 20 steps of 50 s gave the same count as 100 steps of 10 s. A relaxation now runs with the default control in 20 steps, and a die whose relaxation passes 4,000 iterations goes on with trtol 1000 in 100 steps. Started from its settled rails instead of the hot search's, the nominal die also ended 0.6 mV away in VVSS, which bounds how far 1,000 s settles.
 
-   The wake bench relaxed the whole macro with its rail decoupling, and at ss 10,000 s in 1,000 steps and 100,000 s in 100 steps both passed the bench's 30-minute limit. Relaxed without the decoupling, the macro took 8.5 minutes at sf, where its rails agreed with the array deck's within 0.3 mV, and more than 30 minutes at ss. Starting that transient by uic also left the devices' internal body nodes at 0 V. Below 0 C the wake deck now holds the array deck's relaxed core, retention control, rails and taps by initial conditions while Newton iteration solves the rest of the macro, and releases them for the transient.
+   The wake bench relaxed the whole macro with its rail decoupling, and at ss 10,000 s in 1,000 steps and 100,000 s in 100 steps both passed the bench's 30-minute limit. Relaxed without the decoupling, the macro took 8.5 minutes at sf, where its rails agreed with the array deck's within 0.3 mV, and more than 30 minutes at ss. Starting that transient by uic also left the devices' internal body nodes at 0 V. Held at the array deck's relaxed core, retention control, rails and taps by initial conditions, the rest of the macro found no Newton point at 1e-20 or 1e-19 at ss and sf. Below 0 C the wake deck now holds those nodes while the rest of the macro relaxes, and releases them for the transient.
 
 Cold rails sit closer together
    The plan expected the rails to drift outward at -40 C, but the gclamp (lvt pfet near Vsg = 0) loses current faster with temperature than the array that it sinks, so VVSS rises. At sf, code 1, VVSS sat at 0.204 V cold against 0.080 V at the 125 C search, the cell had 0.336 V, and the nominal die only 51 mV of hold SNM, so the guard step found hot was short cold. Code 1 now sits at 0.195 VDD instead of 0.106 VDD (R9 of sh_ladder longer and R16 shorter, total unchanged), which gives a 0.31 V first step at 1.62 V. The taps above move up with it and keep their steps. The gclamp gate on VSS and a VGN that tracks the lvt threshold were not taken, because the first gives less (about 73 mV at sf by estimate) and the second adds a block to the always-on path. A first try at 0.18 VDD gave a 0.428 V cold cell at sf, short of the 100 mV aimed at.
@@ -196,9 +196,6 @@ Each analysis ran twice
 
 Array bench limited to 20 ps steps
    The first array deck gave .tran a 20 ps step and no maximum, and ngspice then never stepped further than 20 ps. The whole macro took 186 s of analysis for 35 ns, so the 1.9 us run would have needed more than 2.5 hours. The benches now give a 2 ns maximum step and KLU, which cut the same 35 ns to 30 s at the same number of Newton iterations per point.
-
-Cold wake run outlasts its limit
-   Not fixed. At ss, 1.62 V, -40 C the wake bench relaxes the whole macro for 10,000 s in 1,000 steps before its transient. The search and the array deck took 203 s, and the relaxation had still not finished when signoff stopped the run at its limit of 30 minutes (``signoff sim benches/crossings.toml wake --corner ss --samples 0``), so rows wake_time and wake_data_intact have no figure at ss. A shorter relaxation of the macro, or a start from the array deck's relaxed state, could bring it inside the limit, and neither was tried here.
 
 Entry reference refused a Newton point below 0 C
    Not fixed. The entry bench runs the kit cells from their plain netlists, where Newton iteration converges at -40 C and gmin 1e-20. Its DC reference takes the retention library's session, which below 0 C accepts only a point that ngspice's transient op has relaxed, so it refused the Newton points at 1e-20 and 1e-19 (at 1e-20, VVDD 0.5790 V and VVSS 0.0642 V at ss, code 1, against 0.5790 V and 0.0641 V from the retention bench). At 1e-18 the relaxation was still running after 55 minutes and was stopped, so the recorded cold entry has no DC reference.

@@ -36,7 +36,7 @@ Word 15 is the critical row, so it is read first. The rows alternate in parity a
 
 Above 0 C the retention state is the wake transient's own operating point, so no separate op is run. It is solved by Newton iteration alone, because gmin and source stepping can clear the retention flop, with vntol at 0.1 mV, since stack nodes between off devices carry about 1e-20 S at -40 C. Where Newton iteration falls back to a transient op, the bench ends ngspice at once and solves again one decade higher in gmin in a fresh process, up to the last of the shared gmin steps (1e-18). A singular matrix stops the run at once.
 
-Below 0 C Newton iteration finds no retention point of the whole macro at any of those gmin steps, and a relaxation of the whole macro ran past the bench's time-out. The array deck's relaxed point at the corner is therefore solved once more with every node saved, and the wake deck holds the core, the retention control, the rails and the taps at those voltages by initial conditions while Newton iteration solves the rest of the macro. The initial conditions are released for the transient. The core and the control are the same subcircuits in both decks, so their nodes carry the same names.
+Below 0 C Newton iteration finds no retention point of the whole macro at any of those gmin steps, and a relaxation of the whole macro ran past the bench's time-out. The array deck's relaxed point at the corner is therefore solved once more with every node saved, and the wake deck holds the core, the retention control, the rails and the taps at those voltages by initial conditions while the rest of the macro relaxes by the same transient op (Newton iteration alone found no point at gmin 1e-20 or 1e-19, after about 9 minutes each). The initial conditions are released for the transient. The core and the control are the same subcircuits in both decks, so their nodes carry the same names.
 
 Above 0 C the macro's rails at 0 ns must agree with the array deck's within 1 mV, whatever gmin the macro needed, so a figure never rests on a gmin that moves the rails. Below 0 C the macro's rails are the array deck's by construction, so this comparison shows nothing there, and the macro's own cold DC state is not solved.
 

@@ -348,7 +348,9 @@ def test_transient_stops_on_a_singular_matrix_and_after_the_last_gmin():
     print("singular matrix and no Newton point handled")
 
 
-RELAXED = "op_vvdd = 0.50\nop_vvss = 0.05\n"
+RELAXED = ("Warning: singular matrix:  check node xmacro.xretctl.xflop.a_1217_47\n"
+           "Note: Transient op started\nNote: Transient op finished successfully\n" + SOLVED)
+UNSETTLED = "Note: Transient op started\n"
 
 
 def test_cold_transient_starts_from_the_relaxed_state():
@@ -360,18 +362,13 @@ def test_cold_transient_starts_from_the_relaxed_state():
 
 
 def test_cold_transient_moves_gmin_up_where_the_relaxation_did_not_finish():
-    answers = [None, RELAXED]
-    opened = []
-
-    def open_session(gmin):
-        answer = answers.pop(0)
-        return None if answer is None else FakeSpice(answer, opened)
-
+    open_session, opened = sessions(UNSETTLED, RELAXED)
     assert wake.wake_transient(open_session, CORNER, 1e-20, relax=True)[1] == 1e-19
-    assert len(opened) == 1 and opened[0].closed
+    assert len(opened) == 2 and all(spice.closed for spice in opened)
 
+    open_session, opened = sessions(*[UNSETTLED] * len(lib.GMIN_STEPS))
     with pytest.raises(wake.WakeError, match="no gmin"):
-        wake.wake_transient(lambda gmin: None, CORNER, 1e-20, relax=True)
+        wake.wake_transient(open_session, CORNER, 1e-20, relax=True)
     print("an unfinished relaxation moves gmin up, and none at any gmin fails")
 
 
