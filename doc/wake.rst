@@ -92,7 +92,7 @@ A DOUT crossing or a rail's entry into its band may find no edge, and such a mea
 Results
 -------
 
-Every figure below comes from the schematic core with the kit cells extracted, on the nominal die, one run per corner of ``signoff sim signoff/scarlet_hold.toml wake --corner CORNER``. CPU time is the bench's own, with the search and every ngspice process, on one core of a machine with other jobs running.
+Every figure below comes from the schematic core with the kit cells extracted, on the nominal die, one run per corner of ``signoff sim signoff/scarlet_hold.toml wake --corner CORNER``.
 
 .. list-table::
    :header-rows: 1
@@ -103,48 +103,42 @@ Every figure below comes from the schematic core with the kit cells extracted, o
      - t_rails_ns
      - vvss_highest_v
      - Code, gmin
-     - CPU (s)
    * - tt, 1.8 V, 27 C
-     - 21.40
+     - 21.39
      - 256
-     - 7.95
-     - 0.056
+     - 2.57
+     - 0.024
      - 1, 1e-20
-     - 268
    * - ff, 1.98 V, 125 C
      - 20.77
      - 256
-     - 8.31
-     - 0.067
+     - 2.09
+     - 0.028
      - 1, 1e-20
-     - 253
    * - fs, 1.98 V, 125 C
-     - 21.13
+     - 21.12
      - 256
-     - 8.80
-     - 0.064
-     - 3, 1e-20
-     - 285
+     - 2.19
+     - 0.030
+     - 2, 1e-20
    * - ss, 1.62 V, -40 C
      - none
      - none
      - none
      - none
-     - 1, singular at 1e-20
-     - 88
+     - 1, 1e-20 (array deck)
    * - sf, 1.62 V, -40 C
      - none
      - none
      - none
      - none
-     - 1, no Newton point up to 1e-18
-     - 231
+     - 1, 1e-20 (array deck)
 
-Every read settled 2.4 ns after its edge at tt. At ss and sf the run stops before the transient (see below), so those corners have no wake figure yet.
+Every read settled within its cycle at tt, ff and fs. At ss and sf the run ends before the transient (see below), so those corners have no wake figure.
 
 Known limits
 ------------
 
-* At -40 C the bench finds no retention operating point of the whole macro within the shared gmin steps. At ss the matrix is singular at gmin 1e-20 at the stack node a_1217_47 of the retention flop, and at sf Newton iteration fails at 1e-20, 1e-19 and 1e-18. The cold runs therefore stop before the transient, as the cold retention runs do. At ss a gmin of 1e-16 converges with SLP held but puts VVDD at 0.953 V, while the design notes give about 0.46 V near the gmin floor, so no figure is taken from it.
+* At -40 C the bench reaches no retention state of the whole macro within its 45-minute limit, so ss and sf give no wake figure (signoff/pending). With the array deck's relaxed core, control, rails and taps held, Newton iteration on the rest of the macro found no point at gmin 1e-20 or 1e-19 after about 9 minutes each, and the relaxation of the rest ran for more than 20 minutes at both corners. Figures at tt, ff and fs come from runs above 0 C, where Newton iteration solves the macro.
 * The rails are judged at each read's rising edge. During a read the bit lines discharge into VVSS, which then rises by up to the figure vvss_highest_v before the footer pulls it back.
 * A run costs four to five minutes of CPU: about 50 s for the search, 25 s to load the whole macro and solve its retention point, and 180 to 190 s for the 355 ns transient. A cold run that finds no operating point stops after 1.5 to 4 minutes.

@@ -13,7 +13,7 @@ scarlet-hold is a 256-bit single-port SRAM macro (16 words of 16 bits) on SKY130
  sh_rowdec -> 16 WL -> +----------- sh_core -----------------+
    (4:16, wldrv)       | sh_header  VDD -> VVDD   sh_vclamp  |
                        | 16 x 16 sh_bitcell + replica column |
-                       | sh_raildecap VVDD to VVSS           |
+                       | sh_raildecap VVDD-VSS, VVSS-VDD     |
                        | sh_footer  VVSS -> VSS   sh_gclamp  |
                        +------------------+------------------+
                                           | 16 BL/BLB pairs
@@ -24,24 +24,29 @@ A row is one word, so there is no column multiplexer. Word 15 and bit 15 are the
 
 ## Results
 
+The table gives each figure with the run that made it and its source. "Extracted" means the drawn sh_core from its layout, with the other blocks on their schematics and the kit cells on their extracted layout. "Schematic" means the leaf cells netlisted from xschem with junction areas. Single runs are on the nominal die. The figures over 20 mismatch dice per corner come from the whole sign-off run (`signoff run signoff/scarlet_hold.toml`), whose table is written to build/signoff/scarlet_hold/spec/table.md; they are not repeated here. The Python model is not built yet, so no figure comes from it.
+
 | Figure | Limit | Result | Run | Source |
 |---|---|---|---|---|
-| Checkerboard and inverse, whole array, tt, 50 MHz | 512 bits | 512 bits | `signoff sim signoff/scarlet_hold.toml array --corner tt` | schematic |
-| Address and complement in every word, whole array, tt | 256 bits | 256 bits | same run | schematic |
-| Active power, tt, 1.8 V, 27 C, alternating write and read | at most 400 uW | 220.8 uW | same run | schematic |
-| Checkerboard and inverse, critical row and column | 62 bits at every corner | 62 bits at tt, ss, ff, sf, fs, each also at -40 and 125 C | `signoff sim ... rowcol --corner CORNER` | schematic |
-| Read access, ss, 1.62 V, -40 C and 125 C | at most 8 ns | 2.96 ns and 2.81 ns | `signoff sim ... rowcol --corner ss` | schematic |
-| Retention current, ff, 1.98 V, 125 C, nominal die | at most 3 uA | 1.22 uA | `signoff sim ... retention --corner ff --samples 0` | schematic |
-| Ungated array current over retention current, ff | at least 3 | 4.12 | same run | schematic |
-| Hold SNM at the kept code, nominal die | at least 50 mV (mean - 3 sigma) | tt 191.6, ss 182.1, ff 149.8, sf 51.4, fs 209.8 mV | `signoff sim ... retention --corner CORNER --samples 0` | schematic |
-| Kept trim code, searched at 1.62 V and 125 C | | tt 1, ss 1, ff 1, sf 1, fs 3 | same runs | schematic |
-| Wake, RET falling to the first correct read | at most 40 ns | tt 20.8, ss 22.0, ff 20.3, sf 21.5, fs 20.7 ns | `signoff sim ... wake --corner CORNER` | schematic |
-| Cells intact after wake | 256 bits | 256 at every corner | same runs | schematic |
-| Read SNM, ss, 125 C, 20 mismatch samples (stretch) | at least 120 mV (mean - 3 sigma) | 296 mV | `signoff sim ... read_mc --corner ss --at temp=125 --samples 20` | schematic |
+| Checkerboard and inverse, whole array, tt, 50 MHz | 512 bits | in the sign-off table | `signoff run signoff/scarlet_hold.toml` (bench array at tt) | extracted |
+| Address and complement in every word, whole array, tt | 256 bits | in the sign-off table | same run | extracted |
+| Active power, tt, 1.8 V, 27 C, alternating write and read | at most 400 uW | in the sign-off table | same run | extracted |
+| Checkerboard and inverse, critical row and column, every corner | 62 bits | in the sign-off table | same run (bench rowcol) | extracted |
+| Read access, ss, 1.62 V, -40 C and 125 C | at most 8 ns | in the sign-off table | same run (bench rowcol) | extracted |
+| Retention current of array, clamps and ladder, ff, 1.98 V, 125 C | at most 3 uA (stretch 1 uA) | 0.264 uA | `signoff sim signoff/scarlet_hold.toml retention --corner ff --samples 0` | schematic |
+| Ungated array current over retention current, ff | at least 3 | 16.1 | same run | schematic |
+| Whole macro's VDD current in retention, ff (project row, ladder as simulated) | at most 1 uA | 0.387 uA | same run | schematic |
+| Hold SNM at the kept code | at least 50 mV (mean - 3 sigma) | tt 229.1, ss 199.9, ff 199.5, sf 99.9, fs 165.0 mV on the nominal die | `signoff sim signoff/scarlet_hold.toml retention --corner CORNER --samples 0`, sf from `signoff sim benches/crossings.toml retention --corner sf --samples 0` | schematic |
+| Kept trim code, searched at 1.62 V and 125 C | | tt 1, ss 1, ff 1, sf 1, fs 2 | same runs | schematic |
+| Wake, RET falling to the first correct read | at most 40 ns | tt 21.39, ff 20.77, fs 21.12 ns; ss and sf no figure (signoff/pending) | `signoff sim signoff/scarlet_hold.toml wake --corner CORNER` | schematic |
+| Bits read correctly after wake | 256 bits | 256 at tt, ff and fs; ss and sf no figure | same runs | schematic |
+| Cell voltage within 5% of VDD after SLP falls (project row) | at most 10 ns | tt 2.95, ss 3.93, ff 2.72, sf 4.07, fs 2.86 ns | `signoff run signoff/scarlet_hold_core.toml` | extracted |
+| Area of the drawn core (project row) | at most 5,000 um2 | 4,980 um2 | same run | layout |
+| Read SNM, ss, 125 C, 20 mismatch samples (stretch) | at least 120 mV (mean - 3 sigma) | 296 mV | `signoff sim signoff/scarlet_hold.toml read_mc --corner ss --at temp=125 --samples 20` | schematic |
 
-The mismatch figures over 20 dice per corner come from the whole sign-off run (`signoff run signoff/scarlet_hold.toml`), whose table is written to build/signoff/scarlet_hold/spec/table.md. The retention figures at 125 C include no temperature coefficient for the res_xhigh_po ladder, which ngspice drops. With the kit's coefficients the ladder draws 0.21 uA at ff, 125 C instead of the printed 0.17 uA, and the retention bench prints both.
+The specification's retention current row counts the array with its clamps and ladder: the current out of the VSS of sh_core, sh_ladder and sh_trimmux, with the ladder's share corrected by the kit's tc1 and tc2 of res_xhigh_po, which ngspice drops. The whole macro's figure is the current into its VDD pin with RET high, CLK stopped low and every input low, and so includes the control, the row decoder, the replica column, the write drivers and the sense amplifiers. Its ladder share is as simulated, without the temperature coefficients (0.167 uA against 0.209 uA corrected at ff).
 
-Every figure above comes from the schematic (leaf cells netlisted from xschem with junction areas, estimated wire loads in the SPICE levels). No layout exists yet, so no figure comes from an extracted layout, and the Python model is not built yet. signoff/pending lists every row that is not met and every part not built, with its reason.
+The retention, wake and read SNM benches type out the schematic core. The array and rowcol benches instantiate the drawn core, so their figures come from its extracted netlist with word 15 and bit 15 checked and the other cells as extracted loads. signoff/pending lists every row that is not met and every part not built, with its reason.
 
 ## Getting started
 
@@ -52,9 +57,22 @@ You need ngspice, xschem, Icarus Verilog, Python 3 with pip, the SKY130 PDK unde
 | `make sim` | Installs the Python packages, netlists every leaf, types out the array, and runs the main job: the whole-array bench at the typical corner |
 | `make test` | Installs the Python packages, builds every netlist, runs the trim search bench in Icarus and the pytest tests |
 
-`make test` is the test command that CI runs. CI then runs `signoff run signoff/scarlet_hold.toml` and prints signoff/pending. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is on the pending list.
+`make test` is the test command that CI runs. CI then runs `signoff run` on each configuration in signoff/ (the macro, scarlet_hold.toml, and the drawn core, scarlet_hold_core.toml) and prints signoff/pending. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is on the pending list.
 
-Other targets: `make sweep` runs the bit cell sizing sweeps, `make signoff` runs the whole sign-off, and `signoff sim signoff/scarlet_hold.toml BENCH --corner CORNER` runs one bench at one corner.
+Other targets:
+
+| Command | What it does |
+|---|---|
+| `make layout` | Draws sh_core in Magic from layout/sh_core.tcl into build/layout/sh_core.gds |
+| `make layout-plot` | Writes the picture of the drawn core, doc/plots/sh_core.png |
+| `make sweep` | Runs the bit cell sizing sweeps |
+| `make entry`, `make entry-recorded` | Entry transients into retention, outside CI |
+| `make rail-droop` | Rail droop of the drawn core at each corner, outside CI |
+| `make crossings` | Each block's shortest bench at the crossings of the ranges, outside CI (doc/crossings.rst) |
+| `make recorded` | The recorded retention runs: search at 1.98 V held at 1.62 V, gmin one decade lower, entry at ss |
+| `make signoff` | The whole sign-off of the macro |
+
+`signoff sim signoff/scarlet_hold.toml BENCH --corner CORNER` runs one bench at one corner, and `signoff run signoff/scarlet_hold_core.toml` runs the drawn core's DRC, LVS, extraction and core_wake bench.
 
 ## Ports
 
@@ -92,10 +110,11 @@ You must run the search at the lowest supply and the highest temperature at whic
 | Folder | Contents |
 |---|---|
 | xschem/ | Leaf cells, one .sch and .sym each |
+| layout/ | sh_core.tcl, the Magic script that draws the core |
 | spice/ | sh_rowdec, and sh_core and sh_macro typed out by spice/gen_netlists.py |
 | benches/ | ngspice decks and the command benches' scripts |
 | rtl/, tb/ | trim_search.sv and its Icarus benches |
 | tools/ | The SNM tool, the intact rule and the search runner |
 | signoff/ | The sign-off configuration, the locked limits copy and the pending list |
-| doc/ | Design review, design notes, sweep table and plots |
+| doc/ | Design review, design notes, retention, wake, entry, layout, crossings and periphery documents, sweep table and plots |
 | tests/ | pytest tests, cases/, fixtures/, faults/ |
