@@ -55,13 +55,11 @@ NEWTON_LIMIT = 150
 VNTOL = 1e-4
 SHORT_OPTRAN = "optran 1 0 0 0.02n 1n 0"
 
-# Below 0 C the whole macro found no Newton point, and its relaxation with the rail
-# decoupling ran past 30 minutes, and past 25 without it at ss. The wake deck there holds
-# the core, the retention control, the rails and the taps at the array deck's relaxed
-# state by initial conditions while the rest of the macro relaxes, as the array deck did.
-# Newton iteration on the rest found no point at 1e-20. Without uic the devices' internal
-# body nodes are solved too, where uic would start them at 0 V
-STATE = re.compile(r"^\s*([A-Za-z_][^\s=#]*)\s*=\s*([-+]?[0-9][0-9.eE+-]*)\s*$", re.M)
+# Below 0 C the whole macro reaches no retention state within the bench's limit: Newton
+# iteration finds no point, and its relaxation ran past 30 minutes with the rail
+# decoupling, past 30 at ss without it, and past 20 around the array deck's state held by
+# initial conditions. The bench stops there at once rather than run into its time-out
+COLDEST_C = 0.0
 
 # ngspice prints this once the transient's own operating point has converged
 SOLVED = re.compile(r"^\s*Initial Transient Solution", re.M)
@@ -134,21 +132,19 @@ def cell_nodes():
     return [f"xmacro.xcore.{kind}_{row}_{bit}" for row in range(WORDS) for bit in range(BITS) for kind in ("q", "qb")]
 
 
-def deck(die, code, reference, control, gmin, macro=MACRO, initial=None):
+def deck(die, code, reference, control, gmin):
     """The whole macro held in retention at its DC state, then RET falls and every word is read.
 
     reference is the kept code's point on the array deck at the corner, whose
     rails, cells, taps and mux outputs seed the macro. control maps nodes of
-    sh_retctl, named as in the array deck, to their voltages. initial maps
-    every node of the deck to a voltage at which initial conditions hold it
-    while the operating point is solved.
+    sh_retctl, named as in the array deck, to their voltages.
     """
     values = reference.values
     lines = [
         f"* wake from retention, code {code}",
         f".include {die.header}",
         f".include {die.netlist}",
-        f".include {macro}",
+        f".include {MACRO}",
         f".option gmin={gmin:g} vntol={VNTOL:g} klu itl1={NEWTON_LIMIT}",
         "",
         "* supply",
@@ -200,12 +196,6 @@ def deck(die, code, reference, control, gmin, macro=MACRO, initial=None):
     # off devices, which made the matrix singular at -40 C
     lines.append(".nodeset " + " ".join(f"v(xcapture{bit}.a_891_413)=0" for bit in range(BITS)))
 
-    # start from the relaxed retention state
-    if initial is not None:
-        items = [f"v({node})={value:.7g}" for node, value in initial.items()]
-        lines += ["", "* array deck's relaxed retention state, held while the operating point is solved"]
-        lines += [".ic " + " ".join(items[index:index + 8]) for index in range(0, len(items), 8)]
-
     lines.append(".end")
     return "\n".join(lines) + "\n"
 
@@ -225,22 +215,6 @@ def saved():
 
 def transient(vdd):
     return [f"tran 0.05n {STOP_NS:g}n 0 0.5n"] + measures(vdd)
-
-
-def parse_state(text):
-    """Node voltages printed after an operating point, without branch currents or device nodes."""
-    state = {name.lower(): float(value) for name, value in STATE.findall(text)}
-    for node in ("vvdd", "vvss", "slp"):
-        if node not in state:
-            raise WakeError(f"the relaxed retention state gives no voltage for {node}")
-    return state
-
-
-def held_nodes(state):
-    """The array deck's core, retention control, rails and taps, named inside the macro."""
-    top = {"vvdd", "vvss", "vgp", "vgn", "slp", "slpb"} | {tap[2:-1] for tap in lib.TAPS}
-    return {f"xmacro.{node}": value for node, value in state.items()
-            if node in top or node.startswith(("xcore.", "xretctl."))}
 
 
 def measures(vdd):
@@ -516,29 +490,23 @@ class Cost:
         return f"gmin {self.gmin:g}: " + (", ".join(parts) if parts else "no CPU figures")
 
 
-def wake_transient(open_session, die, gmin, relax=False):
+def wake_transient(open_session, die, gmin):
     """The wake transient at the lowest gmin from gmin up whose operating point ngspice reaches.
 
-    open_session(gmin) gives a loaded session. Above 0 C the transient's own
-    operating point is the retention state, so no separate op is run. Where
-    relax is set, the session holds the array deck's relaxed state by initial
-    conditions while the rest of the operating point relaxes, which must
-    finish, and releases it in the transient. open_session may give None,
-    which moves on to the next gmin.
-    Returns the printed text, the gmin and the CPU cost of every deck tried.
+    open_session(gmin) gives a loaded session. The transient's own operating
+    point is the retention state, so no separate op is run. Returns the
+    printed text, the gmin and the CPU cost of every deck tried.
     """
     costs = []
     for value in [step for step in lib.GMIN_STEPS if step >= gmin]:
         spice = open_session(value)
-        if spice is None:
-            continue
         cost = Cost(value, setup=spice.cpu())
         costs.append(cost)
 
         # End the process once Newton iteration gives up. Its fallback transient op from
         # zero took 9 to 12 minutes at -40 C, and its answer would be refused anyway
         try:
-            text = spice.run(transient(die.vdd), stop=None if relax else lib.FALLBACK, mark=SOLVED)
+            text = spice.run(transient(die.vdd), stop=lib.FALLBACK, mark=SOLVED)
             if spice.marked is not None and cost.setup is not None:
                 cost.operating_point = spice.marked - cost.setup
                 end = spice.cpu()
@@ -546,12 +514,6 @@ def wake_transient(open_session, die, gmin, relax=False):
         finally:
             spice.close()
         say(cost.describe())
-
-        if relax:
-            if lib.SETTLED.search(text):
-                return text, value, costs
-            say(f"gmin {value:g}: the relaxation did not finish")
-            continue
 
         # stop on a singular matrix, which at -40 C only a gmin that moves the rails mends
         if lib.SINGULAR.search(text):
@@ -581,26 +543,26 @@ def run(die, code, reference, control):
     """The wake transient from the retention state, its parsed measures, gmin and costs."""
     say(f"code {code}, array deck rails {reference.vvdd:.4f} V and {reference.vvss:.4f} V at gmin {reference.gmin:g}")
 
-    # Below 0 C the macro holds the array deck's relaxed state while it solves its operating point
-    relax = lib.relaxes(die)
-
-    initial = held_nodes(reference.state) if relax else None
-    if relax:
-        say(f"holding {len(initial)} nodes of the array deck's relaxed state")
-
     def open_session(value):
         path = die.folder / f"wake_gmin{value:g}.sp"
-        path.write_text(deck(die, code, reference, control, value, initial=initial))
+        path.write_text(deck(die, code, reference, control, value))
         spice = Spice(die, path)
-        text = spice.run(saved() + [lib.relaxation_command() if relax else SHORT_OPTRAN])
+        text = spice.run(saved() + [SHORT_OPTRAN])
         if lib.FATAL.search(text):
             spice.close()
             raise WakeError(f"ngspice reported an error on loading {path.name}, see {spice.log.name}")
         return spice
 
     say(f"wake transient to {STOP_NS:g} ns")
-    text, gmin, costs = wake_transient(open_session, die, reference.gmin, relax)
+    text, gmin, costs = wake_transient(open_session, die, reference.gmin)
     return parse(text), gmin, costs
+
+
+def check_corner(die):
+    """Stop a run below 0 C, where the macro reaches no retention state within the bench's limit."""
+    if die.temp < COLDEST_C:
+        raise WakeError(f"no retention state of the whole macro is reached at {die.temp:g} C within the bench's "
+                        "limit (design notes, Relaxations that ran past the time-out), so the run stops here")
 
 
 def reference_point(die, code, searched):
@@ -609,17 +571,6 @@ def reference_point(die, code, searched):
                           tag="_wake", first_code=code, kind="array")
     try:
         point, session = lib.solve_intact(session, code, say, near=searched)
-
-        # Below 0 C solve the relaxed point again with every node saved, for the wake deck
-        point.state = None
-        if session.relax and not point.failed:
-            text = session.run(["save all", "op", "print all"], check=False)
-            if not lib.SETTLED.search(text):
-                raise WakeError("the array deck's relaxation with every node saved did not finish")
-            point.state = parse_state(text)
-            moved = max(abs(point.state["vvdd"] - point.vvdd), abs(point.state["vvss"] - point.vvss))
-            if moved > lib.GMIN_SHIFT_LIMIT_V:
-                raise WakeError(f"the array deck's second relaxation moved the rails by {moved * 1e3:.2f} mV")
     finally:
         session.close()
     if point.failed:
@@ -632,6 +583,7 @@ def main():
     say(f"{die.corner or 'corner'}: VDD {die.vdd} V, {die.temp} C, seed '{die.seed}', folder {die.folder}")
     if die.seed:
         raise WakeError("the wake bench runs the nominal die only")
+    check_corner(die)
 
     # search at the search conditions
     begin = cpu_seconds()

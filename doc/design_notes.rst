@@ -120,7 +120,7 @@ Relaxation short of settling at ss
 Relaxations that ran past the time-out
    With 1,000 s in 100 steps, two of the first five ss dice at -40 C passed the retention bench's 20-minute limit (``signoff sim signoff/scarlet_hold.toml retention --corner ss --samples 20``). The hold of one die at gmin 1e-20 took 12,322 iterations (192 s alone on one core), and its check one decade lower ran for more than 14 minutes without an end, while the nominal die settles in about 1,000 iterations at either gmin. Runs of ngspice alone on the two dice's hold decks showed no single setting that suits both. With trtol at 1000 (default 7) the slow die settled in 1,407 iterations at 1e-20 and 429 at 1e-21, but the nominal die took 10,566 and 23,387 and ended 0.4 mV away. Backward Euler, gear and xmu = 0.3 each slowed the nominal die tenfold, and 20 steps of 50 s gave the same count as 100 steps of 10 s. A relaxation now runs with the default control in 20 steps, and a die whose relaxation passes 4,000 iterations goes on with trtol 1000 in 100 steps. Started from its settled rails instead of the hot search's, the nominal die also ended 0.6 mV away in VVSS, which bounds how far 1,000 s settles.
 
-   The wake bench relaxed the whole macro with its rail decoupling, and at ss 10,000 s in 1,000 steps and 100,000 s in 100 steps both passed the bench's 30-minute limit. Relaxed without the decoupling, the macro took 8.5 minutes at sf, where its rails agreed with the array deck's within 0.3 mV, and more than 30 minutes at ss. Starting that transient by uic also left the devices' internal body nodes at 0 V. Held at the array deck's relaxed core, retention control, rails and taps by initial conditions, the rest of the macro found no Newton point at 1e-20 or 1e-19 at ss and sf. Below 0 C the wake deck now holds those nodes while the rest of the macro relaxes, and releases them for the transient. Not fixed: that relaxation still ran for more than 20 minutes at ss and at sf, so the wake rows stay open at those corners (signoff/pending).
+   The wake bench relaxed the whole macro with its rail decoupling, and at ss 10,000 s in 1,000 steps and 100,000 s in 100 steps both passed the bench's 30-minute limit. Relaxed without the decoupling, the macro took 8.5 minutes at sf, where its rails agreed with the array deck's within 0.3 mV, and more than 30 minutes at ss. Starting that transient by uic also left the devices' internal body nodes at 0 V. Held at the array deck's relaxed core, retention control, rails and taps by initial conditions, the rest of the macro found no Newton point at 1e-20 or 1e-19 at ss and sf. Relaxing the rest of the macro around those held nodes still ran for more than 20 minutes at ss and at sf. Not fixed: below 0 C the wake bench now stops at once instead of running into its 45-minute time-out, and the wake rows stay open at ss and sf (signoff/pending).
 
 Cold rails sit closer together
    The plan expected the rails to drift outward at -40 C, but the gclamp (lvt pfet near Vsg = 0) loses current faster with temperature than the array that it sinks, so VVSS rises. At sf, code 1, VVSS sat at 0.204 V cold against 0.080 V at the 125 C search, the cell had 0.336 V, and the nominal die only 51 mV of hold SNM, so the guard step found hot was short cold. Code 1 now sits at 0.195 VDD instead of 0.106 VDD (R9 of sh_ladder longer and R16 shorter, total unchanged), which gives a 0.31 V first step at 1.62 V. The taps above move up with it and keep their steps. The gclamp gate on VSS and a VGN that tracks the lvt threshold were not taken, because the first gives less (about 73 mV at sf by estimate) and the second adds a block to the always-on path. A first try at 0.18 VDD gave a 0.428 V cold cell at sf, short of the 100 mV aimed at.

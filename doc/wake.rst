@@ -36,9 +36,9 @@ Word 15 is the critical row, so it is read first. The rows alternate in parity a
 
 Above 0 C the retention state is the wake transient's own operating point, so no separate op is run. It is solved by Newton iteration alone, because gmin and source stepping can clear the retention flop, with vntol at 0.1 mV, since stack nodes between off devices carry about 1e-20 S at -40 C. Where Newton iteration falls back to a transient op, the bench ends ngspice at once and solves again one decade higher in gmin in a fresh process, up to the last of the shared gmin steps (1e-18). A singular matrix stops the run at once.
 
-Below 0 C Newton iteration finds no retention point of the whole macro at any of those gmin steps, and a relaxation of the whole macro ran past the bench's time-out. The array deck's relaxed point at the corner is therefore solved once more with every node saved, and the wake deck holds the core, the retention control, the rails and the taps at those voltages by initial conditions while the rest of the macro relaxes by the same transient op (Newton iteration alone found no point at gmin 1e-20 or 1e-19, after about 9 minutes each). The initial conditions are released for the transient. The core and the control are the same subcircuits in both decks, so their nodes carry the same names.
+Below 0 C the bench stops with an error before its search, because no retention state of the whole macro was reached there within the bench's limit: Newton iteration finds no point at any of the gmin steps, the macro's relaxation ran past 30 minutes with its rail decoupling and at ss also without it, and with the array deck's relaxed core, control, rails and taps held by initial conditions Newton iteration on the rest found no point at 1e-20 or 1e-19 and its relaxation ran past 20 minutes at ss and sf (design notes, Relaxations that ran past the time-out). Rows wake_time and wake_data_intact are therefore open at ss and sf.
 
-Above 0 C the macro's rails at 0 ns must agree with the array deck's within 1 mV, whatever gmin the macro needed, so a figure never rests on a gmin that moves the rails. Below 0 C the macro's rails are the array deck's by construction, so this comparison shows nothing there, and the macro's own cold DC state is not solved.
+The macro's rails at 0 ns must agree with the array deck's within 1 mV, whatever gmin the macro needed, so a figure never rests on a gmin that moves the rails.
 
 Judging a run
 -------------
@@ -126,19 +126,19 @@ Every figure below comes from the schematic core with the kit cells extracted, o
      - none
      - none
      - none
-     - 1, 1e-20 (array deck)
+     - none
    * - sf, 1.62 V, -40 C
      - none
      - none
      - none
      - none
-     - 1, 1e-20 (array deck)
+     - none
 
-Every read settled within its cycle at tt, ff and fs. At ss and sf the run ends before the transient (see below), so those corners have no wake figure.
+Every read settled within its cycle at tt, ff and fs. At ss and sf the run stops before its search (see above), so those corners have no wake figure.
 
 Known limits
 ------------
 
-* At -40 C the bench reaches no retention state of the whole macro within its 45-minute limit, so ss and sf give no wake figure (signoff/pending). With the array deck's relaxed core, control, rails and taps held, Newton iteration on the rest of the macro found no point at gmin 1e-20 or 1e-19 after about 9 minutes each, and the relaxation of the rest ran for more than 20 minutes at both corners. Figures at tt, ff and fs come from runs above 0 C, where Newton iteration solves the macro.
+* At -40 C the bench stops at once, so ss and sf give no wake figure (signoff/pending).
 * The rails are judged at each read's rising edge. During a read the bit lines discharge into VVSS, which then rises by up to the figure vvss_highest_v before the footer pulls it back.
 * A run costs four to five minutes of CPU: about 50 s for the search, 25 s to load the whole macro and solve its retention point, and 180 to 190 s for the 355 ns transient. A cold run that finds no operating point stops after 1.5 to 4 minutes.

@@ -348,45 +348,8 @@ def test_transient_stops_on_a_singular_matrix_and_after_the_last_gmin():
     print("singular matrix and no Newton point handled")
 
 
-RELAXED = ("Warning: singular matrix:  check node xmacro.xretctl.xflop.a_1217_47\n"
-           "Note: Transient op started\nNote: Transient op finished successfully\n" + SOLVED)
-UNSETTLED = "Note: Transient op started\n"
-
-
-def test_cold_transient_starts_from_the_relaxed_state():
-    open_session, opened = sessions(RELAXED)
-    text, gmin, costs = wake.wake_transient(open_session, CORNER, 1e-20, relax=True)
-    print("relaxed at gmin", gmin, costs[0].describe())
-    assert gmin == 1e-20 and text == RELAXED and not opened[0].stopped
-    assert not wake.transient(VDD)[0].endswith(" uic")
-
-
-def test_cold_transient_moves_gmin_up_where_the_relaxation_did_not_finish():
-    open_session, opened = sessions(UNSETTLED, RELAXED)
-    assert wake.wake_transient(open_session, CORNER, 1e-20, relax=True)[1] == 1e-19
-    assert len(opened) == 2 and all(spice.closed for spice in opened)
-
-    open_session, opened = sessions(*[UNSETTLED] * len(lib.GMIN_STEPS))
-    with pytest.raises(wake.WakeError, match="no gmin"):
-        wake.wake_transient(open_session, CORNER, 1e-20, relax=True)
-    print("an unfinished relaxation moves gmin up, and none at any gmin fails")
-
-
-def test_relaxed_state_reads_node_voltages_only():
-    text = ("vdd = 1.620000e+00\nvvdd = 5.790000e-01\nvvss = 6.400000e-02\nslp = 1.62e+00\n"
-            "xcore.q_0_0 = 5.789000e-01\nvsupply#branch = -1.2e-13\n"
-            "m.xcore.x_0_0.xm1.msky130_fd_pr__pfet_01v8#body = 1.62e+00\nNote: Transient op finished\n")
-    state = wake.parse_state(text)
-    print("state", state)
-    assert state == {"vdd": 1.62, "vvdd": 0.579, "vvss": 0.064, "slp": 1.62, "xcore.q_0_0": 0.5789}
-    with pytest.raises(wake.WakeError, match="vvss"):
-        wake.parse_state("vvdd = 0.579\nslp = 1.62\n")
-
-
-def test_macro_holds_the_core_control_rails_and_taps_only():
-    state = {"vdd": 1.62, "vvdd": 0.579, "vvss": 0.064, "vgp": 0.31, "p1": 0.31, "n1": 0.11, "slp": 1.62,
-             "xcore.q_0_0": 0.5789, "xretctl.xflop.a_1217_47": 0.2, "xladder.r9": 0.3, "pchb": 1.62}
-    held = wake.held_nodes(state)
-    print("held", sorted(held))
-    assert sorted(held) == ["xmacro.n1", "xmacro.p1", "xmacro.slp", "xmacro.vgp", "xmacro.vvdd", "xmacro.vvss",
-                            "xmacro.xcore.q_0_0", "xmacro.xretctl.xflop.a_1217_47"]
+def test_cold_corner_stops_the_run_at_once():
+    print("below 0 C the bench stops before its search; at 0 C and above it goes on")
+    with pytest.raises(wake.WakeError, match="no retention state"):
+        wake.check_corner(CORNER)
+    wake.check_corner(lib.Die(header=None, netlist=None, folder=None, vdd=VDD, temp=27.0))
