@@ -189,7 +189,7 @@ Retention runs cut from 140 to 480 s to about 90 s
    Set-up of the array deck took 6.9 s (5.1 s of subcircuit and parameter expansion, 1.6 s of parsing), the same with mismatch on. The whole macro (12,670 equations) took 14 s to set up, and one operating point took 28.2 s in 172 iterations with nodesets at code 7's guesses, 12.2 s in 75 iterations with guesses at the solved code, 2.1 s in 74 iterations without cell nodesets, and 41 s in 93 iterations with Sparse.
 
 CI time of the retention rows
-   The retention rows take 100 runs, 20 dice at each corner, and the wake rows five more. In the whole sign-off run of this landing (``.ci/run`` on a clean clone, eight runs on eight cores), the array and the seven rowcol runs took the first 20 minutes, a tt die then took 175 s on average (222 s at most), mostly the search at 125 C with its 16 operating points and about four new sessions where Newton iteration lands on the metastable point, and an ordinary ss die took 240 to 330 s. The ss dice whose trapezoidal steps ring took 10,905 to 64,794 iterations in their first relaxation, finished in 480 to 1,170 s where they finished at all, and die 2 passed the bench's 40-minute limit. The 40 cold dice therefore set the CI time, which stays well above its aim of 30 minutes and near the 120-minute limit. The cuts that remain are seeding each search's low codes from the code above (about a quarter of a search) and a relaxation that suits the ringing dice without slowing the others, which none of trtol, backward Euler, gear or xmu did.
+   The retention rows take 100 runs, 20 dice at each corner, and the wake rows five more. In the whole sign-off run of this landing (``.ci/run`` on a clean clone, eight runs on eight cores), the array and the seven rowcol runs took the first 20 minutes, a tt die then took 175 s on average (222 s at most), mostly the search at 125 C with its 16 operating points and about four new sessions where Newton iteration lands on the metastable point, and an ordinary ss die took 240 to 330 s. The ss dice whose trapezoidal steps ring took 10,905 to 64,794 iterations in their first relaxation, finished in 480 to 2,150 s where they finished at all, and die 2 passed the bench's limit, then 40 minutes. The limit is now 25 minutes, so that the few dice past it stop early instead of holding CI near its 120-minute limit; the row stays open at ss (signoff/pending). The 40 cold dice therefore set the CI time, which stays well above its aim of 30 minutes and near the 120-minute limit. The cuts that remain are seeding each search's low codes from the code above (about a quarter of a search) and a relaxation that suits the ringing dice without slowing the others, which none of trtol, backward Euler, gear or xmu did.
 
 Each analysis ran twice
    The array and rowcol decks had a .tran card and a .control block that called run. ngspice in batch mode ran the transient once for the card and again for the block, which doubled the CPU time, and the second pass broke the power measure. The transient is now started from the control block alone, which ends with quit.
