@@ -190,7 +190,7 @@ The landed first cut was then read as a design review: its netlists, benches and
    * - 33
      - Cold relaxations ran past the benches' time-outs: some ss dice took more than 20 minutes, and the whole macro with its decoupling more than 30.
      - high
-     - Relaxed sessions read their currents from the operating point, and a die whose relaxation passes 4,000 iterations goes on with trtol 1000. Not fully fixed: ss die 2 still passed the 40-minute limit in the sign-off run, so retention_hold_snm is open at ss, and the wake bench stops at once below 0 C (both in signoff/pending).
+     - Relaxed sessions read their currents from the operating point, and a die whose relaxation passes 4,000 iterations goes on with trtol 1000. Not fully fixed: ss die 2 still passed the then 40-minute limit in the sign-off run, and the limit is now 25 minutes, so retention_hold_snm is open at ss, and the wake bench stops at once below 0 C (both in signoff/pending).
      - the sign-off run's retention dice at ss and sf; wake at ss and sf
 
 Review of the wider first step
