@@ -99,9 +99,11 @@ def main():
     gmin = max(point.gmin for point in [*points.values(), *holds.values()])
     retention = found["currents"]
 
-    # whole macro at the fast corner, driven by its own control with CLK stopped
+    # Whole macro at the fast corner, driven by its own control with CLK stopped, on the
+    # nominal die alone: a sampled die draws other mismatch in the macro deck than in the
+    # array deck, and its rails then differed by up to 5 mV from the array deck's
     macro = None
-    if die.corner == REFERENCE_CORNER:
+    if die.corner == REFERENCE_CORNER and die.nominal:
         found.clear()
         point, _ = hold(die, code, points, 0, "macro", currents_extra)
         macro = found["currents"]

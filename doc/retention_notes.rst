@@ -316,7 +316,7 @@ The bench has two decks. The array deck holds sh_core, the ladder, the mux, sh_r
 4. rtl/trim_search.sv runs in Icarus on the outcomes (tools/run_search.py) and returns the kept code.
 5. The kept code is held at the corner's own supply and temperature on the array deck, the inverse first and then the checkerboard, each in a process that starts at the searched rails. A 100 ns transient from the checkerboard's operating point gives the currents.
 6. Each hold that needed a gmin above the floor, or that relaxed, is solved again one decade lower in gmin (1e-21 from the floor) in the same way, from a fresh deck at the point's own rails if the session's guess fails, and the butterfly of step 8 is run again one decade lower too. A move of the rails or of the hold SNM above 1 mV, or no answer, fails the run. A hold that Newton iteration solved at the floor, at 27 C or above, rests on picoamperes or more, which 1e-20 S cannot move, so it skips this step and the run says so.
-7. At ff alone, a process with RET low gives the ungated current, and the macro deck holds the checkerboard and gives the whole macro's currents. The macro must hold the same rails as the array deck within 1 mV.
+7. At ff alone, a process with RET low gives the ungated current on every die, and on the nominal die the macro deck holds the checkerboard and gives the whole macro's currents. The macro must hold the same rails as the array deck within 1 mV. A sampled die draws other mismatch in the macro deck than in the array deck, so the macro deck runs on the nominal die only.
 8. benches/butterfly.py gives the hold SNM of one cell between the rails of the pattern with the smaller cell voltage, at the run's gmin.
 9. On the nominal die only, the bench also gives the SNM gain to one code lower and the hold SNM at 1.62 V at the corner's temperature.
 
