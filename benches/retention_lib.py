@@ -116,7 +116,8 @@ ITERATIONS = 400
 # ngspice's transient op from the nodeset state, on a core without its rail decoupling.
 # With the decoupling, VVSS at ss, -40 C was still 36 mV short after 100 s. Without it,
 # 1,000 s in 100 steps lands within 0.2 mV of 10,000 s and takes half the iterations of
-# 100 s in 1,000 steps, and 20 steps a third of those of 100 on a slow ss die, within 0.03 mV
+# 100 s in 1,000 steps. With the default control 20 steps gave the same count and answer as
+# 100 on both an ordinary and a ringing ss die
 RELAX_BELOW_C = 0.0
 RELAX_STOP_S = 1000.0
 RELAX_STEPS = 20

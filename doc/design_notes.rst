@@ -123,7 +123,7 @@ Relaxations that ran past the time-out
    The wake bench relaxed the whole macro with its rail decoupling, and at ss 10,000 s in 1,000 steps and 100,000 s in 100 steps both passed the bench's 30-minute limit. Relaxed without the decoupling, the macro took 8.5 minutes at sf, where its rails agreed with the array deck's within 0.3 mV, and more than 30 minutes at ss. Starting that transient by uic also left the devices' internal body nodes at 0 V. Held at the array deck's relaxed core, retention control, rails and taps by initial conditions, the rest of the macro found no Newton point at 1e-20 or 1e-19 at ss and sf. Relaxing the rest of the macro around those held nodes still ran for more than 20 minutes at ss and at sf. Not fixed: below 0 C the wake bench now stops at once instead of running into its 45-minute time-out, and the wake rows stay open at ss and sf (signoff/pending).
 
 Macro deck on sampled dice
-   In the sign-off run every sampled ff die failed its retention run: the whole macro's deck held the rails up to 5 mV away from the array deck's (0.6332 and 0.0819 V against 0.6361 and 0.0873 V on die 1), against the 1 mV check, and die 2 lost its control flop in the macro deck. The two decks number their devices differently, so a sampled die draws other mismatch in each. The macro deck now runs on the nominal die alone, and the row of the whole macro's current is judged there.
+   In the sign-off run 19 of the 20 sampled ff dice failed their retention runs (``.ci/run`` on a clean clone): the whole macro's deck held the rails up to 5 mV away from the array deck's (0.6332 and 0.0819 V against 0.6361 and 0.0873 V on die 1), against the 1 mV check, and die 2 lost its control flop in the macro deck. The two decks number their devices differently, so a sampled die draws other mismatch in each. The macro deck now runs on the nominal die alone, and the row of the whole macro's current is judged there.
 
 Cold rails sit closer together
    The plan expected the rails to drift outward at -40 C, but the gclamp (lvt pfet near Vsg = 0) loses current faster with temperature than the array that it sinks, so VVSS rises. At sf, code 1, VVSS sat at 0.204 V cold against 0.080 V at the 125 C search, the cell had 0.336 V, and the nominal die only 51 mV of hold SNM, so the guard step found hot was short cold. Code 1 now sits at 0.195 VDD instead of 0.106 VDD (R9 of sh_ladder longer and R16 shorter, total unchanged), which gives a 0.31 V first step at 1.62 V. The taps above move up with it and keep their steps. The gclamp gate on VSS and a VGN that tracks the lvt threshold were not taken, because the first gives less (about 73 mV at sf by estimate) and the second adds a block to the always-on path. A first try at 0.18 VDD gave a 0.428 V cold cell at sf, short of the 100 mV aimed at.
