@@ -129,7 +129,7 @@ Cold rails sit closer together
    The plan expected the rails to drift outward at -40 C, but the gclamp (lvt pfet near Vsg = 0) loses current faster with temperature than the array that it sinks, so VVSS rises. At sf, code 1, VVSS sat at 0.204 V cold against 0.080 V at the 125 C search, the cell had 0.336 V, and the nominal die only 51 mV of hold SNM, so the guard step found hot was short cold. Code 1 now sits at 0.195 VDD instead of 0.106 VDD (R9 of sh_ladder longer and R16 shorter, total unchanged), which gives a 0.31 V first step at 1.62 V. The taps above move up with it and keep their steps. The gclamp gate on VSS and a VGN that tracks the lvt threshold were not taken, because the first gives less (about 73 mV at sf by estimate) and the second adds a block to the always-on path. A first try at 0.18 VDD gave a 0.428 V cold cell at sf, short of the 100 mV aimed at.
 
 Dwell too short at ss, 125 C
-   Not fixed. The search's dwell of 65,535 cycles of 20 ns (1.31 ms) rested on entry transients at ff and tt, whose slowest rail settled in 550 us. At ss, 1.62 V, 125 C and code 0 the array leaks far less, and VVDD comes within 10 mV of its DC retention value (0.411 V) only 4.88 ms after RET rises. At the end of the dwell it is still at 0.600 V, so the search judges code 0 with a 0.586 V cell, more than the 0.571 V of code 1 when settled, and a die whose cells fail between the two keeps a code one step low (``make entry-recorded``, schematic). The counter must be widened to 19 bits, for a dwell of about twice the ss figure.
+   The search's dwell of 65,535 cycles of 20 ns (1.31 ms) rested on entry transients at ff and tt, whose slowest rail settled in 550 us. At ss, 1.62 V, 125 C and code 0 the array leaks far less, and VVDD comes within 10 mV of its DC retention value (0.411 V) only 4.88 ms after RET rises. At the end of the dwell it is still at 0.600 V, so the search judges code 0 with a 0.586 V cell, more than the 0.571 V of code 1 when settled, and a die whose cells fail between the two keeps a code one step low (``make entry-recorded``, schematic). The dwell counter of rtl/trim_search.sv is now 19 bits wide (DWELL_BITS), for a dwell of up to 524,287 cycles (10.5 ms), about twice the ss figure. The bench case "dwell past 16 bits" (tb/tb_trim_search.sv, ``make test``) holds 70,000 cycles against cells that lose data after 65,600 and keeps code 4; with the counter at 16 bits the same case kept code 1.
 
 Benches
 -------
@@ -193,6 +193,23 @@ Retention runs cut from 140 to 480 s to about 90 s
 
 CI time of the retention rows
    The retention rows take 100 runs, 20 dice at each corner, and the wake rows five more. In the whole sign-off run of this landing (``.ci/run`` on a clean clone, eight runs on eight cores), the array and the seven rowcol runs took the first 20 minutes, a tt die then took 175 s on average (222 s at most), mostly the search at 125 C with its 16 operating points and about four new sessions where Newton iteration lands on the metastable point, and an ordinary ss die took 240 to 330 s. The ss dice whose trapezoidal steps ring took 10,905 to 64,794 iterations in their first relaxation, finished in 480 to 2,150 s where they finished at all, and die 2 passed the bench's limit, then 40 minutes. The limit is now 25 minutes, so that the few dice past it stop early instead of holding CI near its 120-minute limit; the row stays open at ss (signoff/pending). The 40 cold dice therefore set the CI time, which stays well above its aim of 30 minutes and near the 120-minute limit. The cuts that remain are seeding each search's low codes from the code above (about a quarter of a search) and a relaxation that suits the ringing dice without slowing the others, which none of trtol, backward Euler, gear or xmu did.
+
+   The landing's sign-off run then took 7,165 s. Its work, estimated from the run folders of the stopped run above (array, rowcol, and the tt, ss and ff dice, read from each folder's first and last file times) and from per-die times for the sf and fs dice, is about 48,000 CPU-seconds: 9,700 for the array and the seven rowcol runs, about 36,000 for the 105 retention runs (about 13,000 of it for the eight ringing ss dice), 1,600 for the three wake transients and about 600 for the rest. That is 100 minutes of eight fully used cores, so CI is bound by its work, not by its order, and no reordering brings it near 40 minutes.
+
+   Profiled again before any further cut (``ngspice -b`` on the bench's own decks with ``rusage``, one core, machine otherwise idle):
+
+   - A search point at 125 C, 1.62 V on the array deck (6,800 equations) took 41 Newton iterations and 4.6 s at 112 ms each, and 19 ms each without the 256 cell nodesets. ngspice holds every nodeset through the first phase of Newton iteration and, on every iteration of that phase, clears the nodeset's row against each node of the matrix, so the nodesets take about 80 % of a search point. Setting up a session takes 8 to 10 s (5.4 s of subcircuit and parameter expansion of 336,000 lines). A tt die's 16 search points and about six sessions make up two thirds of its run.
+   - A rowcol run (18,179 equations) took 5.7 Newton iterations per accepted time point and 18 ms per iteration, 70 % of it in device evaluation; 150 ns of its 1,292 ns took 78 s.
+   - A cold relaxation of the ss nominal die took 1,044 iterations and 13.4 s.
+
+   Attempts that did not cut the time, each run on the same decks:
+
+   - The trim code swept by ``dc`` through behavioural trim sources, so that each code starts from the last: every step fell back to a fresh operating point with gmin stepping (822 iterations and 96 s for the 8 codes) and the control flop came out cleared at code 6. A sweep of the supply in 20 mV steps did the same, so ngspice's DC continuation is of no use on this deck.
+   - reltol 1e-4 in place of 1e-5: 40 iterations against 41. The rails and every cell seeded at the solved values: 35 against 41. Sparse in place of KLU: 30 s against 4.6 s.
+   - For the ringing dice, with the ss nominal die, ss die 4 and ss die 2 (pattern 1, code 1, gmin 1e-20): the default control took 1,060, 12,322 and 53,817 iterations; backward Euler 20,725, 1,614 and 57,472; backward Euler with trtol 1000 took 10,084 on die 4; itl4 of 40 or 100 left the counts unchanged; reltol 1e-3 gave 823 (0.44 mV off in VVSS) and 12,225. A relaxation of 100 s took 628, 2,360 and 14,507 iterations and one of 10 s 183, 190 and 594, so no short first relaxation tells a ringing die from an ordinary one. The setting that suits one die slows another, and die 2 stays slow under every one.
+   - Newton iteration at -40 C with pivtol 1e-30 still found the retention flop's stack node singular, and a 1 TOhm resistor from that node to VSS moved the singular node to a device's source.
+
+   The one change taken is the order of the benches: the wake bench now runs before the retention dice, so that its three transients of about 9 minutes start early instead of ending the run. The search's sessions and nodesets, the ringing relaxations and the rowcol transients stay as they are, and CI time stays open (signoff/pending, ci_time).
 
 Each analysis ran twice
    The array and rowcol decks had a .tran card and a .control block that called run. ngspice in batch mode ran the transient once for the card and again for the block, which doubled the CPU time, and the second pass broke the power measure. The transient is now started from the control block alone, which ends with quit.

@@ -56,7 +56,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The search gives no retention dwell, so it wakes a die while the rails are still near VDD and VSS and keeps a code that loses data in a long sleep.
      - high
      - The search holds retention for dwell_cycles clock cycles, and the README requires a dwell longer than rail settling plus cell flip time at the search temperature.
-     - tb/tb_trim_search.sv cases "short dwell" and "long dwell"; entry transients at ff and tt, 125 C (benches/entry.py), which set the dwell at 65,535 cycles; the entry at ss, 1.62 V, 125 C, code 0 (``make entry-recorded``) needs 4.88 ms, so that dwell is too short and this case is open; the cocotb memory that loses data only after the dwell is open in signoff/pending
+     - tb/tb_trim_search.sv cases "short dwell" and "long dwell"; entry transients at ff and tt, 125 C (benches/entry.py), which set the dwell at 65,535 cycles; the entry at ss, 1.62 V, 125 C, code 0 (``make entry-recorded``) needs 4.88 ms, so the counter is now 19 bits wide, up to 524,287 cycles (10.5 ms), and the case "dwell past 16 bits" holds a dwell of 70,000 cycles; the cocotb memory that loses data only after the dwell is open in signoff/pending
    * - 10
      - A code found cold is not safe at 125 C, where array leakage pulls the rails in to their clamps.
      - high

@@ -3,7 +3,7 @@ Retention entry
 
 When RET rises, the next rising edge of CLK clocks it into sh_retctl, SLP rises and SLPB falls, and the header and footer turn off. From then on only the array's own leakage moves the rails. VVDD falls and VVSS rises, discharging the rail decoupling, until the followers catch them at their retention values. The cell leakage falls steeply as the cell voltage shrinks, so the last few hundred millivolts above the clamp take most of the time. VVDD first steps 30 to 35 mV above VDD as SLP couples through the header's gate. VVSS rises to 70 to 80 mV within a few microseconds at ff and is then pulled back to about 35 mV, because the falling VVDD draws displacement current through the decoupling. It returns to its clamp once VVDD stops. Every cell held its bit through every run, and the rails of every settled run ended on the DC retention point that the retention bench solves at the same code (within 0.1 mV). At ff, code 0 was intact both in DC and at the end of the transient. So no cell was lost in any run, and no flip time was measured. With CLK running for 8 us at ff, the rails stayed within 1 mV of a run whose CLK stops 100 cycles after RET. The long runs therefore stop the clock, which lets the time step grow to its maximum.
 
-The search holds retention for ``dwell_cycles`` clock cycles at every code from 7 down, and each entry starts from VDD. At ff and tt the longest entry measured at 125 C is 550 us (tt, 1.8 V, code 1), and code 0 took about 1.45 times as long as code 1 at ff. The 16-bit counter's maximum of 65,535 cycles of 20 ns (1.31 ms) was chosen as twice those figures, but ss is far slower. At ss, 1.62 V, 125 C and code 0, VVDD comes within 10 mV of its DC retention value only 4.88 ms after RET rises, and at 1.31 ms it is still 189 mV above it. The cell then holds 0.586 V, more than code 1 holds once settled (0.571 V), so the search judges code 0 at about the cell voltage of code 1, and a die whose cells fail between the two keeps a code one step low. The dwell must therefore be at least 9.8 ms, twice the ss figure, which is 490,000 cycles of 20 ns and needs a 19-bit counter. The 16-bit counter is too short, and this is open (see the design notes). At 27 C, VVDD had covered only a sixth of its way to the clamp after 2 ms, so a search that runs cold would need a dwell of tens of milliseconds.
+The search holds retention for ``dwell_cycles`` clock cycles at every code from 7 down, and each entry starts from VDD. At ff and tt the longest entry measured at 125 C is 550 us (tt, 1.8 V, code 1), and code 0 took about 1.45 times as long as code 1 at ff. The 16-bit counter's maximum of 65,535 cycles of 20 ns (1.31 ms) was chosen as twice those figures, but ss is far slower. At ss, 1.62 V, 125 C and code 0, VVDD comes within 10 mV of its DC retention value only 4.88 ms after RET rises, and at 1.31 ms it is still 189 mV above it. The cell then holds 0.586 V, more than code 1 holds once settled (0.571 V), so the search judges code 0 at about the cell voltage of code 1, and a die whose cells fail between the two keeps a code one step low. The dwell must therefore be at least 9.8 ms, twice the ss figure, which is 490,000 cycles of 20 ns and needs a 19-bit counter. The 16-bit counter was too short, and the counter is now 19 bits wide, up to 524,287 cycles (10.5 ms; see the design notes). At 27 C, VVDD had covered only a sixth of its way to the clamp after 2 ms, so a search that runs cold would need a dwell of tens of milliseconds.
 
 Results
 -------

@@ -7,7 +7,7 @@ module tb_search_table;
   logic        clk = 1'b0;
   logic        rst_n = 1'b0;
   logic        start = 1'b0;
-  logic [15:0] dwell_cycles = 16'd4;
+  logic [18:0] dwell_cycles = 19'd4;
   logic [15:0] mem_dout;
   logic        mem_en, mem_we, ret, busy, done, error;
   logic [3:0]  mem_addr;

@@ -7,7 +7,7 @@ module tb_trim_search;
   logic        clk = 1'b0;
   logic        rst_n = 1'b0;
   logic        start = 1'b0;
-  logic [15:0] dwell_cycles = 16'd4;
+  logic [18:0] dwell_cycles = 19'd4;
   logic [15:0] mem_dout;
   logic        mem_en, mem_we, ret, busy, done, error;
   logic [3:0]  mem_addr;
@@ -41,10 +41,11 @@ module tb_trim_search;
     memory.set_outcomes(outcomes);
     memory.loss_cycles = loss;
     memory.shortest_dwell = 1 << 30;
-    dwell_cycles = dwell[15:0];
+    dwell_cycles = dwell[18:0];
     @(negedge clk) start = 1'b1;
     @(negedge clk) start = 1'b0;
-    for (int cycle = 0; cycle < 20000 && !done; cycle++) @(negedge clk);
+    // at most 16 retentions, each the dwell and about 60 cycles of writing and reading
+    for (int cycle = 0; cycle < 16 * (dwell + 100) + 2000 && !done; cycle++) @(negedge clk);
     expect_equal({name, " finished"}, done, 1);
     expect_equal({name, " code"}, code, want_code);
     expect_equal({name, " error"}, error, want_error);
@@ -98,6 +99,10 @@ module tb_trim_search;
     // a dwell shorter than the array's loss time passes codes that lose data later
     run_case("short dwell",       "FFFFFFPPPPPPPPPP", 8, 50, 1, 0);
     run_case("long dwell",        "FFFFFFPPPPPPPPPP", 64, 50, 4, 0);
+
+    // a dwell past 16 bits, longer than the ss entry at 125 C needs, is held in full: a 16-bit
+    // counter would keep 70,000 mod 65,536 = 4,464 cycles and pass codes 0 to 2
+    run_case("dwell past 16 bits", "FFFFFFPPPPPPPPPP", 70000, 65600, 4, 0);
 
     $display("%0d passed, %0d failed", checks - failures, failures);
     if (failures != 0) $fatal(1, "trim search bench failed");

@@ -103,7 +103,7 @@ A rise of RET takes effect at the next rising edge of CLK, so an access in fligh
 
 The search (rtl/trim_search.sv) writes a checkerboard, enters retention at TRIM = 7, 6 and down, holds retention for `dwell_cycles` clock cycles, wakes, reads every word back, and repeats with the inverse pattern. It keeps the lowest code at which both patterns read back, plus one guard step. If the guard step would pass 7, or code 7 fails, it keeps 7 and raises `error`.
 
-You must run the search at the lowest supply and the highest temperature at which retention will be held (the benches search at 1.62 V and 125 C). The ladder taps are fractions of VDD, so a code found at a higher supply gives less cell voltage at a lower one, and a code found cold has not seen the rails pulled in by the hot array's leakage. The dwell must be longer than the rails' settling plus a failing cell's flip time at the search temperature, because only leakage moves the rails in entry. A search that wakes too early passes codes that lose data in a long sleep. Entry transients on the schematic (`make entry`) settled in 112 us at ff, 1.98 V, code 1 and in 550 us at tt, 1.8 V, code 1, both at 125 C, but at ss, 1.62 V, 125 C, code 0 VVDD came within 10 mV of its retention value only after 4.88 ms (`make entry-recorded`). The largest dwell, 65,535 cycles (1.31 ms at 50 MHz), is therefore too short on a slow die, which can then keep a code one step low. Set `dwell_cycles` to its maximum, and note that the counter is to be widened (signoff/pending, dwell_counter). At 27 C the rails had not settled after 2 ms, so a search run cold would need a dwell of tens of milliseconds.
+You must run the search at the lowest supply and the highest temperature at which retention will be held (the benches search at 1.62 V and 125 C). The ladder taps are fractions of VDD, so a code found at a higher supply gives less cell voltage at a lower one, and a code found cold has not seen the rails pulled in by the hot array's leakage. The dwell must be longer than the rails' settling plus a failing cell's flip time at the search temperature, because only leakage moves the rails in entry. A search that wakes too early passes codes that lose data in a long sleep. Entry transients on the schematic (`make entry`) settled in 112 us at ff, 1.98 V, code 1 and in 550 us at tt, 1.8 V, code 1, both at 125 C, but at ss, 1.62 V, 125 C, code 0 VVDD came within 10 mV of its retention value only after 4.88 ms (`make entry-recorded`). The dwell counter is therefore 19 bits wide: its largest dwell, 524,287 cycles (10.5 ms at 50 MHz), is about twice that figure. Set `dwell_cycles` to at least 490,000 cycles at 50 MHz (9.8 ms); a 16-bit counter's 1.31 ms would let a slow die keep a code one step low. At 27 C the rails had not settled after 2 ms, so a search run cold would need a dwell of tens of milliseconds.
 
 ## Repository
 
