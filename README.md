@@ -57,7 +57,7 @@ You need ngspice, xschem, Icarus Verilog, Python 3 with pip, the SKY130 PDK unde
 | `make sim` | Installs the Python packages, netlists every leaf, types out the array, and runs the main job: the whole-array bench at the typical corner |
 | `make test` | Installs the Python packages, builds every netlist, runs the trim search bench in Icarus and the pytest tests |
 
-`make test` is the test command that CI runs. CI then runs `signoff run` on each configuration in signoff/ (the macro, scarlet_hold.toml, and the drawn core, scarlet_hold_core.toml) side by side, prints the macro's run as it goes and the core's log after it, and prints signoff/pending. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is on the pending list.
+`make test` is the test command that CI runs. CI then runs `signoff run` on each configuration in signoff/ (the macro, scarlet_hold.toml, and the drawn core, scarlet_hold_core.toml) and prints signoff/pending. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is on the pending list.
 
 Other targets:
 
