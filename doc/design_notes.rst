@@ -209,7 +209,7 @@ CI time of the retention rows
    - For the ringing dice, with the ss nominal die, ss die 4 and ss die 2 (pattern 1, code 1, gmin 1e-20): the default control took 1,060, 12,322 and 53,817 iterations; backward Euler 20,725, 1,614 and 57,472; backward Euler with trtol 1000 took 10,084 on die 4; itl4 of 40 or 100 left the counts unchanged; reltol 1e-3 gave 823 (0.44 mV off in VVSS) and 12,225. A relaxation of 100 s took 628, 2,360 and 14,507 iterations and one of 10 s 183, 190 and 594, so no short first relaxation tells a ringing die from an ordinary one. The setting that suits one die slows another, and die 2 stays slow under every one.
    - Newton iteration at -40 C with pivtol 1e-30 still found the retention flop's stack node singular, and a 1 TOhm resistor from that node to VSS moved the singular node to a device's source.
 
-   One change was taken, which changes no run's work: the wake bench now runs before the retention dice, so that its three transients of about 9 minutes start early instead of ending the run. Starting the drawn core's configuration beside the macro's in ``.ci/run`` was tried and dropped: the seven rowcol runs hold about 2.6 GB each and the retention sessions 1.6 GB, so with the core's five core_wake runs (1.4 GB each) beside them the 23 GB machine ran out of memory within two minutes and the kernel killed rowcol and retention runs. The configurations still run one after the other. The search's sessions and nodesets, the ringing relaxations and the rowcol transients stay as they are, and CI time stays open (signoff/pending, ci_time).
+   Neither of the two changes to the run's order that were tried helps. signoff starts the benches in the order of the specification's rows (array, rowcol, retention, wake, and so on) whatever their order in the configuration, so the wake bench cannot be moved ahead of the retention dice from there. Starting the drawn core's configuration beside the macro's in ``.ci/run`` ran out of memory: the seven rowcol runs hold about 2.6 GB each and the array run as much, so with the core's five core_wake runs (1.4 GB each) beside them the 23 GB machine ran out within two minutes and the kernel killed rowcol and retention runs. The configurations still run one after the other. ngspice's ``set skywaterpdk`` left the set-up time unchanged (7.3 s of expansion against 7.8 s, under load) and every node voltage identical, so it was not taken either. The search's sessions and nodesets, the ringing relaxations and the rowcol transients stay as they are, and CI time stays open (signoff/pending, ci_time).
 
 Each analysis ran twice
    The array and rowcol decks had a .tran card and a .control block that called run. ngspice in batch mode ran the transient once for the card and again for the block, which doubled the CPU time, and the second pass broke the power measure. The transient is now started from the control block alone, which ends with quit.
