@@ -126,7 +126,7 @@ The landed first cut was then read as a design review: its netlists, benches and
      - 13 of 100 retention runs crashed. At fs gmin stepping cleared the control flop at code 1, and at sf the ungated reference found no gmin that held the pattern, so hold SNM was not measured there.
      - high
      - A lost control state is solved again once from the code's own mux outputs instead of raising gmin. Below 0 C every point relaxes by ngspice's transient op from the nodeset state, 1,000 s in 100 steps with trtol 1000, on a core without its decoupling. The ungated reference runs at ff alone, where the ratio row needs it.
-     - tests/test_retention_paths.py (fallback, singular matrix, lost control, missing vector, wrong sign); the sign-off run, where no run crashed but ss die 2 passed the time-out (case 33)
+     - tests/test_retention_paths.py (fallback, singular matrix, lost control, missing vector, wrong sign). Still open: in the whole sign-off run of the dwell counter's landing six fs dice again lost the flop at code 1 in the search, also after re-seeding, two sf dice read a core current of the wrong sign at a relaxed point, and seven ss and sf dice passed the time-out (case 33, signoff/pending)
    * - 21
      - Nothing bounded how far gmin moved the judged figures, and the butterfly ran at whatever gmin the run needed.
      - medium
