@@ -212,7 +212,7 @@ CI time of the retention rows
    Neither of the two changes to the run's order that were tried helps. signoff starts the benches in the order of the specification's rows (array, rowcol, retention, wake, and so on) whatever their order in the configuration, so the wake bench cannot be moved ahead of the retention dice from there. Starting the drawn core's configuration beside the macro's in ``.ci/run`` ran out of memory: the seven rowcol runs hold about 2.6 GB each and the array run as much, so with the core's five core_wake runs (1.4 GB each) beside them the 23 GB machine ran out within two minutes and the kernel killed rowcol and retention runs. The configurations still run one after the other. ngspice's ``set skywaterpdk`` left the set-up time unchanged (7.3 s of expansion against 7.8 s, under load) and every node voltage identical, so it was not taken either. The search's sessions and nodesets, the ringing relaxations and the rowcol transients stay as they are, and CI time stays open (signoff/pending, ci_time).
 
 Rowcol at sf past its time-out
-   In the whole sign-off run of this landing the rowcol run at sf, -40 C was stopped at the bench's 25-minute limit, and rowcol_checkerboard failed. Alone on one core its first 150 ns took 128 s, with 9 Newton iterations for each accepted time point against 5.7 at tt, so the whole 1,292 ns takes about 1,100 s alone and more than 25 minutes beside seven other runs. The bench's limit is now 40 minutes.
+   In the whole sign-off run of this landing the rowcol run at sf, -40 C was stopped at the bench's 25-minute limit, and rowcol_checkerboard failed. Alone on one core its first 150 ns took 128 s, with 9 Newton iterations for each accepted time point against 5.7 at tt, and the whole 1,292 ns took 1,410 s alone on an idle machine (``signoff sim signoff/scarlet_hold.toml rowcol --corner sf``), so beside seven other runs it takes more than 25 minutes. The bench's limit is now 60 minutes.
 
 Retention runs that give no figure at sf and fs
    Not fixed. In the same run 15 of the 100 retention runs gave no figure. Besides the ss dice past the time-out, two sf dice passed it too, and on sf dice 2 and 10 the relaxed point of pattern 0 read a core current of the wrong sign (-1.5 nA and -7.6 uA). A relaxed point's currents are read at the last step of the transient op, which can still be charging the rails, so a settled current must come from a point that has stopped moving. At fs six dice lost the retention flop to gmin stepping at code 1 in the search at 1.62 V, 125 C, and again after re-seeding the code's own state. The row stays open at ss, sf and fs (signoff/pending).
