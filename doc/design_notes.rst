@@ -215,7 +215,7 @@ Rowcol at sf past its time-out
    In the whole sign-off run of this landing the rowcol run at sf, -40 C was stopped at the bench's 25-minute limit, and rowcol_checkerboard failed. Alone on one core its first 150 ns took 128 s, with 9 Newton iterations for each accepted time point against 5.7 at tt, and the whole 1,292 ns took 1,410 s alone on an idle machine (``signoff sim signoff/scarlet_hold.toml rowcol --corner sf``), so beside seven other runs it takes more than 25 minutes. The bench's limit is now 60 minutes.
 
 Retention runs that give no figure at sf and fs
-   Not fixed. In the same run 15 of the 100 retention runs gave no figure. Besides the ss dice past the time-out, two sf dice passed it too, and on sf dice 2 and 10 the relaxed point of pattern 0 read a core current of the wrong sign (-1.5 nA and -7.6 uA). A relaxed point's currents are read at the last step of the transient op, which can still be charging the rails, so a settled current must come from a point that has stopped moving. At fs six dice lost the retention flop to gmin stepping at code 1 in the search at 1.62 V, 125 C, and again after re-seeding the code's own state. The row stays open at ss, sf and fs (signoff/pending).
+   Not fixed. In the same run 15 of the 100 retention runs gave no figure. Besides the ss dice past the time-out, two sf dice passed it too, and on sf dice 2 and 10 the relaxed point of pattern 0 read a core current of the wrong sign (-1.5 nA and -7.6 uA). The cause is not known yet. One candidate is that a relaxed point's currents are read at the last step of the transient op, which may still be charging the rails, but no run has tested it. At fs six dice lost the retention flop to gmin stepping at code 1 in the search at 1.62 V, 125 C, and again after re-seeding the code's own state. The row stays open at ss, sf and fs (signoff/pending).
 
 Each analysis ran twice
    The array and rowcol decks had a .tran card and a .control block that called run. ngspice in batch mode ran the transient once for the card and again for the block, which doubled the CPU time, and the second pass broke the power measure. The transient is now started from the control block alone, which ends with quit.
