@@ -149,6 +149,9 @@ Wake counted cells against their own rails
 Failed wake operating points cost minutes
    When Newton iteration fails, ngspice falls back to a transient op that starts from zero. On the whole macro at sf, -40 C that fallback took 9 to 12 minutes at each of gmin 1e-18 and 1e-17, and the wake run passed its 30-minute limit. The wake bench now turns gmin and source stepping off, ends ngspice as soon as the fallback starts and solves the next gmin in a fresh process, stops at once on a singular matrix, and raises gmin no further than the shared steps allow (1e-18). A cold run now stops after 1.5 to 4 minutes.
 
+fs at -40 C gives no figure
+   Not fixed. The fs corner is judged at 1.98 V, 125 C, so a recorded run checked it cold (``signoff sim signoff/scarlet_hold.toml retention --corner fs --samples 0 --at temp=-40``, schematic, nominal die, beside a CI run). The search at 1.62 V, 125 C kept code 2, and at -40 C pattern 1's hold relaxed in 65,515 iterations to VVDD 0.6963 V and VVSS 0.0223 V with no cell lost. Its check one decade lower in gmin (1e-21, with trtol 1000) did not finish, even from the point's own rails, so the run gave no figure.
+
 Cold whole macro found no Newton point
    At ss and sf, 1.62 V, -40 C, Newton iteration on the whole macro found no retention point at gmin 1e-20, 1e-19 or 1e-18 from any start tried: the flop's logic levels, every node of sh_retctl solved alone, the array deck's rails and cells, every node of a 1e-16 solution of the macro, itl1 of 150 to 3,000, vntol of 1 uV to 10 mV, and spice3 gmin stepping from 1e-16 inside one session. The matrix was singular at the retention flop's stack node a_1217_47 and, once that was seeded, at the stack node of a capture flop whose slave held 1. At sf even 1e-16 failed. Below 0 C the wake bench now relaxes the macro by ngspice's transient op from the nodeset state, as the retention bench does on the array deck, and the capture flops' slaves start at 0.
 
@@ -194,7 +197,7 @@ Retention runs cut from 140 to 480 s to about 90 s
 CI time of the retention rows
    The retention rows take 100 runs, 20 dice at each corner, and the wake rows five more. In the whole sign-off run of this landing (``.ci/run`` on a clean clone, eight runs on eight cores), the array and the seven rowcol runs took the first 20 minutes, a tt die then took 175 s on average (222 s at most), mostly the search at 125 C with its 16 operating points and about four new sessions where Newton iteration lands on the metastable point, and an ordinary ss die took 240 to 330 s. The ss dice whose trapezoidal steps ring took 10,905 to 64,794 iterations in their first relaxation, finished in 480 to 2,150 s where they finished at all, and die 2 passed the bench's limit, then 40 minutes. The limit is now 25 minutes, so that the few dice past it stop early instead of holding CI near its 120-minute limit; the row stays open at ss (signoff/pending). The 40 cold dice therefore set the CI time, which stays well above its aim of 30 minutes and near the 120-minute limit. The cuts that remain are seeding each search's low codes from the code above (about a quarter of a search) and a relaxation that suits the ringing dice without slowing the others, which none of trtol, backward Euler, gear or xmu did.
 
-   The landing's sign-off run then took 7,165 s. Its work, estimated from the run folders of the stopped run above (array, rowcol, and the tt, ss and ff dice, read from each folder's first and last file times) and from per-die times for the sf and fs dice, is about 48,000 CPU-seconds: 9,700 for the array and the seven rowcol runs, about 36,000 for the 105 retention runs (about 13,000 of it for the eight ringing ss dice), 1,600 for the three wake transients and about 600 for the rest. That is 100 minutes of eight fully used cores, so CI is bound by its work, not by its order, and no reordering brings it near 40 minutes.
+   The landing's sign-off run (commit 4f63645) then took 7,165 s. Its work, estimated from the run folders of the stopped run above (array, rowcol, and the tt, ss and ff dice, read from each folder's first and last file times) and from per-die times for the sf and fs dice, is about 48,000 CPU-seconds: 9,700 for the array and the seven rowcol runs, about 36,000 for the 105 retention runs (about 13,000 of it for the eight ringing ss dice), 1,600 for the three wake transients and about 600 for the rest. That is 100 minutes of eight fully used cores, so CI is bound by its work, not by its order, and no reordering brings it near 40 minutes.
 
    Profiled again before any further cut (``ngspice -b`` on the bench's own decks with ``rusage``, one core, machine otherwise idle):
 
@@ -212,7 +215,7 @@ CI time of the retention rows
    Neither of the two changes to the run's order that were tried helps. signoff starts the benches in the order of the specification's rows (array, rowcol, retention, wake, and so on) whatever their order in the configuration, so the wake bench cannot be moved ahead of the retention dice from there. Starting the drawn core's configuration beside the macro's in ``.ci/run`` ran out of memory: the seven rowcol runs hold about 2.6 GB each and the array run as much, so with the core's five core_wake runs (1.4 GB each) beside them the 23 GB machine ran out within two minutes and the kernel killed rowcol and retention runs. The configurations still run one after the other. ngspice's ``set skywaterpdk`` left the set-up time unchanged (7.3 s of expansion against 7.8 s, under load) and every node voltage identical, so it was not taken either. The search's sessions and nodesets, the ringing relaxations and the rowcol transients stay as they are, and CI time stays open (signoff/pending, ci_time).
 
 Rowcol at sf past its time-out
-   In the whole sign-off run of this landing the rowcol run at sf, -40 C was stopped at the bench's 25-minute limit, and rowcol_checkerboard failed. Alone on one core its first 150 ns took 128 s, with 9 Newton iterations for each accepted time point against 5.7 at tt, and the whole 1,292 ns took 1,410 s alone on an idle machine (``signoff sim signoff/scarlet_hold.toml rowcol --corner sf``), so beside seven other runs it takes more than 25 minutes. The bench's limit is now 60 minutes.
+   In the whole sign-off run on commit 6b1adea (``.ci/run`` on a clean clone) the rowcol run at sf, -40 C was stopped at the bench's 25-minute limit, and rowcol_checkerboard failed. Alone on one core its first 150 ns took 128 s, with 9 Newton iterations for each accepted time point against 5.7 at tt, and the whole 1,292 ns took 1,410 s alone on an idle machine (``signoff sim signoff/scarlet_hold.toml rowcol --corner sf``, extracted core), and the bench's own post script read 62 of 62 bits correct and 3.61 ns of read access from it. Beside seven other runs it takes more than 25 minutes, so the bench's limit is now 60 minutes.
 
 Retention runs that give no figure at sf and fs
    Not fixed. In the same run 15 of the 100 retention runs gave no figure. Besides the ss dice past the time-out, two sf dice passed it too, and on sf dice 2 and 10 the relaxed point of pattern 0 read a core current of the wrong sign (-1.5 nA and -7.6 uA). The cause is not known yet. One candidate is that a relaxed point's currents are read at the last step of the transient op, which may still be charging the rails, but no run has tested it. At fs six dice lost the retention flop to gmin stepping at code 1 in the search at 1.62 V, 125 C, and again after re-seeding the code's own state. The row stays open at ss, sf and fs (signoff/pending).

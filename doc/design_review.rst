@@ -126,7 +126,7 @@ The landed first cut was then read as a design review: its netlists, benches and
      - 13 of 100 retention runs crashed. At fs gmin stepping cleared the control flop at code 1, and at sf the ungated reference found no gmin that held the pattern, so hold SNM was not measured there.
      - high
      - A lost control state is solved again once from the code's own mux outputs instead of raising gmin. Below 0 C every point relaxes by ngspice's transient op from the nodeset state, 1,000 s in 100 steps with trtol 1000, on a core without its decoupling. The ungated reference runs at ff alone, where the ratio row needs it.
-     - tests/test_retention_paths.py (fallback, singular matrix, lost control, missing vector, wrong sign). Still open: in the whole sign-off run of the dwell counter's landing six fs dice again lost the flop at code 1 in the search, also after re-seeding, two sf dice read a core current of the wrong sign at a relaxed point, and seven ss and sf dice passed the time-out (case 33, signoff/pending)
+     - tests/test_retention_paths.py (fallback, singular matrix, lost control, missing vector, wrong sign). Still open: in the whole sign-off run on commit 6b1adea six fs dice again lost the flop at code 1 in the search, also after re-seeding, two sf dice read a core current of the wrong sign at a relaxed point, and seven ss and sf dice passed the time-out (case 33, signoff/pending)
    * - 21
      - Nothing bounded how far gmin moved the judged figures, and the butterfly ran at whatever gmin the run needed.
      - medium
@@ -240,5 +240,5 @@ The change of case 13 went to one reviewer who read only the specification and t
    * - 40
      - fs at -40 C is not among the corners and was not run.
      - low
-     - Not run. fs is judged at 1.98 V and 125 C as the specification's corner gives it, and the cold crossings cover ss and sf only.
-     - none; open
+     - fs is judged at 1.98 V and 125 C as the specification's corner gives it, and the cold crossings cover ss and sf only.
+     - one recorded run of the nominal die at fs, -40 C: code 2 kept, pattern 1 held with no cell lost (cell 0.674 V), but its check one decade lower in gmin did not finish, so it gave no figure (design notes, fs at -40 C gives no figure); open

@@ -6,7 +6,7 @@ module trim_search #(
     parameter int WORDS = 16,
     parameter int BITS = 16,
     parameter int ADDR_BITS = 4,
-    // 19 bits hold 524,287 cycles, 10.5 ms at 50 MHz: twice the 4.88 ms that VVDD takes to
+    // 19 bits hold 524,287 cycles, 10.5 ms at 50 MHz: about twice the 4.88 ms that VVDD takes to
     // settle in entry at ss, 1.62 V, 125 C, code 0, the slowest entry measured
     parameter int DWELL_BITS = 19
 ) (
