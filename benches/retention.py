@@ -40,17 +40,23 @@ def decade_check(point):
     return point.gmin > lib.GMIN_FLOOR or point.relaxed
 
 
-def hold(die, code, points, pattern, kind, extra=None):
+def hold(die, code, points, pattern, kind, extra=None, session=None):
     """The kept code at the corner's own supply and temperature, for one pattern.
 
     extra(session, point) runs in the same session and returns the session to
-    go on with, which may be a fresh one. Returns the point and the rails' move
-    one decade lower in gmin.
+    go on with, which may be a fresh one. session, where given, is an open
+    held session of the same deck, which goes on with this pattern. Returns
+    the point and the session to go on with, or None where it was closed: a
+    deck with nodesets holds one pattern.
     """
     searched = points.get((code, pattern)) or points.get((code, 0))
     guess = (searched.vvdd, searched.vvss) if searched else None
-    session = lib.Session(die, pattern, lib.GMIN_FLOOR, log=say, guess=guess, tag="_hold", first_code=code,
-                          kind=kind)
+    if session is None:
+        session = lib.Session(die, pattern, lib.GMIN_FLOOR, log=say, guess=guess, tag="_hold", first_code=code,
+                              kind=kind)
+    else:
+        session.set_pattern(pattern)
+    keep = False
     try:
         point, session = lib.solve_intact(session, code, say, near=searched)
         how = f"relaxed for {session.relax_stop:g} s" if point.relaxed else "Newton iteration"
@@ -59,13 +65,32 @@ def hold(die, code, points, pattern, kind, extra=None):
         if point.failed:
             raise lib.RetentionError(f"the kept code {code} loses {len(point.failed)} cells of pattern {pattern} "
                                      f"at {die.vdd} V, {die.temp} C")
-        # extra first, so that a relaxed session still holds the point's own solution
         if extra:
             session = extra(session, point)
-        shift = lib.gmin_shift(session, [point]) if decade_check(point) else None
+        keep = session.held
+    finally:
+        if not keep:
+            session.close()
+    return point, session if keep else None
+
+
+def decade_shift(die, code, point, session):
+    """The rails' move when the point is solved one decade lower in gmin, in volts.
+
+    Runs in the held session where one is open, or else in a fresh deck that
+    starts at the point's own rails.
+    """
+    if session is None:
+        session = lib.Session(die, point.pattern, point.gmin, log=say, guess=(point.vvdd, point.vvss),
+                              tag="_decade", first_code=code)
+    else:
+        session.set_pattern(point.pattern)
+        if session.gmin != point.gmin:
+            session.set_gmin(point.gmin)
+    try:
+        return lib.gmin_shift(session, [point])
     finally:
         session.close()
-    return point, shift
 
 
 def main():
@@ -92,10 +117,18 @@ def main():
                 say(f"code {code - 1}: {failure}")
         return session
 
-    holds, shifts = {}, {}
-    holds[1], shifts[1] = hold(die, code, points, 1, "array", inverse_extra)
-    holds[0], shifts[0] = hold(die, code, points, 0, "array", currents_extra)
-    weakest = min(holds.values(), key=lambda point: point.cell)
+    # Only the pattern with the smaller cell voltage gives a judged figure, its hold SNM, so
+    # only its point is solved again one decade lower in gmin
+    holds, session, rail_shift = {}, None, None
+    try:
+        holds[1], session = hold(die, code, points, 1, "array", inverse_extra)
+        holds[0], session = hold(die, code, points, 0, "array", currents_extra, session)
+        weakest = min(holds.values(), key=lambda point: point.cell)
+        if decade_check(weakest):
+            rail_shift, session = decade_shift(die, code, weakest, session), None
+    finally:
+        if session is not None:
+            session.close()
     gmin = max(point.gmin for point in [*points.values(), *holds.values()])
     retention = found["currents"]
 
@@ -105,7 +138,9 @@ def main():
     macro = None
     if die.corner == REFERENCE_CORNER and die.nominal:
         found.clear()
-        point, _ = hold(die, code, points, 0, "macro", currents_extra)
+        point, session = hold(die, code, points, 0, "macro", currents_extra)
+        if session is not None:
+            session.close()
         macro = found["currents"]
         if abs(point.vvdd - holds[0].vvdd) > lib.GMIN_SHIFT_LIMIT_V or abs(point.vvss - holds[0].vvss) > lib.GMIN_SHIFT_LIMIT_V:
             raise lib.RetentionError(f"the macro holds the rails at {point.vvdd:.4f} and {point.vvss:.4f} V, the array deck "
@@ -143,11 +178,10 @@ def main():
 
     # hold butterfly at the smaller cell voltage of the two patterns
     snm = butterfly(die, weakest, "hold_kept", gmin)
-    checked = [shift for shift in shifts.values() if shift is not None]
-    rail_shift = snm_shift = None
+    checked = rail_shift is not None
+    snm_shift = None
     if checked:
         snm_shift = abs(butterfly(die, weakest, "hold_kept_lower_gmin", gmin / 10) - snm)
-        rail_shift = max(checked)
         for what, shift in (("rails", rail_shift), ("hold SNM", snm_shift)):
             if shift > lib.GMIN_SHIFT_LIMIT_V:
                 raise lib.RetentionError(f"the {what} move {shift * 1e3:.2f} mV with gmin one decade below {gmin:g}")
@@ -183,8 +217,8 @@ def main():
     if checked:
         figures += [("gmin_rail_shift_mv", rail_shift * 1e3), ("gmin_snm_shift_mv", snm_shift * 1e3)]
     else:
-        print(f"# both holds solved by Newton iteration at the gmin floor {lib.GMIN_FLOOR:g}, "
-              "so no decade below was run")
+        print(f"# the hold with the smaller cell voltage was solved by Newton iteration at the gmin floor "
+              f"{lib.GMIN_FLOOR:g}, so no decade below was run")
 
     # figures that no row judges, on the nominal die only
     if die.nominal:

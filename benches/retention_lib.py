@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from tools.intact import IntactError, failing_cells, pattern_bit  # noqa: E402
+from tools.intact import TOLERANCE, IntactError, failing_cells, pattern_bit  # noqa: E402
 
 MACRO = ROOT / "spice" / "sh_macro.spice"
 CORE = ROOT / "spice" / "sh_core.spice"
@@ -450,6 +450,77 @@ def rails_guess(die, retention=True, guess=None):
     return (GUESS_VVDD * die.vdd, GUESS_VVSS * die.vdd) if retention else (die.vdd, 0.0)
 
 
+# A Newton deck holds its pattern with one hold element per cell in place of nodesets.
+# Each drives current into the cell's high side only while the cell's own differential
+# is below HOLD_SHARE of the cell voltage, and is exactly zero, with zero conductance,
+# above it. A cell judged intact has both nodes within TOLERANCE of their rails, so its
+# differential is at least 0.8 of the cell voltage and its element carries nothing: every
+# point with all cells intact solves the circuit without the elements. At half the cell
+# voltage an element drives 1 mA or more, far above any cell device's on-current, so a
+# bistable cell has no solution below HOLD_SHARE, and a cell found there is monostable at
+# its rails. 256 nodesets cost ngspice a scan of every node on each early Newton
+# iteration, 80 % of a search point, and left some cells on their metastable point. On
+# the nominal tt and fs dice 1e-5 to 1e-2 S gave the same points and iteration counts,
+# and Newton iteration failed below 1e-5 S
+HOLD_SHARE = 0.5
+HOLD_SIEMENS = 1e-2
+if not HOLD_SHARE < 1 - 2 * TOLERANCE:
+    raise RuntimeError("the hold elements would conduct at a point judged intact")
+
+
+def hold_sign(pattern):
+    """Level of the hold_sign source for a pattern: +1 holds the checkerboard, -1 its inverse."""
+    if pattern not in PATTERNS:
+        raise RetentionError(f"pattern {pattern!r} is neither 0 nor 1")
+    return 1 if pattern == 0 else -1
+
+
+def hold_lines(pattern, share=HOLD_SHARE, siemens=HOLD_SIEMENS):
+    """The hold_sign source and one hold element per cell, for a Newton deck."""
+    lines = [f"vhold_sign hold_sign 0 {hold_sign(pattern)}"]
+    for row in range(ROWS):
+        for column in range(COLUMNS):
+            sign = f"({1 if pattern_bit(row, column, 0) else -1}*v(hold_sign))"
+            q, qb = f"xcore.q_{row}_{column}", f"xcore.qb_{row}_{column}"
+            short = f"{share:g}*(v(vvdd)-v(vvss))-{sign}*(v({q})-v({qb}))"
+            lines.append(f"bhold_{row}_{column} {qb} {q} i={sign}*{siemens:g}*uramp({short})")
+    return lines
+
+
+# The control flop's two latches, high node first, in the retention state of FLOP_STATE.
+# gmin stepping after a failed Newton iteration cleared this flop on some dice, so a Newton
+# deck holds each latch as it holds a cell, against VDD, and a point whose latch stands
+# below HOLD_SHARE of VDD has lost its control
+FLOP_LATCHES = [("a_1108_47", "a_1283_21"), ("a_761_289", "a_543_47")]
+
+
+def holds_pattern(die, kind):
+    """Whether a deck holds its pattern with hold elements: Newton decks of the array."""
+    return kind == "array" and not relaxes(die)
+
+
+def flop_hold_lines(share=HOLD_SHARE, siemens=HOLD_SIEMENS):
+    lines = []
+    for high, low in FLOP_LATCHES:
+        high, low = f"{FLOP}.{high}", f"{FLOP}.{low}"
+        lines.append(f"bhold_{high.replace('.', '_')} {low} {high} "
+                     f"i={siemens:g}*uramp({share:g}*v(vdd)-(v({high})-v({low})))")
+    return lines
+
+
+def flop_latch_vectors():
+    return [f"v({FLOP}.{node})" for pair in FLOP_LATCHES for node in pair]
+
+
+def check_flop_latches(die, values, name, share=HOLD_SHARE):
+    """Fail a point whose control flop leans on its hold elements."""
+    for high, low in FLOP_LATCHES:
+        split = values[f"v({FLOP}.{high})"] - values[f"v({FLOP}.{low})"]
+        if not split > share * die.vdd:
+            raise ControlLost(f"{name}: control flop latch {high} stands {split:.3f} V above {low}, "
+                              f"below {share:g} of VDD")
+
+
 def pattern_nodesets(pattern, high, low):
     """One nodeset per cell, on Q; the cell's own inverter sets QB."""
     lines = [f".nodeset v(vvdd)={high:.4g} v(vvss)={low:.4g}"]
@@ -544,14 +615,21 @@ def deck(die, pattern, gmin, retention=True, guess=None, first_code=7, kind="mac
     lines += ["", f"* {'macro, one level down' if kind == 'macro' else 'array and the stages that face it'}",
               *body, "", "* stored pattern"]
     high, low = rails_guess(die, retention, guess)
-    lines += pattern_nodesets(pattern, high, low)
+    held = holds_pattern(die, kind)
+    if held:
+        lines += [f".nodeset v(vvdd)={high:.4g} v(vvss)={low:.4g}", *hold_lines(pattern)]
+    else:
+        lines += pattern_nodesets(pattern, high, low)
 
     # Without a guess for the mux outputs, Newton iteration failed at ss, 125 C and gmin
-    # stepping then walked the control flop into its cleared state
-    taps = ladder_guess(die.netlist, die.vdd)
-    lines += ["", "* ladder taps and mux outputs, starting guess only",
-              ".nodeset " + " ".join(f"v({tap})={volts:.4g}" for tap, volts in taps.items()),
-              f".nodeset v(vgp)={taps[f'p{first_code}']:.4g} v(vgn)={taps[f'n{first_code}']:.4g}"]
+    # stepping then walked the control flop into its cleared state. A held deck keeps its
+    # flop with hold elements, and there the guess at the first code's taps made Newton
+    # iteration fail at lower codes (ss die 7, code 2), so it gets none
+    if not held:
+        taps = ladder_guess(die.netlist, die.vdd)
+        lines += ["", "* ladder taps and mux outputs, starting guess only",
+                  ".nodeset " + " ".join(f"v({tap})={volts:.4g}" for tap, volts in taps.items()),
+                  f".nodeset v(vgp)={taps[f'p{first_code}']:.4g} v(vgn)={taps[f'n{first_code}']:.4g}"]
     # The DOUT latches and the input flops hold their last values, which Newton iteration
     # otherwise leaves metastable. Every input sits low, so each flop's slave node holds 0
     if kind == "macro":
@@ -561,6 +639,8 @@ def deck(die, pattern, gmin, retention=True, guess=None, first_code=7, kind="mac
     if retention:
         lines += ["", "* retention state of the control flop"]
         lines += _nodeset_lines(flop_levels(die.vdd))
+        if held:
+            lines += flop_hold_lines()
     lines += [".end"]
     return "\n".join(lines) + "\n", blocks
 
@@ -612,7 +692,10 @@ class Session:
         self.die, self.pattern, self.gmin, self.say = die, pattern, gmin, log
         self.relax, self.relax_stop, self.stiff = relaxes(die), None, False
         self.retention, self.first_code, self.kind = retention, first_code, kind
-        self.name = f"{'retention' if retention else 'ungated'}_{kind}_pattern{pattern}{tag}"
+        self.held = holds_pattern(die, kind)
+        self.latches = flop_latch_vectors() if self.held and retention else []
+        shown = "" if self.held else f"_pattern{pattern}"
+        self.name = f"{'retention' if retention else 'ungated'}_{kind}{shown}{tag}"
         self.path = die.folder / f"{self.name}.sp"
         text, self.blocks = deck(die, pattern, gmin, retention, guess, first_code, kind)
         self.path.write_text(text)
@@ -624,7 +707,7 @@ class Session:
             ["ngspice", "-p", self.path.name], cwd=die.folder, env=spice_environment(die), text=True, bufsize=1,
             stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
         self.code = None
-        self.run(["save " + " ".join(RAILS + TAPS + self.logic + self.ammeters + list(PROBES.values())
+        self.run(["save " + " ".join(RAILS + TAPS + self.logic + self.latches + self.ammeters + list(PROBES.values())
                                      + storage_nodes())])
         if self.relax:
             self.set_relaxation(RELAX_STOP_S)
@@ -674,6 +757,15 @@ class Session:
         self.run(commands)
         self.code = code
 
+    def set_pattern(self, pattern):
+        """Hold the other pattern; a relaxed session keeps the pattern of its nodesets."""
+        if pattern == self.pattern:
+            return
+        if not self.held:
+            raise RetentionError(f"{self.name}: a deck with nodesets holds pattern {self.pattern} alone")
+        self.run([f"alter vhold_sign dc={hold_sign(pattern)}"])
+        self.pattern = pattern
+
     def set_gmin(self, gmin):
         self.run([f"option gmin={gmin:g}"])
         self.gmin = gmin
@@ -684,11 +776,13 @@ class Session:
 
     def operating_point(self):
         """Solve the operating point and check the control, the ladder and the periphery."""
-        vectors = RAILS + TAPS + self.logic + storage_nodes()
+        vectors = RAILS + TAPS + self.logic + self.latches + storage_nodes()
         before = total_iterations(self.run(["rusage totiter"])) if self.relax else 0
         text = self.run(["op"] + _print_lines(vectors), check=False)
         name = f"{self.name}, code {self.code}"
         values = judge_point(self.die, text, vectors, self.retention, name, self.gmin, self.log.name, self.relax)
+        if self.latches:
+            check_flop_latches(self.die, values, name)
 
         # loosen the relaxation of this session once a relaxation has rung
         if self.relax and not self.stiff:
@@ -813,21 +907,22 @@ def shifted_guess(die, point, code):
 
 
 def solve_intact(session, code, log=print, near=None):
-    """Operating point at a code, seeded again once where the control or the cells came out lost.
+    """Operating point at a code, seeded again once where the control came out lost.
 
-    Newton iteration from a session's starting guess can end on the metastable
-    point of every cell although each cell is still bistable there, and gmin
-    stepping can clear the control flop. A fresh deck then starts at this
-    code's own mux outputs, with the rails of the failed solution where the
-    control held, or else those of a solved point nearby (near) moved by the
-    tap difference. Its answer stands, whichever it is, and a second loss of
-    control fails the run. The first session is closed before the second
-    starts. Returns the point and the open session.
+    gmin stepping can clear the control flop, and a relaxation from nodesets
+    can end with cells on their metastable point although each is still
+    bistable there. A fresh deck then starts at this code's own mux outputs,
+    with the rails of the failed solution where the control held, or else
+    those of a solved point nearby (near) moved by the tap difference. Its
+    answer stands, whichever it is, and a second loss of control fails the
+    run. A Newton deck's lost cells stand at once, since its hold elements
+    leave a bistable cell no other solution. The first session is closed
+    before the second starts. Returns the point and the open session.
     """
     die, pattern, say = session.die, session.pattern, session.say
     try:
         point = solve(session, code)
-        if point.intact:
+        if point.intact or session.held:
             return point, session
         guess = (point.vvdd, point.vvss)
         say(f"code {code} pattern {pattern}: {len(point.failed)} cells lost, seeding again from "
@@ -899,15 +994,20 @@ def search(die, gmin=GMIN_FLOOR, log=print):
     """Solve codes from 7 down for the checkerboard until its first failing code, then for the inverse.
 
     The inverse needs no code below the checkerboard's first failure, since
-    the search stops there. Only one ngspice process runs at a time, because
-    each holds about 1.5 GB. Returns the outcomes as {(code, pattern): bool}
-    and the operating points by the same key.
+    the search stops there. Both patterns run in one ngspice process, which
+    holds about 1.5 GB. Returns the outcomes as {(code, pattern): bool} and
+    the operating points by the same key.
     """
     outcomes, points, lowest = {}, {}, 0
-    for pattern in PATTERNS:
-        session = Session(die, pattern, gmin, log=log)
-        near = None
-        try:
+    session = Session(die, PATTERNS[0], gmin, log=log)
+    try:
+        for pattern in PATTERNS:
+            # a session seeded again at a low code starts the next pattern's code 7 from the wrong taps
+            if session.first_code != CODES[0]:
+                session.close()
+                session = Session(die, pattern, gmin, log=log)
+            session.set_pattern(pattern)
+            near = None
             for code in CODES:
                 if code < lowest:
                     break
@@ -921,8 +1021,8 @@ def search(die, gmin=GMIN_FLOOR, log=print):
                 if not point.intact:
                     lowest = max(lowest, code)
                     break
-        finally:
-            session.close()
+    finally:
+        session.close()
     return outcomes, points
 
 

@@ -30,8 +30,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - 4
      - Near the failure point at -40 C a node's time constant is tens to hundreds of microseconds, so a short dwell decides nothing, and .ic holds the nodes through the DC solve, so a cell that lost a lobe reads as intact.
      - high
-     - Each code is decided from the DC operating point with the pattern as .nodeset. A cell is intact only if each storage node lies within 10% of the cell voltage from its own rail.
-     - retention and wake benches; tests/test_intact.py on known node sets, flipped and metastable ones included
+     - Each code is decided from the DC operating point. The pattern is held by nodesets, and above 0 C on the array deck by hold elements that carry current only while a cell's differential is below half its cell voltage, so none carries any at a point judged intact. A cell is intact only if each storage node lies within 10% of the cell voltage from its own rail.
+     - retention and wake benches; tests/test_intact.py on known node sets, flipped and metastable ones included; tests/test_hold_elements.py (no current at an intact cell or at the edge of the intact band, current toward the bit when flipped, for both patterns)
    * - 5
      - The ratio was taken against the array's retention current alone, and the ladder is lower at res low and 125 C, so the whole retention current gave a ratio of 2.96.
      - high
@@ -130,7 +130,7 @@ The landed first cut was then read as a design review: its netlists, benches and
    * - 21
      - Nothing bounded how far gmin moved the judged figures, and the butterfly ran at whatever gmin the run needed.
      - medium
-     - A run fails where its rails or hold SNM move by more than 1 mV one decade lower in gmin, or where the lower decade gives no answer. The check is skipped only for points that Newton iteration solved at the gmin floor, which happens at 27 C and above, and kept for relaxed points.
+     - A run fails where its rails or hold SNM move by more than 1 mV one decade lower in gmin, or where the lower decade gives no answer. The check runs on the hold with the smaller cell voltage, whose rails give the judged hold SNM. It is skipped only where Newton iteration solved that hold at the gmin floor, which happens at 27 C and above, and kept for relaxed points.
      - tests/test_retention_paths.py; every retention run
    * - 22
      - The judged retention current left out the ladder's temperature coefficient, about 40 nA low at ff, 125 C.

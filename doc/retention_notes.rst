@@ -308,14 +308,16 @@ Retention bench
 
 ``python3 benches/retention.py`` runs one die, as signoff hands it over. The reusable steps are in benches/retention_lib.py.
 
-The bench has two decks. The array deck holds sh_core, the ladder, the mux, sh_retctl, the word line drivers, the precharge and sh_replica, with PCHB and the driver inputs at the low level that a stopped CLK gives them in the macro. The macro deck is sh_macro one level down, so that each block's VSS gets its own ammeter, driven by its own sh_ctrl and row decoder with CLK stopped low through the bench source impedance, every input low and DOUT unloaded. A nodeset costs a search of every node of the deck on each Newton iteration, and the macro has 12,670 equations against about 6,800, so the 16 points of a search run on the array deck.
+The bench has two decks. The array deck holds sh_core, the ladder, the mux, sh_retctl, the word line drivers, the precharge and sh_replica, with PCHB and the driver inputs at the low level that a stopped CLK gives them in the macro. The macro deck is sh_macro one level down, so that each block's VSS gets its own ammeter, driven by its own sh_ctrl and row decoder with CLK stopped low through the bench source impedance, every input low and DOUT unloaded. The 16 points of a search run on the array deck, which has about 6,800 equations against the macro's 12,670.
 
-1. Two ngspice processes in pipe mode, one per pattern, hold the array deck at 1.62 V and 125 C. The pattern is a nodeset on Q of each cell, at a guess of the rails. Both draw the same die, which the bench checks on the ladder taps.
-2. For each code from 7 down both processes solve the operating point, and the search stops after the first code with a lost cell. A cell is intact only if each storage node lies within 10% of the cell voltage from its own rail (tools/intact.py). Every solution must also keep SLP and SLPB in the retention state, the ladder taps inside the supply and in order, the word lines low and every latch output at a rail.
-3. A fall back to a transient op moves gmin up one decade, to 1e-18 at most. A singular matrix fails at once. Below 0 C (ss and sf) Newton iteration finds no point at the gmin floor, so every point of such a die at its corner relaxes instead: ngspice's transient op runs from the nodeset state for 1,000 s in steps of 50 s (``optran 1 0 0 50 1000 0``), and a die whose relaxation passes 4,000 iterations goes on with trtol 1000 in steps of 10 s, and its end state stands only if the transient finishes and the checks of step 2 pass. The relaxed deck leaves out the rail decoupling, which carries no DC current but would take thousands of seconds to charge through femtoamperes. A solution with lost control or lost cells is solved again once by a new process that starts at the code's own mux outputs and at the failed solution's rails, or at a nearby code's rails moved by the tap difference where the control was lost. That second answer stands.
+Above 0 C the array deck holds its pattern with hold elements instead of nodesets. Each cell has one, a current from its low node into its high node that flows only while the cell's differential is below half its cell voltage and is exactly zero, with zero conductance, above it. A cell is judged intact only with its differential above 0.8 of its cell voltage, so at every accepted point the elements carry nothing and the point solves the circuit without them. Below half its cell voltage an element drives 1 mA or more, far above any cell device's current, so Newton iteration can reach neither the metastable nor the flipped point of a bistable cell, and a cell found lost is monostable at its rails. The two latches of the retention control flop are held in the same way against VDD, and a point whose latch stands below half of VDD has lost its control. The macro deck and the relaxed decks below 0 C keep the nodesets.
+
+1. One ngspice process in pipe mode holds the array deck at 1.62 V and 125 C, and switches from the checkerboard to its inverse by the level of one source (hold_sign). The bench checks on the ladder taps that both patterns drew the same die.
+2. For each code from 7 down the process solves the operating point, and the search stops after the first code with a lost cell. A cell is intact only if each storage node lies within 10% of the cell voltage from its own rail (tools/intact.py). Every solution must also keep SLP and SLPB in the retention state, the ladder taps inside the supply and in order, the word lines low and every latch output at a rail.
+3. A fall back to a transient op moves gmin up one decade, to 1e-18 at most. A singular matrix fails at once. Below 0 C (ss and sf) Newton iteration finds no point at the gmin floor, so every point of such a die at its corner relaxes instead: ngspice's transient op runs from the nodeset state for 1,000 s in steps of 50 s (``optran 1 0 0 50 1000 0``), and a die whose relaxation passes 4,000 iterations goes on with trtol 1000 in steps of 10 s, and its end state stands only if the transient finishes and the checks of step 2 pass. The relaxed deck leaves out the rail decoupling, which carries no DC current but would take thousands of seconds to charge through femtoamperes. A solution with lost control is solved again once by a new process that starts at the code's own mux outputs and at a nearby code's rails moved by the tap difference, and a relaxed or macro solution with lost cells likewise from the failed solution's rails. That second answer stands.
 4. rtl/trim_search.sv runs in Icarus on the outcomes (tools/run_search.py) and returns the kept code.
-5. The kept code is held at the corner's own supply and temperature on the array deck, the inverse first and then the checkerboard, each in a process that starts at the searched rails. A 100 ns transient from the checkerboard's operating point gives the currents.
-6. Each hold that needed a gmin above the floor, or that relaxed, is solved again one decade lower in gmin (1e-21 from the floor) in the same way, from a fresh deck at the point's own rails if the session's guess fails, and the butterfly of step 8 is run again one decade lower too. A move of the rails or of the hold SNM above 1 mV, or no answer, fails the run. A hold that Newton iteration solved at the floor, at 27 C or above, rests on picoamperes or more, which 1e-20 S cannot move, so it skips this step and the run says so.
+5. The kept code is held at the corner's own supply and temperature on the array deck, the inverse first and then the checkerboard, in one process that starts at the searched rails, or below 0 C in one process for each pattern. A 100 ns transient from the checkerboard's operating point gives the currents.
+6. The hold with the smaller cell voltage, whose rails the judged hold SNM uses, is solved again one decade lower in gmin (1e-21 from the floor) where it needed a gmin above the floor or relaxed, in its own process or, below 0 C, in a fresh deck that starts at the point's own rails, and the butterfly of step 8 is run again one decade lower too. A move of the rails or of the hold SNM above 1 mV, or no answer, fails the run. A hold that Newton iteration solved at the floor, at 27 C or above, rests on picoamperes or more, which 1e-20 S cannot move, so it skips this step and the run says so.
 7. At ff alone, a process with RET low gives the ungated current on every die, and on the nominal die the macro deck holds the checkerboard and gives the whole macro's currents. The macro must hold the same rails as the array deck within 1 mV. A sampled die draws other mismatch in the macro deck than in the array deck, so the macro deck runs on the nominal die only.
 8. benches/butterfly.py gives the hold SNM of one cell between the rails of the pattern with the smaller cell voltage, at the run's gmin.
 9. On the nominal die only, the bench also gives the SNM gain to one code lower and the hold SNM at 1.62 V at the corner's temperature.
@@ -341,7 +343,7 @@ The bench has two decks. The array deck holds sh_core, the ladder, the mux, sh_r
    * - cell_ret_checkerboard_v, cell_ret_inverse_v
      - Cell voltage of each pattern at the kept code at the corner
    * - gmin_used, gmin_rail_shift_mv, gmin_snm_shift_mv
-     - Largest gmin that any point needed, and the largest move of the held rails and of the hold SNM one decade lower (not printed where both holds were Newton points at the floor)
+     - Largest gmin that any point needed, and the move of the rails and of the hold SNM of the hold with the smaller cell voltage one decade lower (not printed where the hold with the smaller cell voltage was a Newton point at the floor)
    * - relaxed_holds
      - Holds at the corner (of two) that were found by relaxation rather than Newton iteration
    * - snm_gain_mv_per_step, hold_snm_low_supply_mv
