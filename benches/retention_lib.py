@@ -243,6 +243,10 @@ class Singular(RetentionError):
     """An operating point whose matrix ngspice found singular."""
 
 
+class FalseLadder(RetentionError):
+    """An operating point whose ladder taps lie outside the supply or out of order."""
+
+
 class ControlLost(RetentionError):
     """An operating point whose retention flop came out cleared."""
 
@@ -563,8 +567,12 @@ def array_lines():
 KINDS = ("array", "macro")
 
 
-def deck(die, pattern, gmin, retention=True, guess=None, first_code=7, kind="macro"):
-    """The array or the whole macro in retention (or with RET low), CLK stopped, one pattern as nodesets."""
+def deck(die, pattern, gmin, retention=True, guess=None, first_code=7, kind="macro", tap_guess=None):
+    """The array or the whole macro in retention (or with RET low), CLK stopped, one pattern held.
+
+    tap_guess gives the ladder taps and the mux outputs of first_code as
+    nodesets; by default every deck but a held one gets it.
+    """
     if kind not in KINDS:
         raise RetentionError(f"unknown deck {kind!r}")
     if kind == "macro":
@@ -623,9 +631,11 @@ def deck(die, pattern, gmin, retention=True, guess=None, first_code=7, kind="mac
 
     # Without a guess for the mux outputs, Newton iteration failed at ss, 125 C and gmin
     # stepping then walked the control flop into its cleared state. A held deck keeps its
-    # flop with hold elements, and there the guess at the first code's taps made Newton
-    # iteration fail at lower codes (ss die 7, code 2), so it gets none
-    if not held:
+    # flop with hold elements, and there the guess at code 7's taps made Newton iteration
+    # fail at code 2 (ss die 7), so it gets the guess only when seeded again at a code
+    if tap_guess is None:
+        tap_guess = not held
+    if tap_guess:
         taps = ladder_guess(die.netlist, die.vdd)
         lines += ["", "* ladder taps and mux outputs, starting guess only",
                   ".nodeset " + " ".join(f"v({tap})={volts:.4g}" for tap, volts in taps.items()),
@@ -688,7 +698,7 @@ class Session:
     """One ngspice process in pipe mode on one pattern's deck."""
 
     def __init__(self, die, pattern, gmin, log=print, retention=True, guess=None, tag="", first_code=7,
-                 kind="array"):
+                 kind="array", tap_guess=None):
         self.die, self.pattern, self.gmin, self.say = die, pattern, gmin, log
         self.relax, self.relax_stop, self.stiff = relaxes(die), None, False
         self.retention, self.first_code, self.kind = retention, first_code, kind
@@ -697,7 +707,8 @@ class Session:
         shown = "" if self.held else f"_pattern{pattern}"
         self.name = f"{'retention' if retention else 'ungated'}_{kind}{shown}{tag}"
         self.path = die.folder / f"{self.name}.sp"
-        text, self.blocks = deck(die, pattern, gmin, retention, guess, first_code, kind)
+        self.tap_guess = not self.held if tap_guess is None else tap_guess
+        text, self.blocks = deck(die, pattern, gmin, retention, guess, first_code, kind, self.tap_guess)
         self.path.write_text(text)
         self.held_low, self.latched = logic_nets(kind)
         self.logic = [f"v({net})" for net in self.held_low + self.latched]
@@ -853,9 +864,9 @@ def check_ladder(die, values, name):
     ntaps = [values[f"v(n{k})"] for k in range(8)]
     for tap in ptaps + ntaps:
         if not -0.01 <= tap <= die.vdd + 0.01:
-            raise RetentionError(f"{name}: ladder tap at {tap:.3f} V, outside the supply")
+            raise FalseLadder(f"{name}: ladder tap at {tap:.3f} V, outside the supply")
     if any(b <= a for a, b in zip(ptaps, ptaps[1:])) or any(b >= a for a, b in zip(ntaps, ntaps[1:])):
-        raise RetentionError(f"{name}: ladder taps out of order")
+        raise FalseLadder(f"{name}: ladder taps out of order")
 
 
 def check_periphery(die, values, name, held_low=HELD_LOW, latched=LATCHED):
@@ -873,15 +884,18 @@ def check_periphery(die, values, name, held_low=HELD_LOW, latched=LATCHED):
         raise RetentionError(f"{name}: {', '.join(floating[:4])} between the rails, a latch left metastable")
 
 
-def solve(session, code):
-    """Retention operating point at one code, moving gmin a decade up where Newton iteration fails."""
+def solve(session, code, step_gmin=True):
+    """Retention operating point at one code, moving gmin a decade up where Newton iteration fails.
+
+    Without step_gmin the first failure is raised at once.
+    """
     session.set_code(code)
     while True:
         try:
             values = session.operating_point()
             break
         except NoConvergence as error:
-            larger = [g for g in GMIN_STEPS if g > session.gmin]
+            larger = [g for g in GMIN_STEPS if g > session.gmin] if step_gmin else []
             session.say(str(error))
             if not larger:
                 raise
@@ -915,14 +929,19 @@ def solve_intact(session, code, log=print, near=None):
     with the rails of the failed solution where the control held, or else
     those of a solved point nearby (near) moved by the tap difference. Its
     answer stands, whichever it is, and a second loss of control fails the
-    run. A Newton deck's lost cells stand at once, since its hold elements
-    leave a bistable cell no other solution. The first session is closed
-    before the second starts. Returns the point and the open session.
+    run. A held deck without a tap guess at this code is seeded so at once
+    where Newton iteration fails, before any step of gmin, or ends on a false
+    ladder solution (ss die 16, taps at 11 V). A held deck's lost cells stand
+    at once, since its hold elements leave a bistable cell no other solution.
+    The first session is closed before the second starts. Returns the point
+    and the open session.
     """
     die, pattern, say = session.die, session.pattern, session.say
+    held = getattr(session, "held", False)
+    unguided = held and not (getattr(session, "tap_guess", True) and session.first_code == code)
     try:
-        point = solve(session, code)
-        if point.intact or session.held:
+        point = solve(session, code, step_gmin=not unguided)
+        if point.intact or held:
             return point, session
         guess = (point.vvdd, point.vvss)
         say(f"code {code} pattern {pattern}: {len(point.failed)} cells lost, seeding again from "
@@ -930,10 +949,15 @@ def solve_intact(session, code, log=print, near=None):
     except ControlLost as error:
         guess = shifted_guess(die, near, code) if near is not None else None
         say(f"{error}; seeding again at code {code}")
+    except (NoConvergence, FalseLadder) as error:
+        if not unguided:
+            raise
+        guess = shifted_guess(die, near, code) if near is not None else None
+        say(f"{error}; seeding again at code {code} with a guess at its taps")
     gmin, retention, kind = session.gmin, session.retention, session.kind
     session.close()
     again = Session(die, pattern, gmin, say, retention=retention, guess=guess, tag=f"_seed{code}",
-                    first_code=code, kind=kind)
+                    first_code=code, kind=kind, tap_guess=True)
     try:
         point = solve(again, code)
     except ControlLost as error:

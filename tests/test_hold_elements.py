@@ -95,7 +95,7 @@ def test_only_warm_array_decks_hold_with_elements():
 class HeldStub:
     """A held session whose operating points come out as listed."""
 
-    held, relax, retention, kind = True, False, True, "array"
+    held, relax, retention, kind, first_code = True, False, True, "array", 7
 
     def __init__(self, outcomes):
         self.outcomes, self.gmin, self.pattern, self.code = list(outcomes), lib.GMIN_FLOOR, 0, None
@@ -124,3 +124,41 @@ def test_lost_cells_of_a_held_deck_stand_without_a_new_session():
     session = HeldStub([values])
     point, returned = lib.solve_intact(session, 2, log=session.say)
     assert returned is session and point.failed == [(3, 5)] and not point.reseeded
+
+
+def test_held_deck_without_tap_guess_is_seeded_at_once(monkeypatch):
+    print("a held deck whose Newton iteration fails is seeded at once with the code's own tap guess, "
+          "before any step of gmin; a deck with the guess steps gmin first")
+    values = {"v(vvdd)": RAIL_HIGH, "v(vvss)": RAIL_LOW}
+    for row in range(lib.ROWS):
+        for column in range(lib.COLUMNS):
+            bit = pattern_bit(row, column, 0)
+            values[f"v(xcore.q_{row}_{column})"] = RAIL_HIGH if bit else RAIL_LOW
+            values[f"v(xcore.qb_{row}_{column})"] = RAIL_LOW if bit else RAIL_HIGH
+    made = []
+
+    class Fresh(HeldStub):
+        def __init__(self, die, pattern, gmin, say, **options):
+            super().__init__([values])
+            self.options = options
+            made.append(self)
+
+        def close(self):
+            pass
+
+    class Unguided(HeldStub):
+        tap_guess = False
+
+        def set_gmin(self, gmin):
+            raise AssertionError("gmin was stepped before seeding")
+
+        def operating_point(self):
+            raise lib.NoConvergence("no point")
+
+        def close(self):
+            pass
+
+    monkeypatch.setattr(lib, "Session", Fresh)
+    point, session = lib.solve_intact(Unguided([]), 2, log=print)
+    assert session is made[0] and made[0].options["tap_guess"] and made[0].options["first_code"] == 2
+    assert point.intact and point.reseeded
