@@ -567,11 +567,14 @@ def array_lines():
 KINDS = ("array", "macro")
 
 
-def deck(die, pattern, gmin, retention=True, guess=None, first_code=7, kind="macro", tap_guess=None):
+def deck(die, pattern, gmin, retention=True, guess=None, first_code=7, kind="macro", tap_guess=None,
+         cell_hold=None):
     """The array or the whole macro in retention (or with RET low), CLK stopped, one pattern held.
 
     tap_guess gives the ladder taps and the mux outputs of first_code as
-    nodesets; by default every deck but a held one gets it.
+    nodesets; by default every deck but a held one gets it. cell_hold holds
+    the cells with hold elements instead of nodesets, by default in every
+    Newton deck of the array, which also holds its control flop so.
     """
     if kind not in KINDS:
         raise RetentionError(f"unknown deck {kind!r}")
@@ -623,7 +626,8 @@ def deck(die, pattern, gmin, retention=True, guess=None, first_code=7, kind="mac
     lines += ["", f"* {'macro, one level down' if kind == 'macro' else 'array and the stages that face it'}",
               *body, "", "* stored pattern"]
     high, low = rails_guess(die, retention, guess)
-    held = holds_pattern(die, kind)
+    newton_array = holds_pattern(die, kind)
+    held = newton_array if cell_hold is None else cell_hold
     if held:
         lines += [f".nodeset v(vvdd)={high:.4g} v(vvss)={low:.4g}", *hold_lines(pattern)]
     else:
@@ -649,7 +653,7 @@ def deck(die, pattern, gmin, retention=True, guess=None, first_code=7, kind="mac
     if retention:
         lines += ["", "* retention state of the control flop"]
         lines += _nodeset_lines(flop_levels(die.vdd))
-        if held:
+        if newton_array:
             lines += flop_hold_lines()
     lines += [".end"]
     return "\n".join(lines) + "\n", blocks
@@ -698,17 +702,18 @@ class Session:
     """One ngspice process in pipe mode on one pattern's deck."""
 
     def __init__(self, die, pattern, gmin, log=print, retention=True, guess=None, tag="", first_code=7,
-                 kind="array", tap_guess=None):
+                 kind="array", tap_guess=None, cell_hold=None):
         self.die, self.pattern, self.gmin, self.say = die, pattern, gmin, log
         self.relax, self.relax_stop, self.stiff = relaxes(die), None, False
         self.retention, self.first_code, self.kind = retention, first_code, kind
-        self.held = holds_pattern(die, kind)
-        self.latches = flop_latch_vectors() if self.held and retention else []
+        self.held = holds_pattern(die, kind) if cell_hold is None else cell_hold
+        self.latches = flop_latch_vectors() if holds_pattern(die, kind) and retention else []
         shown = "" if self.held else f"_pattern{pattern}"
         self.name = f"{'retention' if retention else 'ungated'}_{kind}{shown}{tag}"
         self.path = die.folder / f"{self.name}.sp"
         self.tap_guess = not self.held if tap_guess is None else tap_guess
-        text, self.blocks = deck(die, pattern, gmin, retention, guess, first_code, kind, self.tap_guess)
+        text, self.blocks = deck(die, pattern, gmin, retention, guess, first_code, kind, self.tap_guess,
+                                 self.held)
         self.path.write_text(text)
         self.held_low, self.latched = logic_nets(kind)
         self.logic = [f"v({net})" for net in self.held_low + self.latched]
@@ -931,7 +936,10 @@ def solve_intact(session, code, log=print, near=None):
     answer stands, whichever it is, and a second loss of control fails the
     run. A held deck without a tap guess at this code is seeded so at once
     where Newton iteration fails, before any step of gmin, or ends on a false
-    ladder solution (ss die 16, taps at 11 V). A held deck's lost cells stand
+    ladder solution (ss die 16, taps at 11 V). The fresh deck holds its cells
+    by nodesets, since at a code where some cells are monostable Newton
+    iteration can fail on the hold elements (fs die 17, code 1), and keeps
+    the hold elements of the control flop. A held deck's lost cells stand
     at once, since its hold elements leave a bistable cell no other solution.
     The first session is closed before the second starts. Returns the point
     and the open session.
@@ -957,7 +965,7 @@ def solve_intact(session, code, log=print, near=None):
     gmin, retention, kind = session.gmin, session.retention, session.kind
     session.close()
     again = Session(die, pattern, gmin, say, retention=retention, guess=guess, tag=f"_seed{code}",
-                    first_code=code, kind=kind, tap_guess=True)
+                    first_code=code, kind=kind, tap_guess=True, cell_hold=False)
     try:
         point = solve(again, code)
     except ControlLost as error:

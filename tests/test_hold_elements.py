@@ -161,4 +161,5 @@ def test_held_deck_without_tap_guess_is_seeded_at_once(monkeypatch):
     monkeypatch.setattr(lib, "Session", Fresh)
     point, session = lib.solve_intact(Unguided([]), 2, log=print)
     assert session is made[0] and made[0].options["tap_guess"] and made[0].options["first_code"] == 2
+    assert made[0].options["cell_hold"] is False
     assert point.intact and point.reseeded
