@@ -699,7 +699,7 @@ def _print_lines(vectors, per_line=16):
 
 
 class Session:
-    """One ngspice process in pipe mode on one pattern's deck."""
+    """One ngspice process in pipe mode on a retention deck, held or with one pattern's nodesets."""
 
     def __init__(self, die, pattern, gmin, log=print, retention=True, guess=None, tag="", first_code=7,
                  kind="array", tap_guess=None, cell_hold=None):
@@ -1034,8 +1034,8 @@ def search(die, gmin=GMIN_FLOOR, log=print):
     session = Session(die, PATTERNS[0], gmin, log=log)
     try:
         for pattern in PATTERNS:
-            # a session seeded again at a low code starts the next pattern's code 7 from the wrong taps
-            if session.first_code != CODES[0]:
+            # a session seeded again holds one pattern by nodesets, or starts code 7 from a low code's taps
+            if session.first_code != CODES[0] or not session.held:
                 session.close()
                 session = Session(die, pattern, gmin, log=log)
             session.set_pattern(pattern)
