@@ -102,11 +102,14 @@ def main():
     # search in DC at the search conditions, both patterns from the same die
     code, error, outcomes, points = lib.search_die(die, log=say)
 
-    # hold the kept code at the corner, both patterns, with the currents from the checkerboard
+    # hold the kept code at the corner, both patterns, with the currents from the checkerboard.
+    # A relaxed point gives no DC currents, and no row judges them below 0 C
     found = {}
+    relaxed = lib.relaxes(die)
 
     def currents_extra(session, point):
-        found["currents"] = lib.currents(session, code)
+        if not session.relax:
+            found["currents"] = lib.currents(session, code)
         return session
 
     def inverse_extra(session, point):
@@ -130,7 +133,9 @@ def main():
         if session is not None:
             session.close()
     gmin = max(point.gmin for point in [*points.values(), *holds.values()])
-    retention = found["currents"]
+    retention = found.get("currents")
+    if retention is None and not relaxed:
+        raise lib.RetentionError("the checkerboard's hold gave no currents")
 
     # Whole macro at the fast corner, driven by its own control with CLK stopped, on the
     # nominal die alone: a sampled die draws other mismatch in the macro deck than in the
@@ -160,16 +165,17 @@ def main():
 
     # array figure with the ladder's temperature coefficient
     ladder_factor = lib.ladder_tc_factor(die.temp, die.res)
-    core = retention["vss"]["core"]
-    ladder = retention["vss"]["ladder"] * ladder_factor
-    mux = retention["vss"]["trimmux"]
-    i_ret = core + ladder + mux
-    probes = retention["probes"]
-    vclamp = lib.vclamp_current(probes)
-    say(f"array: core {core * 1e9:.3f} nA, ladder {ladder * 1e9:.2f} nA with tc1 and tc2 "
-        f"({retention['vss']['ladder'] * 1e9:.2f} nA as run), mux {mux * 1e9:.3f} nA")
-    say(f"followers: vclamp {vclamp * 1e9:.3f} nA against header {probes['header'] * 1e9:.4f} nA, "
-        f"gclamp {probes['gclamp'] * 1e9:.3f} nA against footer {probes['footer'] * 1e9:.4f} nA")
+    if retention is not None:
+        core = retention["vss"]["core"]
+        ladder = retention["vss"]["ladder"] * ladder_factor
+        mux = retention["vss"]["trimmux"]
+        i_ret = core + ladder + mux
+        probes = retention["probes"]
+        vclamp = lib.vclamp_current(probes)
+        say(f"array: core {core * 1e9:.3f} nA, ladder {ladder * 1e9:.2f} nA with tc1 and tc2 "
+            f"({retention['vss']['ladder'] * 1e9:.2f} nA as run), mux {mux * 1e9:.3f} nA")
+        say(f"followers: vclamp {vclamp * 1e9:.3f} nA against header {probes['header'] * 1e9:.4f} nA, "
+            f"gclamp {probes['gclamp'] * 1e9:.3f} nA against footer {probes['footer'] * 1e9:.4f} nA")
 
     # whole macro, its VDD pin and each block's VSS
     if macro is not None:
@@ -188,27 +194,31 @@ def main():
 
     figures = [
         ("hold_snm_mv", snm * 1e3),
-        ("i_ret_ua", i_ret * 1e6),
         ("trim_code", code),
         ("trim_error", error),
         ("search_vdd_v", lib.SEARCH_VDD),
         ("search_temp_c", lib.SEARCH_TEMP),
         ("ret_bits_intact", sum(lib.ROWS * lib.COLUMNS - len(point.failed) for point in holds.values())),
-        ("i_core_ua", core * 1e6),
-        ("i_ladder_ua", ladder * 1e6),
-        ("i_ladder_as_run_ua", retention["vss"]["ladder"] * 1e6),
-        ("i_mux_ua", mux * 1e6),
-
         ("vvdd_ret_v", weakest.vvdd),
         ("vvss_ret_v", weakest.vvss),
         ("cell_ret_v", weakest.cell),
         ("cell_ret_checkerboard_v", holds[0].cell),
         ("cell_ret_inverse_v", holds[1].cell),
-        ("vclamp_share", lib.follower_share(vclamp, probes["header"])),
-        ("gclamp_share", lib.follower_share(probes["gclamp"], probes["footer"])),
         ("gmin_used", gmin),
         ("relaxed_holds", sum(point.relaxed for point in holds.values())),
     ]
+    if retention is not None:
+        figures += [
+            ("i_ret_ua", i_ret * 1e6),
+            ("i_core_ua", core * 1e6),
+            ("i_ladder_ua", ladder * 1e6),
+            ("i_ladder_as_run_ua", retention["vss"]["ladder"] * 1e6),
+            ("i_mux_ua", mux * 1e6),
+            ("vclamp_share", lib.follower_share(vclamp, probes["header"])),
+            ("gclamp_share", lib.follower_share(probes["gclamp"], probes["footer"])),
+        ]
+    else:
+        print(f"# the holds relaxed at {die.temp:g} C, where a point gives no DC currents, so no current is given")
     if macro is not None:
         figures += [("i_macro_vdd_ua", macro["supply"] * 1e6), ("i_macro_vss_ua", sum(macro["vss"].values()) * 1e6)]
         figures += [(f"i_macro_vss_{block}_ua", amperes * 1e6) for block, amperes in macro["vss"].items()]
@@ -245,8 +255,9 @@ def main():
 
     if lib.SETTINGS_NOTE:
         print(f"# {lib.SETTINGS_NOTE}")
-    print(f"# ladder current with the kit's tc1 and tc2, factor {ladder_factor:.3f} at {die.temp:g} C, "
-          "which ngspice drops")
+    if retention is not None:
+        print(f"# ladder current with the kit's tc1 and tc2, factor {ladder_factor:.3f} at {die.temp:g} C, "
+              "which ngspice drops")
     for name, value in figures:
         print(f"{name} = {value:.6g}")
     say("done")

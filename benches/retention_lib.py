@@ -1075,15 +1075,18 @@ def currents(session, code):
 
     Every block has an ammeter on its VSS, and current out of a block reads
     positive. Follower and switch currents are device probes. A relaxed
-    session reads them from the operating point that it has just solved,
-    because its transient would relax that point again for minutes and
-    nothing moves within 100 ns at -40 C. Returns {"supply": amperes,
-    "vss": {block: amperes}, "probes": {name: amperes}, "vvdd", "vvss"}.
+    point has no currents: its branch currents are those of the last step of
+    its transient op, capacitor currents included (sf dice 2, 10 and 12 read
+    -1.5 nA to -7.6 uA out of the core, which no leakage gives), and a
+    transient from it would relax it again for minutes. Returns
+    {"supply": amperes, "vss": {block: amperes}, "probes": {name: amperes},
+    "vvdd", "vvss"}.
     """
     die, retention = session.die, session.retention
     title = "retention" if retention else "ungated"
-    relaxed = getattr(session, "relax", False)
-    name = f"{session.name} {'operating point' if relaxed else 'transient'}, code {code}"
+    name = f"{session.name} transient, code {code}"
+    if getattr(session, "relax", False):
+        raise RetentionError(f"{name}: a relaxed point gives no DC currents")
     session.set_code(code)
     keys = {"supply": "i(vsupply)"}
     for block in session.blocks:
@@ -1091,31 +1094,19 @@ def currents(session, code):
     for probe, vector in PROBES.items():
         keys[f"probe_{probe}"] = vector
 
-    # read the relaxed point, or run the transient
-    if relaxed:
-        text = session.run(_print_lines(list(keys.values()) + ["v(vvdd)", "v(vvss)", "v(slp)"] + storage_nodes()),
-                           check=False)
-        printed = parse_printed(text)
-        values = {key: printed[vector.lower()] for key, vector in keys.items() if vector.lower() in printed}
-        values.update({f"end_{node}": printed[f"v({node})"] for node in ("vvdd", "vvss", "slp")
-                       if f"v({node})" in printed})
-        nodes = {vector[len("v(xcore."):-1]: printed[vector] for vector in storage_nodes() if vector in printed}
-        if len(nodes) != len(storage_nodes()):
-            raise RetentionError(f"{name}: {len(storage_nodes()) - len(nodes)} storage nodes not printed")
-    else:
-        storage = f"storage_{session.name}_{code}.txt"
-        commands = [f"tran {TRAN_STEP_NS}n {TRAN_STOP_NS}n"]
-        for key, vector in keys.items():
-            commands.append(f"meas tran {key} avg {vector} from={TRAN_FROM_NS}n to={TRAN_STOP_NS}n")
-        for node in ("vvdd", "vvss", "slp"):
-            commands.append(f"meas tran end_{node} find v({node}) at={TRAN_STOP_NS}n")
-        commands.append(f"wrdata {storage} " + " ".join(storage_nodes()))
-        text = session.run(commands, check=False)
-        if FALLBACK.search(text) or SINGULAR.search(text):
-            raise NoConvergence(f"{name}: the transient's operating point was singular or fell back to a "
-                                "transient op")
-        values = parse_printed(text)
-        nodes = None
+    # run the transient
+    storage = f"storage_{session.name}_{code}.txt"
+    commands = [f"tran {TRAN_STEP_NS}n {TRAN_STOP_NS}n"]
+    for key, vector in keys.items():
+        commands.append(f"meas tran {key} avg {vector} from={TRAN_FROM_NS}n to={TRAN_STOP_NS}n")
+    for node in ("vvdd", "vvss", "slp"):
+        commands.append(f"meas tran end_{node} find v({node}) at={TRAN_STOP_NS}n")
+    commands.append(f"wrdata {storage} " + " ".join(storage_nodes()))
+    text = session.run(commands, check=False)
+    if FALLBACK.search(text) or SINGULAR.search(text):
+        raise NoConvergence(f"{name}: the transient's operating point was singular or fell back to a "
+                            "transient op")
+    values = parse_printed(text)
     if FATAL.search(text):
         raise RetentionError(f"{name}: ngspice reported an error, see {session.log.name}")
     needed = list(keys) + ["end_vvdd", "end_vvss", "end_slp"]
@@ -1127,8 +1118,7 @@ def currents(session, code):
     if retention and slp < 0.9 * die.vdd or not retention and slp > 0.1 * die.vdd:
         raise ControlLost(f"{name}: SLP at {slp:.3f} V, not in the {title} state")
 
-    if nodes is None:
-        nodes = _storage_end(die.folder / storage)
+    nodes = _storage_end(die.folder / storage)
     failed = failing_cells(nodes, session.pattern, values["end_vvdd"], values["end_vvss"], ROWS, COLUMNS)
     if failed:
         stepped = " after gmin stepping" if STEPPED.search(text) else ""

@@ -218,7 +218,7 @@ Rowcol at sf past its time-out
    In the whole sign-off run on commit 6b1adea (``.ci/run`` on a clean clone) the rowcol run at sf, -40 C was stopped at the bench's 25-minute limit, and rowcol_checkerboard failed. Alone on one core its first 150 ns took 128 s, with 9 Newton iterations for each accepted time point against 5.7 at tt, and the whole 1,292 ns took 1,410 s alone on an idle machine (``signoff sim signoff/scarlet_hold.toml rowcol --corner sf``, extracted core), and the bench's own post script read 62 of 62 bits correct and 3.61 ns of read access from it. Beside seven other runs it takes more than 25 minutes, so the bench's limit is now 60 minutes.
 
 Retention runs that give no figure at sf and fs
-   Not fixed. In the same run 15 of the 100 retention runs gave no figure. Besides the ss dice past the time-out, two sf dice passed it too, and on sf dice 2 and 10 the relaxed point of pattern 0 read a core current of the wrong sign (-1.5 nA and -7.6 uA). The cause is not known yet. One candidate is that a relaxed point's currents are read at the last step of the transient op, which may still be charging the rails, but no run has tested it. At fs six dice lost the retention flop to gmin stepping at code 1 in the search at 1.62 V, 125 C, and again after re-seeding the code's own state. The row stays open at ss, sf and fs (signoff/pending).
+   In the whole sign-off run on commit 6b1adea 15 of the 100 retention runs gave no figure. At fs six dice lost the retention flop to gmin stepping at code 1 of the search at 1.62 V, 125 C, also after seeding the code's own state. The hold elements of the control flop (next note) ended that, and in the sign-off run on commit 55c7584 all 20 fs dice gave their figure. The sf dice that read a core current of the wrong sign are the subject of the note on relaxed points below, and the cold dice past the time-out remain (signoff/pending).
 
 Hold elements in place of the cell nodesets
    The 256 cell nodesets took about 80 % of every search point, and the search of the nominal tt die took 57 s of its 100 s alone on one core. Above 0 C the array deck now holds its pattern with one hold element per cell (benches/retention_lib.py), a current into the cell's high node that flows only while the cell's differential is below half its cell voltage, so that none flows at a point judged intact. Both patterns share one process, switched by one source. The nominal tt die then took 40.5 s and its search 19 s, with every judged figure the same to five digits (``signoff sim signoff/scarlet_hold.toml retention --corner tt --samples 0``, schematic). A held deck's lost cells are no longer solved again, since its elements leave a bistable cell no other solution: at fs, code 0 the nodeset deck put every cell at 0.193 V on both nodes, and the held deck found the same cells lost with its elements conducting.
@@ -227,6 +227,12 @@ Hold elements in place of the cell nodesets
 
 Decade check on the weaker hold only
    Each hold that relaxed was solved again one decade lower in gmin, which at ss and sf made four relaxations of about 1,000 iterations each per die. Only the hold with the smaller cell voltage gives a judged figure, its hold SNM, so only that hold is solved again, in a fresh deck that starts at its own rails. The nominal ss die took 93 s against 103 s, with its rails 0.10 mV and its hold SNM 1.2e-5 mV from the lower decade (``signoff sim signoff/scarlet_hold.toml retention --corner ss --samples 0``).
+
+Relaxed points read no currents
+   In the sign-off run on commit 55c7584 sf dice 2, 10 and 12 failed at the relaxed hold of pattern 0 with a core current of -1.5 nA, -7.6 uA and -2.9 nA, where the ss dice read about a femtoampere. A relaxed point is the last step of ngspice's transient op, and its branch currents include the capacitor currents of that step, so they are not DC currents. No row judges a current below 0 C, so a relaxed point now gives no currents and the bench prints that it gives none. Above 0 C the currents still come from a 100 ns transient that starts at a Newton point. Run alone on the sign-off run's files of sf dice 2 and 12 (benches/retention.py with the signoff variables set by hand), the bench then gave 170.0 and 153.1 mV of hold SNM.
+
+CI time after the hold elements
+   The sign-off run on commit 55c7584 (``.ci/run`` on a clean clone, 8 cores) took 66 min 57 s and 431 CPU-minutes, against 7,190 s before. The macro's configuration took 3,951 s and the drawn core's 57 s. The array and the seven rowcol runs took the first 16.6 minutes (array 896 s, rowcol sf 995 s). The 100 retention dice ran from 9.5 to 63.8 minutes and took 19,735 CPU-seconds: tt 507 (25 s a die), ff 722, fs 1,750, ss 9,078 and sf 7,677. The 40 cold dice therefore take 85 % of the retention work. Twelve of the 20 ss dice and eight of the 20 sf dice rang in their first relaxation (6,823 to 209,191 iterations against about 1,000), and ss die 10 and sf die 16, which started at about 38 minutes, ran into the 25-minute limit and set the end of the run. The wake, column, read SNM and standby benches waited behind the dice and ran from 50.8 to 54.8 minutes. CI therefore stays above the 40 minutes of the plan, and the ringing relaxations are what remains to cut (signoff/pending, ci_time).
 
 Each analysis ran twice
    The array and rowcol decks had a .tran card and a .control block that called run. ngspice in batch mode ran the transient once for the card and again for the block, which doubled the CPU time, and the second pass broke the power measure. The transient is now started from the control block alone, which ends with quit.

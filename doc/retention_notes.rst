@@ -316,7 +316,7 @@ Above 0 C the array deck holds its pattern with hold elements instead of nodeset
 2. For each code from 7 down the process solves the operating point, and the search stops after the first code with a lost cell. A cell is intact only if each storage node lies within 10% of the cell voltage from its own rail (tools/intact.py). Every solution must also keep SLP and SLPB in the retention state, the ladder taps inside the supply and in order, the word lines low and every latch output at a rail.
 3. A fall back to a transient op moves gmin up one decade, to 1e-18 at most. A singular matrix fails at once. Below 0 C (ss and sf) Newton iteration finds no point at the gmin floor, so every point of such a die at its corner relaxes instead: ngspice's transient op runs from the nodeset state for 1,000 s in steps of 50 s (``optran 1 0 0 50 1000 0``), and a die whose relaxation passes 4,000 iterations goes on with trtol 1000 in steps of 10 s, and its end state stands only if the transient finishes and the checks of step 2 pass. The relaxed deck leaves out the rail decoupling, which carries no DC current but would take thousands of seconds to charge through femtoamperes. A solution with lost control is solved again once by a new process that starts at the code's own mux outputs and at a nearby code's rails moved by the tap difference, and a relaxed or macro solution with lost cells likewise from the failed solution's rails. The held deck starts without a guess at the taps and mux outputs, since a guess at code 7's taps made Newton iteration fail at code 2 on some dice, so where a code finds no Newton point or a false ladder solution it is solved again in the same way before gmin is raised. That second answer stands.
 4. rtl/trim_search.sv runs in Icarus on the outcomes (tools/run_search.py) and returns the kept code.
-5. The kept code is held at the corner's own supply and temperature on the array deck, the inverse first and then the checkerboard, in one process that starts at the searched rails, or below 0 C in one process for each pattern. A 100 ns transient from the checkerboard's operating point gives the currents.
+5. The kept code is held at the corner's own supply and temperature on the array deck, the inverse first and then the checkerboard, in one process that starts at the searched rails, or below 0 C in one process for each pattern. A 100 ns transient from the checkerboard's operating point gives the currents. A relaxed point gives none, since its branch currents are those of the last step of its transient op, capacitor currents included, and no row judges a current below 0 C.
 6. The hold with the smaller cell voltage, whose rails the judged hold SNM uses, is solved again one decade lower in gmin (1e-21 from the floor) where it needed a gmin above the floor or relaxed, in its own process or, below 0 C, in a fresh deck that starts at the point's own rails, and the butterfly of step 8 is run again one decade lower too. A move of the rails or of the hold SNM above 1 mV, or no answer, fails the run. A hold that Newton iteration solved at the floor, at 27 C or above, rests on picoamperes or more, which 1e-20 S cannot move, so it skips this step and the run says so.
 7. At ff alone, a process with RET low gives the ungated current on every die, and on the nominal die the macro deck holds the checkerboard and gives the whole macro's currents. The macro must hold the same rails as the array deck within 1 mV. A sampled die draws other mismatch in the macro deck than in the array deck, so the macro deck runs on the nominal die only.
 8. benches/butterfly.py gives the hold SNM of one cell between the rails of the pattern with the smaller cell voltage, at the run's gmin.

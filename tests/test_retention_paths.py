@@ -327,3 +327,11 @@ def test_iteration_count_is_read_or_fails():
     assert lib.total_iterations("Total iterations = 1060\nTransient iterations = 0\n") == 1060
     with pytest.raises(lib.RetentionError):
         lib.total_iterations("Transient iterations = 0\n")
+
+
+def test_relaxed_point_gives_no_currents(tmp_path):
+    print("a relaxed point's branch currents are those of its last transient step, so currents() refuses it")
+    session = FakeSession(tmp_path, transient_values())
+    session.relax = True
+    with pytest.raises(lib.RetentionError, match="no DC currents"):
+        lib.currents(session, 1)
