@@ -331,7 +331,7 @@ Above 0 C the array deck holds its pattern with hold elements instead of nodeset
    * - hold_snm_mv
      - Hold SNM at the kept code between the rails of the pattern with the smaller cell voltage
    * - i_ret_ua
-     - Current out of the VSS of the core, the ladder and the mux, averaged from 50 to 100 ns, with the ladder's share scaled by the kit's tc1 and tc2. The core's share includes the bitline leakage through the pass gates.
+     - Current out of the VSS of the core, the ladder and the mux, averaged from 50 to 100 ns, with the ladder's share scaled by the kit's tc1 and tc2. The core's share includes the bitline leakage through the pass gates. Not given below 0 C, where the holds relax.
    * - i_core_ua, i_ladder_ua, i_ladder_as_run_ua, i_mux_ua
      - The parts of i_ret_ua, and the ladder current as ngspice runs it
    * - ret_ratio, i_ungated_ua
@@ -339,7 +339,7 @@ Above 0 C the array deck holds its pattern with hold elements instead of nodeset
    * - i_macro_vdd_ua, i_macro_vss_ua, i_macro_vss_BLOCK_ua
      - At ff only: the whole macro's VDD pin, its VSS pin, and the VSS of each block (ctrl, retctl, rowdec, core, replica, ladder, trimmux, wdrv, sense)
    * - vclamp_share, gclamp_share
-     - Follower drain current over follower plus switch current on the same rail, from device probes
+     - Follower drain current over follower plus switch current on the same rail, from device probes, not given below 0 C
    * - cell_ret_checkerboard_v, cell_ret_inverse_v
      - Cell voltage of each pattern at the kept code at the corner
    * - gmin_used, gmin_rail_shift_mv, gmin_snm_shift_mv
