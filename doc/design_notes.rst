@@ -223,16 +223,16 @@ Retention runs that give no figure at sf and fs
 Hold elements in place of the cell nodesets
    The 256 cell nodesets took about 80 % of every search point, and the search of the nominal tt die took 57 s of its 100 s alone on one core. Above 0 C the array deck now holds its pattern with one hold element per cell (benches/retention_lib.py), a current into the cell's high node that flows only while the cell's differential is below half its cell voltage, so that none flows at a point judged intact. Both patterns share one process, switched by one source. The nominal tt die then took 40.5 s and its search 19 s, with every judged figure the same to five digits (``signoff sim signoff/scarlet_hold.toml retention --corner tt --samples 0``, schematic). A held deck's lost cells are no longer solved again, since its elements leave a bistable cell no other solution: at fs, code 0 the nodeset deck put every cell at 0.193 V on both nodes, and the held deck found the same cells lost with its elements conducting.
 
-   The first cut failed in two ways. With only the cells held, six of the 20 fs dice still lost the control flop to gmin stepping at code 1 of the search, and the macro deck at ff lost it at its hold, also after seeding again. The flop's two latches are now held in the same way against VDD, a point whose latch stands below half of VDD counts as a lost control, and the macro deck keeps its nodesets. All 20 fs dice then finished with none lost, 25 to 92 s each with six running side by side (``signoff sim signoff/scarlet_hold.toml retention --corner fs -j 6``). Next, ss dice 7 and 16 found no Newton point at code 2 of the inverse at any gmin, from the guess at code 7's taps and mux outputs that the deck still carried: on die 7's deck that point took 4,874 iterations and fell back to a transient op, and 40 iterations without the guess. Without any guess, though, fs die 2 found no point at code 1 and ss die 16 ended at code 4 on a false ladder solution with a tap at 11 V, while fs die 2's code 1 took 44 iterations with the guess at code 1's own taps. A held deck now starts without the guess, and a code whose Newton iteration fails or ends on a false ladder is solved again at once in a fresh deck with the guess at that code's taps and the rails of the code above moved by the tap difference, before gmin is raised. The nominal ff die gave the same macro current (0.387 uA) and ratio (16.1) as before.
+   The first cut failed in two ways. With only the cells held, six of the 20 fs dice still lost the control flop to gmin stepping at code 1 of the search, and the macro deck at ff lost it at its hold, also after seeding again. The flop's two latches are now held in the same way against VDD, a point whose latch stands below half of VDD counts as a lost control, and the macro deck keeps its nodesets. All 20 fs dice then finished with none lost, 25 to 92 s each with six running side by side (``signoff sim signoff/scarlet_hold.toml retention --corner fs -j 6``). Next, ss dice 7 and 16 found no Newton point at code 2 of the inverse at any gmin, from the guess at code 7's taps and mux outputs that the deck still carried: on die 7's deck that point took 4,874 iterations and fell back to a transient op, and 40 iterations without the guess. Without any guess, though, fs die 2 found no point at code 1 and ss die 16 ended at code 4 on a false ladder solution with a tap at 11 V, while fs die 2's code 1 took 44 iterations with the guess at code 1's own taps. A held deck now starts without the guess, and a code whose Newton iteration fails or ends on a false ladder is solved again at once in a fresh deck with the guess at that code's taps and the rails of the code above moved by the tap difference, before gmin is raised. The nominal ff die gave the same macro current (0.387 uA) and ratio (16.1) as before, and in the sign-off run on commit 55c7584 every tt, ff and fs die gave its figure.
 
 Decade check on the weaker hold only
    Each hold that relaxed was solved again one decade lower in gmin, which at ss and sf made four relaxations of about 1,000 iterations each per die. Only the hold with the smaller cell voltage gives a judged figure, its hold SNM, so only that hold is solved again, in a fresh deck that starts at its own rails. The nominal ss die took 93 s against 103 s, with its rails 0.10 mV and its hold SNM 1.2e-5 mV from the lower decade (``signoff sim signoff/scarlet_hold.toml retention --corner ss --samples 0``).
 
 Relaxed points read no currents
-   In the sign-off run on commit 55c7584 sf dice 2, 10 and 12 failed at the relaxed hold of pattern 0 with a core current of -1.5 nA, -7.6 uA and -2.9 nA, where the ss dice read about a femtoampere. A relaxed point is the last step of ngspice's transient op, and its branch currents include the capacitor currents of that step, so they are not DC currents. No row judges a current below 0 C, so a relaxed point now gives no currents and the bench prints that it gives none. Above 0 C the currents still come from a 100 ns transient that starts at a Newton point. Run alone on the sign-off run's files of sf dice 2 and 12 (benches/retention.py with the signoff variables set by hand), the bench then gave 170.0 and 153.1 mV of hold SNM.
+   In the sign-off run on commit 55c7584 sf dice 2, 10 and 12 failed at the relaxed hold of pattern 0 with a core current of -1.5 nA, -7.6 uA and -2.9 nA, where the nominal ss die reads about a femtoampere. A relaxed point is the last step of ngspice's transient op, and its branch currents include the capacitor currents of that step, so they are not DC currents. No row judges a current below 0 C, so a relaxed point now gives no currents and the bench prints that it gives none. Above 0 C the currents still come from a 100 ns transient that starts at a Newton point. Run alone on the sign-off run's files of sf dice 2 and 12 (benches/retention.py with the signoff variables set by hand), the bench then gave 170.0 and 153.1 mV of hold SNM.
 
 CI time after the hold elements
-   The sign-off run on commit 55c7584 (``.ci/run`` on a clean clone, 8 cores) took 66 min 57 s and 431 CPU-minutes, against 7,190 s before. The macro's configuration took 3,951 s and the drawn core's 57 s. The array and the seven rowcol runs took the first 16.6 minutes (array 896 s, rowcol sf 995 s). The 100 retention dice ran from 9.5 to 63.8 minutes and took 19,735 CPU-seconds: tt 507 (25 s a die), ff 722, fs 1,750, ss 9,078 and sf 7,677. The 40 cold dice therefore take 85 % of the retention work. Twelve of the 20 ss dice and eight of the 20 sf dice rang in their first relaxation (6,823 to 209,191 iterations against about 1,000), and ss die 10 and sf die 16, which started at about 38 minutes, ran into the 25-minute limit and set the end of the run. The wake, column, read SNM and standby benches waited behind the dice and ran from 50.8 to 54.8 minutes. CI therefore stays above the 40 minutes of the plan, and the ringing relaxations are what remains to cut (signoff/pending, ci_time).
+   The sign-off run on commit 55c7584 (``.ci/run`` on a clean clone, 8 cores) took 66 min 57 s and 431 CPU-minutes, against 7,190 s before. The macro's configuration took 3,951 s and the drawn core's 57 s. The array and the seven rowcol runs took the first 16.6 minutes (array 896 s, rowcol sf 995 s). The 100 retention dice ran from 9.5 to 63.8 minutes and took 19,735 CPU-seconds: tt 507 (25 s a die), ff 722, fs 1,750, ss 9,078 and sf 7,677. The 40 cold dice therefore take 85 % of the retention work. Twelve of the 20 ss dice and eight of the 20 sf dice rang in their first relaxation (6,823 to 209,191 iterations against about 1,000), and ss die 10 (from 14.5 to 39.1 minutes) and sf die 16 (from 39.7 to 63.8 minutes) ran into the 25-minute limit, the second setting the end of the run. The wake, column, read SNM and standby benches waited behind the dice and ran from 50.8 to 54.8 minutes. CI therefore stays above the 40 minutes of the plan, and the ringing relaxations are what remains to cut (signoff/pending, ci_time).
 
 Each analysis ran twice
    The array and rowcol decks had a .tran card and a .control block that called run. ngspice in batch mode ran the transient once for the card and again for the block, which doubled the CPU time, and the second pass broke the power measure. The transient is now started from the control block alone, which ends with quit.
