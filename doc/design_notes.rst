@@ -232,7 +232,7 @@ Relaxed points read no currents
    In the sign-off run on commit 55c7584 sf dice 2, 10 and 12 failed at the relaxed hold of pattern 0 with a core current of -1.5 nA, -7.6 uA and -2.9 nA, where the nominal ss die reads about a femtoampere. A relaxed point is the last step of ngspice's transient op, and its branch currents include the capacitor currents of that step, so they are not DC currents. No row judges a current below 0 C, so a relaxed point now gives no currents and the bench prints that it gives none. Above 0 C the currents still come from a 100 ns transient that starts at a Newton point. Run alone on the sign-off run's files of sf dice 2 and 12 (benches/retention.py with the signoff variables set by hand), the bench then gave 170.0 and 153.1 mV of hold SNM.
 
 CI time after the hold elements
-   The sign-off run on commit 55c7584 (``.ci/run`` on a clean clone, 8 cores) took 66 min 57 s and 431 CPU-minutes, against 7,190 s before. The macro's configuration took 3,951 s and the drawn core's 57 s. The array and the seven rowcol runs took the first 16.6 minutes (array 896 s, rowcol sf 995 s). The 100 retention dice ran from 9.5 to 63.8 minutes and took 19,735 CPU-seconds: tt 507 (25 s a die), ff 722, fs 1,750, ss 9,078 and sf 7,677. The 40 cold dice therefore take 85 % of the retention work. Twelve of the 20 ss dice and eight of the 20 sf dice rang in their first relaxation (6,823 to 209,191 iterations against about 1,000), and ss die 10 (from 14.5 to 39.1 minutes) and sf die 16 (from 39.7 to 63.8 minutes) ran into the 25-minute limit, the second setting the end of the run. The wake, column, read SNM and standby benches waited behind the dice and ran from 50.8 to 54.8 minutes. CI therefore stays above the 40 minutes of the plan, and the ringing relaxations are what remains to cut (signoff/pending, ci_time).
+   The sign-off run on commit 55c7584 (``.ci/run`` on a clean clone, 8 cores) took 66 min 57 s and 431 CPU-minutes, against 7,190 s before. The macro's configuration took 3,951 s and the drawn core's 57 s. The array and the seven rowcol runs took the first 16.6 minutes (array 896 s, rowcol sf 995 s). The 100 retention dice ran from 9.5 to 63.8 minutes and took 19,735 CPU-seconds: tt 507 (25 s a die), ff 722, fs 1,750, ss 9,078 and sf 7,677. The 40 cold dice therefore take 85 % of the retention work. Twelve of the 20 ss dice and eight of the 20 sf dice rang in their first relaxation (6,823 to 209,191 iterations against about 1,000), and ss die 10 (from 14.5 to 39.1 minutes) and sf die 16 (from 39.7 to 63.8 minutes) ran into the 25-minute limit, the second setting the end of the run. The wake, column, read SNM and standby benches waited behind the dice and ran from 50.8 to 54.8 minutes. The next sign-off run, on commit cea4542 with the relaxed points giving no currents, took 63 min 14 s and 414 CPU-minutes. There sf dice 2, 10 and 12 gave 170.0, 156.0 and 153.1 mV of hold SNM, sf die 16 finished in 1,363 s, and only ss die 10 passed the limit. CI therefore stays above the 40 minutes of the plan, and the ringing relaxations are what remains to cut (signoff/pending, ci_time).
 
 Each analysis ran twice
    The array and rowcol decks had a .tran card and a .control block that called run. ngspice in batch mode ran the transient once for the card and again for the block, which doubled the CPU time, and the second pass broke the power measure. The transient is now started from the control block alone, which ends with quit.
