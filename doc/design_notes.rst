@@ -234,6 +234,8 @@ Relaxed points read no currents
 CI time after the hold elements
    The sign-off run on commit 55c7584 (``.ci/run`` on a clean clone, 8 cores) took 66 min 57 s and 431 CPU-minutes, against 7,190 s before. The macro's configuration took 3,951 s and the drawn core's 57 s. The array and the seven rowcol runs took the first 16.6 minutes (array 896 s, rowcol sf 995 s). The 100 retention dice ran from 9.5 to 63.8 minutes and took 19,735 CPU-seconds: tt 507 (25 s a die), ff 722, fs 1,750, ss 9,078 and sf 7,677. The 40 cold dice therefore take 85 % of the retention work. Twelve of the 20 ss dice and eight of the 20 sf dice rang in their first relaxation (6,823 to 209,191 iterations against about 1,000), and ss die 10 (from 14.5 to 39.1 minutes) and sf die 16 (from 39.7 to 63.8 minutes) ran into the 25-minute limit, the second setting the end of the run. The wake, column, read SNM and standby benches waited behind the dice and ran from 50.8 to 54.8 minutes. The next sign-off run, on commit cea4542 with the relaxed points giving no currents, took 63 min 14 s and 414 CPU-minutes. There sf dice 2, 10 and 12 gave 170.0, 156.0 and 153.1 mV of hold SNM, sf die 16 finished in 1,363 s, and only ss die 10 passed the limit. CI therefore stays above the 40 minutes of the plan, and the ringing relaxations are what remains to cut (signoff/pending, ci_time).
 
+   Three runs on the inverse's hold decks of that sign-off run (``ngspice -b``, one core each, three side by side) measure the settings once more. ss die 10's first relaxation, which had taken 209,191 iterations and passed the limit, took 62,265 iterations and 386 s with trtol 1000 in 100 steps and reached the same rails (0.5755 and 0.0706 V); with gear it had not ended after 13 minutes and was stopped. Gear on the ordinary ss die 1 took 8,904 iterations against about 1,000, with its rails within 0.1 mV of the trapezoidal run's. The stiff settings from the first relaxation on would therefore save the worst dice but cost the ordinary ones about tenfold, as the earlier runs found, and no setting has yet been found that suits both.
+
 Each analysis ran twice
    The array and rowcol decks had a .tran card and a .control block that called run. ngspice in batch mode ran the transient once for the card and again for the block, which doubled the CPU time, and the second pass broke the power measure. The transient is now started from the control block alone, which ends with quit.
 
