@@ -459,13 +459,14 @@ def rails_guess(die, retention=True, guess=None):
 # is below HOLD_SHARE of the cell voltage, and is exactly zero, with zero conductance,
 # above it. A cell judged intact has both nodes within TOLERANCE of their rails, so its
 # differential is at least 0.8 of the cell voltage and its element carries nothing: every
-# point with all cells intact solves the circuit without the elements. At half the cell
-# voltage an element drives 1 mA or more, far above any cell device's on-current, so a
-# bistable cell has no solution below HOLD_SHARE, and a cell found there is monostable at
-# its rails. 256 nodesets cost ngspice a scan of every node on each early Newton
-# iteration, 80 % of a search point, and left some cells on their metastable point. On
-# the nominal tt and fs dice 1e-5 to 1e-2 S gave the same points and iteration counts,
-# and Newton iteration failed below 1e-5 S
+# point with all cells intact solves the circuit without the elements. With a cell's
+# differential at zero its element drives 1 mA at a 0.2 V cell voltage and more above it,
+# far above any cell device's on-current, so a bistable cell has no solution below
+# HOLD_SHARE, and a cell found there is monostable at its rails. 256 nodesets cost ngspice
+# a scan of every node on each early Newton iteration, 80 % of a search point, and left
+# some cells on their metastable point. On the nominal tt die 1e-5 to 1e-3 S gave the same
+# 16 points and iteration counts, and on the nominal fs die 1e-2 S the same points as
+# 1e-4 S at codes 7 and 1; Newton iteration failed below 1e-5 S
 HOLD_SHARE = 0.5
 HOLD_SIEMENS = 1e-2
 if not HOLD_SHARE < 1 - 2 * TOLERANCE:

@@ -223,7 +223,7 @@ Retention runs that give no figure at sf and fs
 Hold elements in place of the cell nodesets
    The 256 cell nodesets took about 80 % of every search point, and the search of the nominal tt die took 57 s of its 100 s alone on one core. Above 0 C the array deck now holds its pattern with one hold element per cell (benches/retention_lib.py), a current into the cell's high node that flows only while the cell's differential is below half its cell voltage, so that none flows at a point judged intact. Both patterns share one process, switched by one source. The nominal tt die then took 40.5 s and its search 19 s, with every judged figure the same to five digits (``signoff sim signoff/scarlet_hold.toml retention --corner tt --samples 0``, schematic). A held deck's lost cells are no longer solved again, since its elements leave a bistable cell no other solution: at fs, code 0 the nodeset deck put every cell at 0.193 V on both nodes, and the held deck found the same cells lost with its elements conducting.
 
-   The first cut failed in two ways. With only the cells held, six of the 20 fs dice still lost the control flop to gmin stepping at code 1 of the search, and the macro deck at ff lost it at its hold, also after seeding again. The flop's two latches are now held in the same way against VDD, a point whose latch stands below half of VDD counts as a lost control, and the macro deck keeps its nodesets. All 20 fs dice then finished with none lost, 25 to 92 s each with six running side by side (``signoff sim signoff/scarlet_hold.toml retention --corner fs -j 6``). Next, ss dice 7 and 16 found no Newton point at code 2 of the inverse at any gmin, from the guess at code 7's taps and mux outputs that the deck still carried: on die 7's deck that point took 4,874 iterations and fell back to a transient op, and 40 iterations without the guess. Without any guess, though, fs die 2 found no point at code 1 and ss die 16 ended at code 4 on a false ladder solution with a tap at 11 V, while fs die 2's code 1 took 44 iterations with the guess at code 1's own taps. A held deck now starts without the guess, and a code whose Newton iteration fails or ends on a false ladder is solved again at once in a fresh deck with the guess at that code's taps and the rails of the code above moved by the tap difference, before gmin is raised. The nominal ff die gave the same macro current (0.387 uA) and ratio (16.1) as before, and in the sign-off run on commit 55c7584 every tt, ff and fs die gave its figure.
+   The first cut failed in two ways. With only the cells held, six of the 20 fs dice still lost the control flop to gmin stepping at code 1 of the search, and the macro deck at ff lost it at its hold, also after seeding again. The flop's two latches are now held in the same way against VDD, a point whose latch stands below half of VDD counts as a lost control, and the macro deck keeps its nodesets. All 20 fs dice then finished with none lost, 25 to 92 s each with six running side by side (``signoff sim signoff/scarlet_hold.toml retention --corner fs -j 6``). Next, ss dice 7 and 16 found no Newton point at code 2 of the inverse at any gmin, from the guess at code 7's taps and mux outputs that the deck still carried: on die 7's deck that point took 4,874 iterations and fell back to a transient op, and 40 iterations without the guess. Without any guess, though, fs die 2 found no point at code 1 and ss die 16 ended at code 4 on a false ladder solution with a tap at 11 V, while fs die 2's code 1 took 44 iterations with the guess at code 1's own taps. A held deck now starts without the guess, and a code whose Newton iteration fails or ends on a false ladder is solved again at once in a fresh deck with the guess at that code's taps and the rails of the code above moved by the tap difference, before gmin is raised. That fresh deck first held its cells with hold elements too, and fs dice 17 and 19 then found no point at code 1 at any gmin, a code where some of their cells are monostable. The fresh deck now holds its cells by nodesets and keeps the flop's hold elements, and both dice then finished alone (benches/retention.py on their files of ``signoff sim signoff/scarlet_hold.toml retention --corner fs -j 6``), in 104.0 and 86.7 s. The nominal ff die gave the same macro current (0.387 uA) and ratio (16.1) as before, and in the sign-off run on commit 55c7584 every tt, ff and fs die gave its figure.
 
 Decade check on the weaker hold only
    Each hold that relaxed was solved again one decade lower in gmin, which at ss and sf made four relaxations of about 1,000 iterations each per die. Only the hold with the smaller cell voltage gives a judged figure, its hold SNM, so only that hold is solved again, in a fresh deck that starts at its own rails. The nominal ss die took 93 s against 103 s, with its rails 0.10 mV and its hold SNM 1.2e-5 mV from the lower decade (``signoff sim signoff/scarlet_hold.toml retention --corner ss --samples 0``).
