@@ -59,7 +59,8 @@ def hold(die, code, points, pattern, kind, extra=None, session=None):
     keep = False
     try:
         point, session = lib.solve_intact(session, code, say, near=searched)
-        how = f"relaxed for {session.relax_stop:g} s" if point.relaxed else "Newton iteration"
+        how = (f"relaxed for {session.relax_stop:g} s in steps of at most {lib.RELAX_STEP_S:g} s, "
+               f"{session.iterations} iterations" if point.relaxed else "Newton iteration")
         say(f"at the corner ({kind}), code {code} pattern {pattern}: VVDD {point.vvdd:.4f} V, "
             f"VVSS {point.vvss:.4f} V, {len(point.failed)} cells lost, gmin {point.gmin:g}, {how}")
         if point.failed:
@@ -118,6 +119,7 @@ def main():
                 found["lower"], session = lib.solve_intact(session, code - 1, say, near=point)
             except lib.RetentionError as failure:
                 say(f"code {code - 1}: {failure}")
+                found["lower_failure"] = failure
         return session
 
     # Only the pattern with the smaller cell voltage gives a judged figure, its hold SNM, so
@@ -236,6 +238,9 @@ def main():
         try:
             if lower is not None and lower.intact:
                 figures.append(("snm_gain_mv_per_step", (snm - butterfly(die, lower, "hold_lower", gmin)) * 1e3))
+            elif "lower_failure" in found:
+                print(f"# code {code - 1} gave no point at this corner ({found['lower_failure']}), so the SNM gain "
+                      f"per step is not given")
             else:
                 print(f"# code {code - 1} loses cells at this corner, so the SNM gain per step is not given")
         except SnmError as failure:

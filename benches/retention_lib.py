@@ -112,29 +112,34 @@ VNTOL = 1e-4
 ITERATIONS = 400
 
 # Below 0 C Newton iteration finds no operating point at the gmin floor from any start
-# tried, and gmin stepping clears the control flop. Points there relax instead, by
-# ngspice's transient op from the nodeset state, on a core without its rail decoupling.
-# With the decoupling, VVSS at ss, -40 C was still 36 mV short after 100 s. Without it,
-# 1,000 s in 100 steps lands within 0.2 mV of 10,000 s and takes half the iterations of
-# 100 s in 1,000 steps. With the default control 20 steps gave the same count and answer as
-# 100 on both an ordinary and a ringing ss die
+# tried, and gmin stepping clears the control flop. Points there relax instead, on a core
+# without its rail decoupling: ngspice's transient op takes the nodeset state through
+# RELAX_START_S in 50 steps, and a transient from there runs to RELAX_STOP_S in steps of
+# at most RELAX_STEP_S. The point is the transient's last step.
+# With steps of up to 20 s (ngspice's transient op over 1,000 s) most dice settled in
+# about 1,000 iterations, but on twenty of the 40 cold dice of one sign-off run Newton
+# iteration failed at the long steps and the step size swung between 5 ms and 2.6 s
+# (ss die 10: 5,553 steps kept, 1,826 rejected, 211,000 iterations). Steps of at most
+# 0.2 s take two iterations each and none is rejected; steps of 1 s swung again.
+# Over the 80 cold holds of that run the rails came within 0.2 mV of their end by
+# 180 s and matched the sign-off run's figures to 0.1 mV (design notes, Step-capped
+# relaxation)
 RELAX_BELOW_C = 0.0
-RELAX_STOP_S = 1000.0
-RELAX_STEPS = 20
+RELAX_START_S = 1.0
+RELAX_STEP_S = 0.2
+RELAX_STOP_S = 300.0
 
-# Only the end of a relaxation counts. Most dice settle in about 1,000 iterations with
-# ngspice's default truncation-error control, but on some the trapezoidal steps ring
-# and a relaxation takes over 12,000, and one decade lower in gmin did not end in 14
-# minutes. Those took 1,400 and 430 iterations with trtol at 1000 and 100 steps, which
-# on an ordinary die takes ten times as many. A die's sessions therefore loosen the
-# control once one of its relaxations has passed STIFF_ITERATIONS
-STIFF_ITERATIONS = 4000
-STIFF_STEPS = 100
-STIFF_TRTOL = 1000.0
-# One bench process runs one die, so a die found stiff stays so for its later sessions
-_stiff_die = {"found": False}
+# A relaxation has settled when no printed node moved by more than this over the
+# second half of its transient, a tenth of the gmin bound. One that has not runs once
+# more for RELAX_LONGER times as long: in the same 80 holds ss die 1's checkerboard
+# came within 0.1 mV of its end only after 163 s
+SETTLE_V = 1e-4
+RELAX_LONGER = 3
 ITERATIONS_LINE = re.compile(r"^\s*Total iterations\s*=\s*(\d+)", re.M)
 SETTLED = re.compile(r"transient op finished successfully", re.I)
+# Index of the last and first kept step of a relaxation's transient, as ngspice vectors
+LAST_STEP = "relax_last"
+FIRST_STEP = "0"
 
 
 def relaxes(die):
@@ -158,16 +163,38 @@ def relaxation_core(die):
     return path
 
 
-def relaxation_command(stop=RELAX_STOP_S, steps=RELAX_STEPS):
-    """ngspice command that makes the next op a transient from the nodeset state to stop seconds."""
+def relaxation_start(stop=RELAX_START_S, steps=50):
+    """ngspice command that makes the transient's own operating point a transient op from the nodeset state."""
     if stop <= 0 or steps < 1:
-        raise RetentionError(f"relaxation of {stop:g} s in {steps} steps")
+        raise RetentionError(f"relaxation start of {stop:g} s in {steps} steps")
     return f"optran 1 0 0 {stop / steps:g} {stop:g} 0"
 
 
-def stiff_commands(stop=RELAX_STOP_S):
-    """The relaxation of a session whose trapezoidal steps ring, as ngspice commands."""
-    return [relaxation_command(stop, STIFF_STEPS), f"option trtol={STIFF_TRTOL:g}"]
+def relaxation_commands(stop=RELAX_STOP_S, step=RELAX_STEP_S):
+    """ngspice commands of a relaxation: the transient, keeping its second half, and the last step's index."""
+    if stop <= 0 or step <= 0 or step > stop / 100:
+        raise RetentionError(f"relaxation of {stop:g} s in steps of {step:g} s")
+    return [f"tran {step:g} {stop:g} {stop / 2:g} {step:g}", f"let {LAST_STEP} = length(time) - 1"]
+
+
+def relaxed_values(text, vectors, name):
+    """The last step's value of each vector, after checking that each had settled.
+
+    The printed lines carry each vector at the last and first kept step of the
+    transient, which is its second half.
+    """
+    printed = parse_printed(text)
+    last, first = {}, {}
+    for vector in vectors:
+        end, start = f"{vector}[{LAST_STEP}]", f"{vector}[{FIRST_STEP}]"
+        if end not in printed or start not in printed:
+            raise RetentionError(f"{name}: no value for {vector} at the end of the relaxation")
+        last[vector], first[vector] = printed[end], printed[start]
+    moved = max(vectors, key=lambda vector: abs(last[vector] - first[vector]))
+    if abs(last[moved] - first[moved]) > SETTLE_V:
+        raise Unsettled(f"{name}: the relaxation did not settle, {moved} moved "
+                        f"{(last[moved] - first[moved]) * 1e3:.3f} mV over the second half of its transient")
+    return last
 
 
 def total_iterations(text):
@@ -201,6 +228,15 @@ FATAL = re.compile(
     re.I | re.M,
 )
 FALLBACK = re.compile(r"transient op", re.I)
+
+# Newton iteration with ngspice's gmin stepping and nothing after it. Its source stepping
+# and transient op took about 23 s of each failed point (sf die 1, code 0 at 125 C: 40.8 s
+# against 17.8 s), and no point they gave stood: the transient op counts as no convergence,
+# and in the sign-off run on commit cea4542 source stepping finished once in 100 dice, at a
+# code that the other pattern lost (sf die 18, code 0). A failed point is seeded again or
+# moves gmin up, as before
+NEWTON_ONLY = "optran 1 1 0 0 1 0"
+NO_POINT = re.compile(r"operating point could not be simulated|too many iterations without convergence", re.I)
 STEPPED = re.compile(r"gmin stepping|source stepping", re.I)
 
 # At -40 C and gmin 1e-20 a stack node inside the control flop, with both devices off,
@@ -253,6 +289,10 @@ class ControlLost(RetentionError):
 
 class CellsLost(RetentionError):
     """A transient whose operating point did not hold the pattern."""
+
+
+class Unsettled(RetentionError):
+    """A relaxation whose nodes still moved over the second half of its transient."""
 
 
 @dataclass
@@ -705,7 +745,7 @@ class Session:
     def __init__(self, die, pattern, gmin, log=print, retention=True, guess=None, tag="", first_code=7,
                  kind="array", tap_guess=None, cell_hold=None):
         self.die, self.pattern, self.gmin, self.say = die, pattern, gmin, log
-        self.relax, self.relax_stop, self.stiff = relaxes(die), None, False
+        self.relax, self.relax_stop, self.iterations = relaxes(die), None, None
         self.retention, self.first_code, self.kind = retention, first_code, kind
         self.held = holds_pattern(die, kind) if cell_hold is None else cell_hold
         self.latches = flop_latch_vectors() if holds_pattern(die, kind) and retention else []
@@ -727,10 +767,10 @@ class Session:
         self.run(["save " + " ".join(RAILS + TAPS + self.logic + self.latches + self.ammeters + list(PROBES.values())
                                      + storage_nodes())])
         if self.relax:
-            self.set_relaxation(RELAX_STOP_S)
-            if _stiff_die["found"]:
-                self.stiff = True
-                self.run(stiff_commands(self.relax_stop))
+            self.run([relaxation_start()])
+            self.relax_stop = RELAX_STOP_S
+        else:
+            self.run([NEWTON_ONLY])
 
     def run(self, commands, check=True):
         """Send commands and return what ngspice printed for them."""
@@ -787,30 +827,36 @@ class Session:
         self.run([f"option gmin={gmin:g}"])
         self.gmin = gmin
 
-    def set_relaxation(self, stop):
-        self.run([relaxation_command(stop)])
-        self.relax_stop = stop
-
     def operating_point(self):
         """Solve the operating point and check the control, the ladder and the periphery."""
         vectors = RAILS + TAPS + self.logic + self.latches + storage_nodes()
-        before = total_iterations(self.run(["rusage totiter"])) if self.relax else 0
-        text = self.run(["op"] + _print_lines(vectors), check=False)
         name = f"{self.name}, code {self.code}"
-        values = judge_point(self.die, text, vectors, self.retention, name, self.gmin, self.log.name, self.relax)
+        if not self.relax:
+            text = self.run(["op"] + _print_lines(vectors), check=False)
+            values = judge_point(self.die, text, vectors, self.retention, name, self.gmin, self.log.name)
+        else:
+            values = self.relax_point(vectors, name)
         if self.latches:
             check_flop_latches(self.die, values, name)
-
-        # loosen the relaxation of this session once a relaxation has rung
-        if self.relax and not self.stiff:
-            iterations = total_iterations(self.run(["rusage totiter"])) - before
-            if iterations > STIFF_ITERATIONS:
-                self.stiff = _stiff_die["found"] = True
-                self.run(stiff_commands(self.relax_stop))
-                self.say(f"{name}: relaxation took {iterations} iterations, so the die goes on with "
-                         f"trtol {STIFF_TRTOL:g} in {STIFF_STEPS} steps")
         check_periphery(self.die, values, name, self.held_low, self.latched)
         return values
+
+    def relax_point(self, vectors, name):
+        """The end of a relaxation, run once more RELAX_LONGER times as long where it has not settled."""
+        self.relax_stop = RELAX_STOP_S
+        while True:
+            # the transient keeps every saved vector over its second half, so its plot goes once read
+            before = total_iterations(self.run(["rusage totiter"]))
+            shown = [f"{vector}[{step}]" for vector in vectors for step in (LAST_STEP, FIRST_STEP)]
+            text = self.run(relaxation_commands(self.relax_stop) + _print_lines(shown), check=False)
+            self.iterations = total_iterations(self.run(["rusage totiter", "destroy all"])) - before
+            try:
+                return judge_point(self.die, text, vectors, self.retention, name, self.gmin, self.log.name, True)
+            except Unsettled as error:
+                if self.relax_stop > RELAX_STOP_S:
+                    raise
+                self.say(f"{error}, so it runs again for {RELAX_LONGER * RELAX_STOP_S:g} s")
+                self.relax_stop = RELAX_LONGER * RELAX_STOP_S
 
     def currents(self, code):
         """Supply currents from a short transient that starts at the operating point."""
@@ -820,9 +866,11 @@ class Session:
 def judge_point(die, text, vectors, retention, name, gmin, log="the log", relaxed=False):
     """Values of an operating point's log, or the error that voids it.
 
-    A relaxed point must finish its transient op. Its start may warn of a
-    singular matrix at the cold stack node, which the transient's own
-    capacitance then removes, so that warning does not void it.
+    A relaxed point must finish the transient op that starts its transient,
+    and every printed node must have settled over the transient's second
+    half. Its start may warn of a singular matrix at the cold stack node,
+    which the transient's own capacitance then removes, so that warning does
+    not void it.
 
     ngspice's fallback to a transient op is no convergence, which a larger
     gmin may mend. A singular matrix fails at once: at -40 C the stack node
@@ -831,7 +879,7 @@ def judge_point(die, text, vectors, retention, name, gmin, log="the log", relaxe
     """
     if relaxed:
         if not SETTLED.search(text):
-            raise NoConvergence(f"{name}: the relaxation did not finish at gmin {gmin:g}")
+            raise NoConvergence(f"{name}: the relaxation's start did not finish at gmin {gmin:g}")
     elif SINGULAR.search(text):
         node = re.search(r"singular matrix:\s*check node (\S+)", text, re.I)
         where = f" at node {node.group(1)}" if node else ""
@@ -839,12 +887,17 @@ def judge_point(die, text, vectors, retention, name, gmin, log="the log", relaxe
     elif FALLBACK.search(text):
         raise NoConvergence(f"{name}: Newton iteration failed at gmin {gmin:g} and ngspice fell back to a "
                             "transient op")
+    elif NO_POINT.search(text):
+        raise NoConvergence(f"{name}: Newton iteration and gmin stepping failed at gmin {gmin:g}")
     if FATAL.search(text):
         raise RetentionError(f"{name}: ngspice reported an error, see {log}")
-    values = parse_printed(text)
-    absent = [vector for vector in vectors if vector not in values]
-    if absent:
-        raise RetentionError(f"{name}: no value for {', '.join(absent[:4])}")
+    if relaxed:
+        values = relaxed_values(text, vectors, name)
+    else:
+        values = parse_printed(text)
+        absent = [vector for vector in vectors if vector not in values]
+        if absent:
+            raise RetentionError(f"{name}: no value for {', '.join(absent[:4])}")
     try:
         check_control(die, values, retention, name)
     except RetentionError as error:

@@ -110,15 +110,15 @@ Cold operating point singular with extracted kit cells
    * a transient with ``uic`` from every node of the 125 C solution, since the kit devices' internal body nodes take no initial condition, start at 0 V and forward-bias the pfet junctions, which flipped the cells;
    * in earlier runs on the array and macro decks, pivtol = 1e-24, Sparse with pivtol = 1e-30, and a larger gmin (1e-15 moved VVDD by 0.5 V).
 
-   What worked is ngspice's transient op from the nodeset state, run long enough to settle (``optran 1 0 0 0.1 100 0``, 100 s in steps of 0.1 s). The capacitance of each node keeps the matrix well conditioned on the way, and the end state is a DC solution once nothing moves. On the sf nominal die at code 1 and 1e-20 it gave VVDD 0.5399 V and VVSS 0.2036 V with the pattern and the flop held, against 0.5399 V and 0.2034 V from Newton iteration at 1e-19, and 10, 100 and 1000 s agreed within 0.07 mV. It costs about 2,400 iterations (24 s) whatever the step, since longer steps need more iterations each. The retention bench now relaxes every point of a die below 0 C this way at gmin 1e-20, checks it one decade lower in the same way, and prints relaxed_holds.
+   What worked is ngspice's transient op from the nodeset state, run long enough to settle (``optran 1 0 0 0.1 100 0``, 100 s in steps of 0.1 s). The capacitance of each node keeps the matrix well conditioned on the way, and the end state is a DC solution once nothing moves. On the sf nominal die at code 1 and 1e-20 it gave VVDD 0.5399 V and VVSS 0.2036 V with the pattern and the flop held, against 0.5399 V and 0.2034 V from Newton iteration at 1e-19, and 10, 100 and 1000 s agreed within 0.07 mV. It costs about 2,400 iterations (24 s) whatever the step, since longer steps need more iterations each. The retention bench relaxes every point of a die below 0 C at gmin 1e-20, checks it one decade lower in the same way, and prints relaxed_holds; the relaxation itself has since changed (Step-capped relaxation).
 
 Relaxation short of settling at ss
    At ss, -40 C the array draws about a femtoampere, and the gclamp's subthreshold conductance against the 9.8 pF of decoupling on VVSS gives a time constant of several hundred seconds. The 100 s relaxation therefore stopped early: on the ss nominal die at code 1 it gave VVDD 0.5726 V and VVSS 0.0266 V, against 0.5787 V and 0.0626 V after 10,000 s. The one-decade gmin check could not see it, because both decades stopped alike. The decoupling devices carry no DC current (the kit's models have no gate current, and their junctions leak attoamperes at -40 C), so relaxed decks now leave them out of the array deck's core. The same die then gave 0.5788 V and 0.0629 V after 100 s, and its hold SNM fell from 210.8 to 200.2 mV (``signoff sim signoff/scarlet_hold.toml retention --corner ss --samples 0``, schematic). The wake deck needs the decoupling in its transient, so the macro relaxes for 10,000 s there.
 
-   The relaxation was then set from three runs of the same command with only its stop and step count changed. On the decks without decoupling, 1,000 s in 100 steps gave VVDD 0.57901 V, VVSS 0.06414 V and 199.79 mV of hold SNM, and 10,000 s in 100 steps gave 0.57897 V, 0.06397 V and 199.84 mV. The 1,000 s relaxation needs about 1,060 iterations against 2,080 for 100 s in 1,000 steps, so the bench now relaxes for 1,000 s in 100 steps. A 100,000 s run was stopped after 20 minutes unfinished.
+   The relaxation was then set from three runs of the same command with only its stop and step count changed. On the decks without decoupling, 1,000 s in 100 steps gave VVDD 0.57901 V, VVSS 0.06414 V and 199.79 mV of hold SNM, and 10,000 s in 100 steps gave 0.57897 V, 0.06397 V and 199.84 mV. The 1,000 s relaxation needs about 1,060 iterations against 2,080 for 100 s in 1,000 steps, so the bench then relaxed for 1,000 s in 100 steps. A 100,000 s run was stopped after 20 minutes unfinished.
 
 Relaxations that ran past the time-out
-   With 1,000 s in 100 steps, two of the first five ss dice at -40 C passed the retention bench's 20-minute limit (``signoff sim signoff/scarlet_hold.toml retention --corner ss --samples 20``). The hold of one die at gmin 1e-20 took 12,322 iterations (192 s alone on one core), and its check one decade lower ran for more than 14 minutes without an end, while the nominal die settles in about 1,000 iterations at either gmin. Runs of ngspice alone on the two dice's hold decks showed no single setting that suits both. With trtol at 1000 (default 7) the slow die settled in 1,407 iterations at 1e-20 and 429 at 1e-21, but the nominal die took 10,566 and 23,387 and ended 0.4 mV away. Backward Euler, gear and xmu = 0.3 each slowed the nominal die tenfold, and 20 steps of 50 s gave the same count as 100 steps of 10 s. A relaxation now runs with the default control in 20 steps, and a die whose relaxation passes 4,000 iterations goes on with trtol 1000 in 100 steps. Started from its settled rails instead of the hot search's, the nominal die also ended 0.6 mV away in VVSS, which bounds how far 1,000 s settles.
+   With 1,000 s in 100 steps, two of the first five ss dice at -40 C passed the retention bench's 20-minute limit (``signoff sim signoff/scarlet_hold.toml retention --corner ss --samples 20``). The hold of one die at gmin 1e-20 took 12,322 iterations (192 s alone on one core), and its check one decade lower ran for more than 14 minutes without an end, while the nominal die settles in about 1,000 iterations at either gmin. Runs of ngspice alone on the two dice's hold decks showed no single setting that suits both. With trtol at 1000 (default 7) the slow die settled in 1,407 iterations at 1e-20 and 429 at 1e-21, but the nominal die took 10,566 and 23,387 and ended 0.4 mV away. Backward Euler, gear and xmu = 0.3 each slowed the nominal die tenfold, and 20 steps of 50 s gave the same count as 100 steps of 10 s. A relaxation then ran with the default control in 20 steps, and a die whose relaxation passed 4,000 iterations went on with trtol 1000 in 100 steps, until the steps were capped (Step-capped relaxation). Started from its settled rails instead of the hot search's, the nominal die also ended 0.6 mV away in VVSS, which bounds how far 1,000 s settles.
 
    The wake bench relaxed the whole macro with its rail decoupling, and at ss 10,000 s in 1,000 steps and 100,000 s in 100 steps both passed the bench's 30-minute limit. Relaxed without the decoupling, the macro took 8.5 minutes at sf, where its rails agreed with the array deck's within 0.3 mV, and more than 30 minutes at ss. Starting that transient by uic also left the devices' internal body nodes at 0 V. Held at the array deck's relaxed core, retention control, rails and taps by initial conditions, the rest of the macro found no Newton point at 1e-20 or 1e-19 at ss and sf. Relaxing the rest of the macro around those held nodes still ran for more than 20 minutes at ss and at sf. Not fixed: below 0 C the wake bench now stops at once instead of running into its 45-minute time-out, and the wake rows stay open at ss and sf (signoff/pending).
 
@@ -232,9 +232,25 @@ Relaxed points read no currents
    In the sign-off run on commit 55c7584 sf dice 2, 10 and 12 failed at the relaxed hold of pattern 0 with a core current of -1.5 nA, -7.6 uA and -2.9 nA, where the nominal ss die reads about a femtoampere. A relaxed point is the last step of ngspice's transient op, and its branch currents include the capacitor currents of that step, so they are not DC currents. No row judges a current below 0 C, so a relaxed point now gives no currents and the bench prints that it gives none. Above 0 C the currents still come from a 100 ns transient that starts at a Newton point. Run alone on the sign-off run's files of sf dice 2 and 12 (benches/retention.py with the signoff variables set by hand), the bench then gave 170.0 and 153.1 mV of hold SNM.
 
 CI time after the hold elements
-   The sign-off run on commit 55c7584 (``.ci/run`` on a clean clone, 8 cores) took 66 min 57 s and 431 CPU-minutes, against 7,190 s before. The macro's configuration took 3,951 s and the drawn core's 57 s. The array and the seven rowcol runs took the first 16.6 minutes (array 896 s, rowcol sf 995 s). The 100 retention dice ran from 9.5 to 63.8 minutes and took 19,735 CPU-seconds: tt 507 (25 s a die), ff 722, fs 1,750, ss 9,078 and sf 7,677. The 40 cold dice therefore take 85 % of the retention work. Twelve of the 20 ss dice and eight of the 20 sf dice rang in their first relaxation (6,823 to 209,191 iterations against about 1,000), and ss die 10 (from 14.5 to 39.1 minutes) and sf die 16 (from 39.7 to 63.8 minutes) ran into the 25-minute limit, the second setting the end of the run. The wake, column, read SNM and standby benches waited behind the dice and ran from 50.8 to 54.8 minutes. The next sign-off run, on commit cea4542 with the relaxed points giving no currents, took 63 min 14 s and 414 CPU-minutes. There sf dice 2, 10 and 12 gave 170.0, 156.0 and 153.1 mV of hold SNM, sf die 16 finished in 1,363 s, and only ss die 10 passed the limit. CI therefore stays above the 40 minutes of the plan, and the ringing relaxations are what remains to cut (signoff/pending, ci_time).
+   The sign-off run on commit 55c7584 (``.ci/run`` on a clean clone, 8 cores) took 66 min 57 s and 431 CPU-minutes, against 7,190 s before. The macro's configuration took 3,951 s and the drawn core's 57 s. The array and the seven rowcol runs took the first 16.6 minutes (array 896 s, rowcol sf 995 s). The 100 retention dice ran from 9.5 to 63.8 minutes and took 19,735 CPU-seconds: tt 507 (25 s a die), ff 722, fs 1,750, ss 9,078 and sf 7,677. The 40 cold dice therefore take 85 % of the retention work. Twelve of the 20 ss dice and eight of the 20 sf dice rang in their first relaxation (6,823 to 209,191 iterations against about 1,000), and ss die 10 (from 14.5 to 39.1 minutes) and sf die 16 (from 39.7 to 63.8 minutes) ran into the 25-minute limit, the second setting the end of the run. The wake, column, read SNM and standby benches waited behind the dice and ran from 50.8 to 54.8 minutes. The next sign-off run, on commit cea4542 with the relaxed points giving no currents, took 63 min 14 s and 414 CPU-minutes. There sf dice 2, 10 and 12 gave 170.0, 156.0 and 153.1 mV of hold SNM, sf die 16 finished in 1,363 s, and only ss die 10 passed the limit. CI therefore stayed above the 40 minutes of the plan, and the ringing relaxations were what remained to cut (next notes).
 
-   Three runs on the inverse's hold decks of that sign-off run (``ngspice -b``, one core each, three side by side) measure the settings once more. ss die 10's first relaxation, which had taken 209,191 iterations and passed the limit, took 62,265 iterations and 386 s with trtol 1000 in 100 steps and reached the same rails (0.5755 and 0.0706 V); with gear it had not ended after 13 minutes and was stopped. Gear on the ordinary ss die 1 took 8,904 iterations against about 1,000, with its rails within 0.1 mV of the trapezoidal run's. The stiff settings from the first relaxation on would therefore save the worst dice but cost the ordinary ones about tenfold, as the earlier runs found, and no setting has yet been found that suits both.
+   Three runs on the inverse's hold decks of that sign-off run (``ngspice -b``, one core each, three side by side) measure the settings once more. ss die 10's first relaxation, which had taken 209,191 iterations and passed the limit, took 62,265 iterations and 386 s with trtol 1000 in 100 steps and reached the same rails (0.5755 and 0.0706 V); with gear it had not ended after 13 minutes and was stopped. Gear on the ordinary ss die 1 took 8,904 iterations against about 1,000, with its rails within 0.1 mV of the trapezoidal run's. The stiff settings from the first relaxation on would therefore save the worst dice but cost the ordinary ones about tenfold, as the earlier runs found. No setting of the integration control suited both; a cap on the step did (Step-capped relaxation).
+
+Step-capped relaxation
+   The ringing cold relaxations were Newton iteration failing at long steps, not slow settling. A transient from ss die 10's inverse hold deck of the sign-off run on commit cea4542, started from a 10 s transient op (``ngspice -b``, alone), kept 5,553 steps and rejected 1,826 in 211,179 iterations with its step free up to 100 s, the step swinging between 5 ms and 2.6 s to the end. With its step capped at 0.1 s it took 10,008 steps and 20,017 iterations, with none rejected, and reached the same rails (VVDD 0.5755 V, VVSS 0.0706 V). Caps of 1 s and 5 s were still running after 8 minutes and were stopped. ngspice's transient op takes its step size as its largest step, and the bench's 1,000 s in 20 steps had let the steps grow to 20 s.
+
+   Below 0 C a point now relaxes in two parts. ngspice's transient op takes the nodeset state through 1 s in 50 steps, and a transient from there runs for 300 s in steps of at most 0.2 s (benches/retention_lib.py). The point is the transient's last step, and it stands only if no printed node moved more than 0.1 mV over the second half. A relaxation that has not settled runs once more for 900 s, and fails if it still has not.
+
+   The cap and the length were set on the 80 cold holds of that sign-off run (``ngspice -b`` on each die's hold deck, the same start, 400 s in steps of 0.2 s, seven side by side). Every hold took 4,166 to 5,830 iterations, and none rang. The rails matched the sign-off run's printed figures to 0.1 mV, and came within 0.1 mV of their 400 s values by 163 s at most. Then the bench's own runs (``signoff sim signoff/scarlet_hold.toml retention --corner ss -j 7`` and ``--corner sf -j 6``, schematic) gave a figure on all 42 runs, ss die 10 included:
+
+   - ss die 10 gave 180.5 mV of hold SNM, in 172 s alone on one core (it had passed the 25-minute limit);
+   - the ss dice took 105 to 302 s each with seven side by side, and 3,612 CPU-seconds in all;
+   - the sf dice took 210 to 305 s each with six side by side, and 5,743 CPU-seconds in all (before the next note's cut);
+   - ss die 1's checkerboard moved 0.114 mV over the second half at 300 s, so it ran again for 900 s and gave the same rails as the 400 s run;
+   - at the ss and sf nominal dice, the SNM gain's point one code lower did not settle, as a cell at that code drifts toward its other state; no row judges it, and the run says that it gives no figure.
+
+Failed Newton points ran ngspice's whole fallback
+   When Newton iteration failed at a point above 0 C, ngspice went on to gmin stepping, source stepping and its transient op before the bench saw the failure. On sf die 1, code 0 at 125 C, that took 40.8 s against 17.8 s with gmin stepping alone (``ngspice -b`` on the die's held search deck). Nothing after gmin stepping ever gave a point that stood: the transient op counts as no convergence, and in the sign-off run on commit cea4542 source stepping finished once in 100 dice, at a code that the other pattern lost (sf die 18, code 0). That run had 35 such failures at sf and 9 at fs. The bench's Newton decks now stop after gmin stepping (``optran 1 1 0 0 1 0``), and a failed point is seeded again or moves gmin up, as before. tests/test_retention_paths.py reads the failure that ngspice then prints as no convergence.
 
 Each analysis ran twice
    The array and rowcol decks had a .tran card and a .control block that called run. ngspice in batch mode ran the transient once for the card and again for the block, which doubled the CPU time, and the second pass broke the power measure. The transient is now started from the control block alone, which ends with quit.

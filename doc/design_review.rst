@@ -125,7 +125,7 @@ The landed first cut was then read as a design review: its netlists, benches and
    * - 20
      - 13 of 100 retention runs crashed. At fs gmin stepping cleared the control flop at code 1, and at sf the ungated reference found no gmin that held the pattern, so hold SNM was not measured there.
      - high
-     - A lost control state is solved again once from the code's own mux outputs instead of raising gmin. Below 0 C every point relaxes by ngspice's transient op from the nodeset state, 1,000 s in 100 steps with trtol 1000, on a core without its decoupling. The ungated reference runs at ff alone, where the ratio row needs it.
+     - A lost control state is solved again once from the code's own mux outputs instead of raising gmin. Below 0 C every point relaxes on a core without its decoupling: ngspice's transient op from the nodeset state over 1 s, then a transient of 300 s in steps of at most 0.2 s whose nodes must settle within 0.1 mV over its second half. The ungated reference runs at ff alone, where the ratio row needs it.
      - tests/test_retention_paths.py (fallback, singular matrix, lost control, missing vector, wrong sign, no currents at a relaxed point); tests/test_hold_elements.py. In the whole sign-off run on commit 6b1adea six fs dice again lost the flop at code 1 in the search, also after re-seeding; with the flop held by hold elements all 20 fs dice gave their figure in the sign-off run on commit 55c7584. In that run three sf dice read a core current of the wrong sign at a relaxed point, which now gives no currents, and in the sign-off run on commit cea4542 those three gave their figure and only ss die 10 passed the time-out. Still open (case 33, signoff/pending)
    * - 21
      - Nothing bounded how far gmin moved the judged figures, and the butterfly ran at whatever gmin the run needed.
@@ -190,7 +190,7 @@ The landed first cut was then read as a design review: its netlists, benches and
    * - 33
      - Cold relaxations ran past the benches' time-outs: some ss dice took more than 20 minutes, and the whole macro with its decoupling more than 30.
      - high
-     - A die whose relaxation passes 4,000 iterations goes on with trtol 1000, only the weaker hold is relaxed again one decade lower in gmin, and a relaxed point reads no currents. Not fully fixed: in the sign-off run on commit cea4542 ss die 10 passed the 25-minute limit (sf die 16 had too, on 55c7584), so retention_hold_snm is open, and the wake bench stops at once below 0 C (both in signoff/pending).
+     - Only the weaker hold is relaxed again one decade lower in gmin, and a relaxed point reads no currents. The ringing was Newton iteration failing at steps of up to 20 s, so a relaxation now runs in steps of at most 0.2 s and must settle (design notes, Step-capped relaxation); with it all 20 ss and 20 sf dice gave their figure, ss die 10 in 172 s alone. The wake bench still stops at once below 0 C (signoff/pending).
      - the sign-off run's retention dice at ss and sf; wake at ss and sf
 
 Review of the wider first step

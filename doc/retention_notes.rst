@@ -314,7 +314,7 @@ Above 0 C the array deck holds its pattern with hold elements instead of nodeset
 
 1. One ngspice process in pipe mode holds the array deck at 1.62 V and 125 C, and switches from the checkerboard to its inverse by the level of one source (hold_sign). The bench checks on the ladder taps that both patterns drew the same die.
 2. For each code from 7 down the process solves the operating point, and the search stops after the first code with a lost cell. A cell is intact only if each storage node lies within 10% of the cell voltage from its own rail (tools/intact.py). Every solution must also keep SLP and SLPB in the retention state, the ladder taps inside the supply and in order, the word lines low and every latch output at a rail.
-3. A fall back to a transient op moves gmin up one decade, to 1e-18 at most. A singular matrix fails at once. Below 0 C (ss and sf) Newton iteration finds no point at the gmin floor, so every point of such a die at its corner relaxes instead: ngspice's transient op runs from the nodeset state for 1,000 s in steps of 50 s (``optran 1 0 0 50 1000 0``), and a die whose relaxation passes 4,000 iterations goes on with trtol 1000 in steps of 10 s, and its end state stands only if the transient finishes and the checks of step 2 pass. The relaxed deck leaves out the rail decoupling, which carries no DC current but would take thousands of seconds to charge through femtoamperes. A solution with lost control is solved again once by a new process that starts at the code's own mux outputs and at a nearby code's rails moved by the tap difference, and a relaxed or macro solution with lost cells likewise from the failed solution's rails. The held deck starts without a guess at the taps and mux outputs, since a guess at code 7's taps made Newton iteration fail at code 2 on some dice, so where a code finds no Newton point or a false ladder solution it is solved again in the same way before gmin is raised. That second answer stands.
+3. A fall back to a transient op moves gmin up one decade, to 1e-18 at most. A singular matrix fails at once. Below 0 C (ss and sf) Newton iteration finds no point at the gmin floor, so every point of such a die at its corner relaxes instead: ngspice's transient op takes the nodeset state through 1 s in 50 steps (``optran 1 0 0 0.02 1 0``), a transient from there runs for 300 s in steps of at most 0.2 s (``tran 0.2 300 150 0.2``), and its last step stands only if the transient finishes, no printed node moved more than 0.1 mV over its second half, and the checks of step 2 pass. A relaxation that has not settled runs once more for 900 s, and fails if it still has not. Longer steps made Newton iteration fail over and over on half of the cold dice (design notes, Step-capped relaxation). The relaxed deck leaves out the rail decoupling, which carries no DC current but would take thousands of seconds to charge through femtoamperes. A solution with lost control is solved again once by a new process that starts at the code's own mux outputs and at a nearby code's rails moved by the tap difference, and a relaxed or macro solution with lost cells likewise from the failed solution's rails. The held deck starts without a guess at the taps and mux outputs, since a guess at code 7's taps made Newton iteration fail at code 2 on some dice, so where a code finds no Newton point or a false ladder solution it is solved again in the same way before gmin is raised. That second answer stands.
 4. rtl/trim_search.sv runs in Icarus on the outcomes (tools/run_search.py) and returns the kept code.
 5. The kept code is held at the corner's own supply and temperature on the array deck, the inverse first and then the checkerboard, in one process that starts at the searched rails, or below 0 C in one process for each pattern. A 100 ns transient from the checkerboard's operating point gives the currents. A relaxed point gives none, since its branch currents are those of the last step of its transient op, capacitor currents included, and no row judges a current below 0 C.
 6. The hold with the smaller cell voltage, whose rails the judged hold SNM uses, is solved again one decade lower in gmin (1e-21 from the floor) where it needed a gmin above the floor or relaxed, in its own process or, below 0 C, in a fresh deck that starts at the point's own rails, and the butterfly of step 8 is run again one decade lower too. A move of the rails or of the hold SNM above 1 mV, or no answer, fails the run. A hold that Newton iteration solved at the floor, at 27 C or above, rests on picoamperes or more, which 1e-20 S cannot move, so it skips this step and the run says so.

@@ -50,6 +50,19 @@ def test_fallback_to_transient_op_is_no_convergence():
         lib.judge_point(FakeDie, text, VECTORS, True, "fallback", 1e-20)
 
 
+def test_failed_newton_without_fallback_is_no_convergence():
+    print("Newton iteration and gmin stepping failing, with no fallback after them, is no convergence, "
+          "not an error of the run")
+    assert lib.NEWTON_ONLY == "optran 1 1 0 0 1 0"
+    text = ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+            "Note: Starting true gmin stepping\nWarning: True gmin stepping failed\n"
+            "Error: The operating point could not be simulated successfully.\n"
+            "xcore.qb_15_6                   doAnalyses: Too many iterations without convergence\n"
+            "Warning from checkvalid: vector vvdd is not available or has zero length.\n")
+    with pytest.raises(lib.NoConvergence, match="gmin stepping failed"):
+        lib.judge_point(FakeDie, text, VECTORS, True, "no point", 1e-20)
+
+
 def test_singular_matrix_fails_and_names_the_node():
     print("a singular matrix fails at once with its node, and is not a case for more gmin")
     text = log_text(point_values(), "Warning: singular matrix:  check node xretctl.xflop.a_1217_47\n")
@@ -59,21 +72,29 @@ def test_singular_matrix_fails_and_names_the_node():
 
 
 def test_relaxed_point_must_finish_its_transient():
-    print("a relaxed point stands only when its transient op finished; a singular start does not void it")
+    print("a relaxed point stands only when the transient op at its start finished and every node settled; "
+          "a singular start does not void it")
     settled = "Warning: singular matrix:  check node xretctl.xflop.a_1217_47\nNote: Transient op started\n" \
               "Note: Transient op finished successfully\n"
-    values = lib.judge_point(FakeDie, log_text(point_values(), settled), VECTORS, True, "relaxed", 1e-20, relaxed=True)
+    values = lib.judge_point(FakeDie, settled + relaxed_log(point_values()), VECTORS, True, "relaxed", 1e-20,
+                             relaxed=True)
     assert values["v(vvss)"] == pytest.approx(RAIL_LOW)
     with pytest.raises(lib.NoConvergence, match="did not finish"):
-        lib.judge_point(FakeDie, log_text(point_values(), "Note: Transient op started\n"), VECTORS, True, "unfinished",
-                        1e-20, relaxed=True)
+        lib.judge_point(FakeDie, "Note: Transient op started\n" + relaxed_log(point_values()), VECTORS, True,
+                        "unfinished", 1e-20, relaxed=True)
+    with pytest.raises(lib.RetentionError, match="did not settle"):
+        lib.judge_point(FakeDie, settled + relaxed_log(point_values(), ("v(vvss)", 1e-3)), VECTORS, True,
+                        "unsettled", 1e-20, relaxed=True)
+    with pytest.raises(lib.RetentionError, match="ngspice reported an error"):
+        lib.judge_point(FakeDie, settled + "doAnalyses: TRAN:  Timestep too small; time = 12.3\n"
+                        + relaxed_log(point_values()), VECTORS, True, "stopped", 1e-20, relaxed=True)
     with pytest.raises(lib.ControlLost):
-        lib.judge_point(FakeDie, log_text(point_values(slp=0.0, slpb=VDD), settled), VECTORS, True, "cleared", 1e-20,
-                        relaxed=True)
+        lib.judge_point(FakeDie, settled + relaxed_log(point_values(slp=0.0, slpb=VDD)), VECTORS, True, "cleared",
+                        1e-20, relaxed=True)
 
 
 def test_relaxation_below_zero_celsius_only():
-    print("dice below 0 C relax for 1000 s in steps of 50 s, the others solve by Newton")
+    print("dice below 0 C relax: a transient op of 1 s in 50 steps, then 300 s in steps of at most 0.2 s")
 
     class Cold:
         temp = -40.0
@@ -82,12 +103,77 @@ def test_relaxation_below_zero_celsius_only():
         temp = 27.0
 
     assert lib.relaxes(Cold) and not lib.relaxes(Warm)
-    assert lib.relaxation_command() == "optran 1 0 0 50 1000 0"
-    assert lib.relaxation_command(1e4, 1000) == "optran 1 0 0 10 10000 0"
-    assert lib.stiff_commands() == ["optran 1 0 0 10 1000 0", "option trtol=1000"]
-    for stop, steps in ((0.0, 100), (1000.0, 0)):
+    assert lib.relaxation_start() == "optran 1 0 0 0.02 1 0"
+    assert lib.relaxation_commands() == ["tran 0.2 300 150 0.2", "let relax_last = length(time) - 1"]
+    assert lib.relaxation_commands(1000, 1)[0] == "tran 1 1000 500 1"
+    for stop, step in ((0.0, 0.2), (300.0, 0.0), (300.0, 10.0)):
         with pytest.raises(lib.RetentionError):
-            lib.relaxation_command(stop, steps)
+            lib.relaxation_commands(stop, step)
+    for stop, steps in ((0.0, 50), (1.0, 0)):
+        with pytest.raises(lib.RetentionError):
+            lib.relaxation_start(stop, steps)
+
+
+def relaxed_log(values, moved=None):
+    """Printed lines of a relaxation: each vector at the last and the first kept step."""
+    lines = []
+    for vector, value in values.items():
+        start = value - (moved[1] if moved and moved[0] == vector else 0.0)
+        lines += [f"{vector}[relax_last] = {value:.10e}", f"{vector}[0] = {start:.10e}"]
+    return "\n".join(lines) + "\n"
+
+
+def test_relaxed_values_take_the_last_step_of_a_settled_transient():
+    print("a relaxation gives each node's last step; a node that moved more than 0.1 mV over the second half, "
+          "or a missing node, fails")
+    values = {"v(vvdd)": 0.5755, "v(vvss)": 0.0706, "v(xcore.q_0_0)": 0.5754}
+    assert lib.relaxed_values(relaxed_log(values), list(values), "die") == values
+    assert lib.relaxed_values(relaxed_log(values, ("v(vvss)", 0.9e-4)), list(values), "die") == values
+    with pytest.raises(lib.RetentionError, match="did not settle, v\\(vvss\\) moved 0.150 mV"):
+        lib.relaxed_values(relaxed_log(values, ("v(vvss)", 1.5e-4)), list(values), "die")
+    with pytest.raises(lib.RetentionError, match="did not settle, v\\(xcore.q_0_0\\) moved -2.000 mV"):
+        lib.relaxed_values(relaxed_log(values, ("v(xcore.q_0_0)", -2e-3)), list(values), "die")
+    with pytest.raises(lib.RetentionError, match="no value for v\\(vvdd\\)"):
+        lib.relaxed_values(relaxed_log(values).replace("v(vvdd)[0]", "v(vdd)[0]"), list(values), "die")
+
+
+class RelaxingSession:
+    """Stands in for a relaxed Session's ngspice process: each relaxation prints the next of its logs."""
+
+    def __init__(self, logs):
+        self.logs, self.commands, self.said = list(logs), [], []
+        self.die, self.retention, self.gmin = FakeDie, True, 1e-20
+        self.relax_stop = self.iterations = None
+        self.log = type("Log", (), {"name": "fake.log"})()
+
+    def run(self, commands, check=True):
+        self.commands.append(commands)
+        if commands[0] == "rusage totiter":
+            return f"Total iterations = {1000 * len(self.commands)}\n"
+        return self.logs.pop(0)
+
+    def say(self, text):
+        self.said.append(text)
+
+
+SETTLED_START = "Note: Transient op started\nNote: Transient op finished successfully\n"
+
+
+def test_unsettled_relaxation_runs_once_more_three_times_as_long():
+    print("a relaxation that has not settled runs once more for 900 s; a second miss fails")
+    values = point_values()
+    session = RelaxingSession([SETTLED_START + relaxed_log(values, ("v(vvss)", 2e-4)),
+                               SETTLED_START + relaxed_log(values)])
+    result = lib.Session.relax_point(session, VECTORS, "die")
+    assert result["v(vvss)"] == pytest.approx(RAIL_LOW)
+    assert session.relax_stop == 900.0
+    relaxations = [commands for commands in session.commands if commands[0].startswith("tran")]
+    assert [commands[0] for commands in relaxations] == ["tran 0.2 300 150 0.2", "tran 0.2 900 450 0.2"]
+    assert "runs again for 900 s" in session.said[0]
+
+    session = RelaxingSession([SETTLED_START + relaxed_log(values, ("v(vvss)", 2e-4))] * 2)
+    with pytest.raises(lib.Unsettled):
+        lib.Session.relax_point(session, VECTORS, "die")
 
 
 def test_relaxation_core_drops_the_decoupling_only(tmp_path, monkeypatch):
@@ -323,7 +409,7 @@ def test_decade_check_skipped_only_for_newton_points_at_the_floor():
 
 
 def test_iteration_count_is_read_or_fails():
-    print("the relaxation's iteration count comes from rusage totiter, and its absence fails")
+    print("a relaxation's iteration count comes from rusage totiter, and its absence fails")
     assert lib.total_iterations("Total iterations = 1060\nTransient iterations = 0\n") == 1060
     with pytest.raises(lib.RetentionError):
         lib.total_iterations("Transient iterations = 0\n")
