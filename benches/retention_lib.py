@@ -163,6 +163,25 @@ def relaxation_core(die):
     return path
 
 
+INCLUDE = re.compile(r'^\.include\s+"?([^"\s]+)"?\s*$', re.M | re.I)
+
+
+def relaxation_macro(die, path=MACRO):
+    """sh_macro on the relaxed core, written into the die's folder, its other includes made absolute."""
+    core = relaxation_core(die)
+
+    def placed(found):
+        target = (Path(path).parent / found.group(1)).resolve()
+        return f'.include "{core if target == CORE.resolve() else target}"'
+
+    text, count = INCLUDE.subn(placed, Path(path).read_text())
+    if str(core) not in text:
+        raise RetentionError(f"{path} does not include {CORE.name}, so its core can't be relaxed")
+    relaxed = die.folder / "sh_macro_relaxed.spice"
+    relaxed.write_text(text)
+    return relaxed
+
+
 def relaxation_start(stop=RELAX_START_S, steps=50):
     """ngspice command that makes the transient's own operating point a transient op from the nodeset state."""
     if stop <= 0 or steps < 1:

@@ -55,11 +55,19 @@ NEWTON_LIMIT = 150
 VNTOL = 1e-4
 SHORT_OPTRAN = "optran 1 0 0 0.02n 1n 0"
 
-# Below 0 C the whole macro reaches no retention state within the bench's limit: Newton
-# iteration finds no point, and its relaxation ran past 30 minutes with the rail
-# decoupling, past 30 at ss without it, and past 20 around the array deck's state held by
-# initial conditions. The bench stops there at once rather than run into its time-out
-COLDEST_C = 0.0
+# Below 0 C Newton iteration finds no retention point of the whole macro. There the macro
+# first relaxes without its rail decoupling by ngspice's transient op over 300 s in steps of
+# at most 0.2 s, the steps of the retention bench's relaxations, with its cells, its DOUT
+# latches and the control flop held by hold elements, since a relaxation from the nodesets
+# flipped 79 cells and some DOUT latches at ss. Every node of the relaxed state then starts
+# the wake transient as an initial condition, and Newton iteration solves the devices'
+# internal nodes around them. A relaxed state whose hold elements carry current fails the
+# run: the cells, latches and flop must stand above half their rails. Its rails must match
+# the array deck's settled point within 1 mV (check_reference). Node by node it is not
+# shown settled: inside the periphery's flops, nodes between off devices still moved by up
+# to 1.4 V over the last 150 s of a transient of 300 s at ss, and that transient took
+# several times as long as the transient op (design notes, Cold wake from a relaxed macro)
+RELAX_COMMAND = f"optran 1 0 0 {lib.RELAX_STEP_S:g} {lib.RELAX_STOP_S:g} 0"
 
 # ngspice prints this once the transient's own operating point has converged
 SOLVED = re.compile(r"^\s*Initial Transient Solution", re.M)
@@ -132,19 +140,21 @@ def cell_nodes():
     return [f"xmacro.xcore.{kind}_{row}_{bit}" for row in range(WORDS) for bit in range(BITS) for kind in ("q", "qb")]
 
 
-def deck(die, code, reference, control, gmin):
+def deck(die, code, reference, control, gmin, macro=MACRO, initial=None):
     """The whole macro held in retention at its DC state, then RET falls and every word is read.
 
     reference is the kept code's point on the array deck at the corner, whose
     rails, cells, taps and mux outputs seed the macro. control maps nodes of
-    sh_retctl, named as in the array deck, to their voltages.
+    sh_retctl, named as in the array deck, to their voltages. macro is the
+    netlist of sh_macro, and initial, where given, maps every node to the
+    voltage that starts the transient (the relaxed state below 0 C).
     """
     values = reference.values
     lines = [
         f"* wake from retention, code {code}",
         f".include {die.header}",
         f".include {die.netlist}",
-        f".include {MACRO}",
+        f".include {macro}",
         f".option gmin={gmin:g} vntol={VNTOL:g} klu itl1={NEWTON_LIMIT}",
         "",
         "* supply",
@@ -196,6 +206,10 @@ def deck(die, code, reference, control, gmin):
     # off devices, which made the matrix singular at -40 C
     lines.append(".nodeset " + " ".join(f"v(xcapture{bit}.a_891_413)=0" for bit in range(BITS)))
 
+    if initial:
+        lines += ["", "* relaxed retention state, every node"]
+        items = [f"v({node})={value:.9g}" for node, value in initial.items()]
+        lines += [".ic " + " ".join(items[index:index + 8]) for index in range(0, len(items), 8)]
     lines.append(".end")
     return "\n".join(lines) + "\n"
 
@@ -539,13 +553,16 @@ def check_reference(values, reference, limit=lib.GMIN_SHIFT_LIMIT_V):
     return shift
 
 
-def run(die, code, reference, control):
-    """The wake transient from the retention state, its parsed measures, gmin and costs."""
+def run(die, code, reference, control, initial=None):
+    """The wake transient from the retention state, its parsed measures, gmin and costs.
+
+    initial, where given, is the relaxed state that starts the transient.
+    """
     say(f"code {code}, array deck rails {reference.vvdd:.4f} V and {reference.vvss:.4f} V at gmin {reference.gmin:g}")
 
     def open_session(value):
         path = die.folder / f"wake_gmin{value:g}.sp"
-        path.write_text(deck(die, code, reference, control, value))
+        path.write_text(deck(die, code, reference, control, value, initial=initial))
         spice = Spice(die, path)
         text = spice.run(saved() + [SHORT_OPTRAN])
         if lib.FATAL.search(text):
@@ -558,11 +575,81 @@ def run(die, code, reference, control):
     return parse(text), gmin, costs
 
 
-def check_corner(die):
-    """Stop a run below 0 C, where the macro reaches no retention state within the bench's limit."""
-    if die.temp < COLDEST_C:
-        raise WakeError(f"no retention state of the whole macro is reached at {die.temp:g} C within the bench's "
-                        "limit (design notes, Relaxations that ran past the time-out), so the run stops here")
+def holds():
+    """Hold elements of the relaxation: each cell in PATTERN, each DOUT latch opposite to the first read, the flop.
+
+    Each carries current only while its pair stands below half of its rails,
+    so at a relaxed state that judge_relaxed accepts they carry none.
+    """
+    lines = []
+    for line in lib.hold_lines(PATTERN):
+        for node in ("vvdd", "vvss"):
+            line = line.replace(f"v({node})", f"v(xmacro.{node})")
+        lines.append(line.replace("xcore.", "xmacro.xcore."))
+    first = word(READ_ORDER[0])
+    for bit in range(BITS):
+        high, low = ("m", "n") if first >> bit & 1 else ("n", "m")
+        high, low = f"xmacro.xsense{bit}.{high}", f"xmacro.xsense{bit}.{low}"
+        lines.append(f"bhold_sense{bit} {low} {high} i={lib.HOLD_SIEMENS:g}*uramp({lib.HOLD_SHARE:g}*v(vdd)"
+                     f"-(v({high})-v({low})))")
+    lines += [line.replace(lib.FLOP, f"xmacro.{lib.FLOP}") for line in lib.flop_hold_lines()]
+    return lines
+
+
+def held_pairs():
+    """(high node, low node, rail span) of every held pair, as judge_relaxed checks them."""
+    pairs = []
+    for row in range(WORDS):
+        for bit in range(BITS):
+            q, qb = f"xmacro.xcore.q_{row}_{bit}", f"xmacro.xcore.qb_{row}_{bit}"
+            pairs.append((q, qb, "cell") if pattern_bit(row, bit, PATTERN) else (qb, q, "cell"))
+    first = word(READ_ORDER[0])
+    for bit in range(BITS):
+        m, n = f"xmacro.xsense{bit}.m", f"xmacro.xsense{bit}.n"
+        pairs.append((m, n, "vdd") if first >> bit & 1 else (n, m, "vdd"))
+    pairs += [(f"xmacro.{lib.FLOP}.{high}", f"xmacro.{lib.FLOP}.{low}", "vdd") for high, low in lib.FLOP_LATCHES]
+    return pairs
+
+
+def judge_relaxed(text, vdd):
+    """Every node's value at the end of the macro's relaxation, whose held pairs must carry no current.
+
+    text is what ngspice printed for the transient op and print all.
+    """
+    if not lib.SETTLED.search(text):
+        raise WakeError("the macro's relaxation did not finish")
+    fatal = lib.FATAL.search(text)
+    if fatal:
+        raise WakeError(f"ngspice reported an error in the relaxation: {fatal.group(0).strip()}")
+    state = {name: value for name, value in lib.parse_printed(text).items() if "#" not in name}
+    needed = ["xmacro.vvdd", "xmacro.vvss"] + [node for pair in held_pairs() for node in pair[:2]]
+    absent = [node for node in needed if node not in state]
+    if absent:
+        raise WakeError(f"the relaxed macro gives no value for {', '.join(absent[:4])}")
+    span = {"cell": state["xmacro.vvdd"] - state["xmacro.vvss"], "vdd": vdd}
+    weak = [(high, state[high] - state[low], span[kind]) for high, low, kind in held_pairs()
+            if state[high] - state[low] <= lib.HOLD_SHARE * span[kind]]
+    if weak:
+        node, volts, rails = weak[0]
+        raise WakeError(f"{len(weak)} held pairs of the relaxed macro stand below half their rails, so their hold "
+                        f"elements carry current ({node}: {volts * 1e3:.1f} of {rails * 1e3:.1f} mV)")
+    return state
+
+
+def relaxed_state(die, code, reference, control):
+    """Every node of the whole macro at its retention state below 0 C, relaxed without the rail decoupling."""
+    path = die.folder / "wake_relaxed.sp"
+    text = deck(die, code, reference, control, lib.GMIN_FLOOR, macro=lib.relaxation_macro(die))
+    path.write_text(text.replace(".end\n", "\n* hold elements\n" + "\n".join(holds()) + "\n.end\n"))
+    spice = Spice(die, path)
+    try:
+        printed = spice.run([RELAX_COMMAND, "op", "print all"])
+    finally:
+        spice.close()
+    state = judge_relaxed(printed, die.vdd)
+    say(f"the macro relaxed without its decoupling to VVDD {state['xmacro.vvdd']:.4f} V and VVSS "
+        f"{state['xmacro.vvss']:.4f} V, {len(state)} nodes")
+    return state
 
 
 def reference_point(die, code, searched):
@@ -583,7 +670,6 @@ def main():
     say(f"{die.corner or 'corner'}: VDD {die.vdd} V, {die.temp} C, seed '{die.seed}', folder {die.folder}")
     if die.seed:
         raise WakeError("the wake bench runs the nominal die only")
-    check_corner(die)
 
     # search at the search conditions
     begin = cpu_seconds()
@@ -597,8 +683,11 @@ def main():
     control = lib.flop_levels(die.vdd)
     say(f"search and array deck took {cpu_seconds() - begin:.0f} s of CPU")
 
+    # below 0 C the macro's retention state comes from a relaxation
+    initial = relaxed_state(die, code, reference, control) if lib.relaxes(die) else None
+
     # wake transient and its reads
-    (values, missed), gmin, costs = run(die, code, reference, control)
+    (values, missed), gmin, costs = run(die, code, reference, control, initial)
     shift = check_reference(values, reference)
     if missed:
         say(f"{len(missed)} DOUT or rail edges not found: {', '.join(sorted(missed)[:8])}")

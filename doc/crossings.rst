@@ -196,4 +196,4 @@ The wake bench reads every word back after RET falls from retention at the kept 
      - none
      - time-out
 
-At ff_low_supply the macro wakes and reads every word. At ss the run gives no figure, so rows wake_time and wake_data_intact are not measured there. The search kept code 1 and the array deck held the rails at 0.5790 V and 0.0640 V after 203 s, but the whole macro's relaxation from the retention state (10,000 s in 1,000 steps) had not finished when signoff stopped the run at its limit of 30 minutes, and no transient ran. The wake bench was changed after this run (Design notes, Relaxations that ran past the time-out), and ss is also a corner of the sign-off, whose run gives the figure there.
+At ff_low_supply the macro wakes and reads every word. At ss this run gave no figure, so rows wake_time and wake_data_intact were not measured there; the wake bench has since relaxed the macro in capped steps and gives them at ss and sf (design notes, Cold wake from a relaxed macro). The search kept code 1 and the array deck held the rails at 0.5790 V and 0.0640 V after 203 s, but the whole macro's relaxation from the retention state (10,000 s in 1,000 steps) had not finished when signoff stopped the run at its limit of 30 minutes, and no transient ran. The wake bench was changed after this run (Design notes, Relaxations that ran past the time-out), and ss is also a corner of the sign-off, whose run gives the figure there.

@@ -120,7 +120,7 @@ Relaxation short of settling at ss
 Relaxations that ran past the time-out
    With 1,000 s in 100 steps, two of the first five ss dice at -40 C passed the retention bench's 20-minute limit (``signoff sim signoff/scarlet_hold.toml retention --corner ss --samples 20``). The hold of one die at gmin 1e-20 took 12,322 iterations (192 s alone on one core), and its check one decade lower ran for more than 14 minutes without an end, while the nominal die settles in about 1,000 iterations at either gmin. Runs of ngspice alone on the two dice's hold decks showed no single setting that suits both. With trtol at 1000 (default 7) the slow die settled in 1,407 iterations at 1e-20 and 429 at 1e-21, but the nominal die took 10,566 and 23,387 and ended 0.4 mV away. Backward Euler, gear and xmu = 0.3 each slowed the nominal die tenfold, and 20 steps of 50 s gave the same count as 100 steps of 10 s. A relaxation then ran with the default control in 20 steps, and a die whose relaxation passed 4,000 iterations went on with trtol 1000 in 100 steps, until the steps were capped (Step-capped relaxation). Started from its settled rails instead of the hot search's, the nominal die also ended 0.6 mV away in VVSS, which bounds how far 1,000 s settles.
 
-   The wake bench relaxed the whole macro with its rail decoupling, and at ss 10,000 s in 1,000 steps and 100,000 s in 100 steps both passed the bench's 30-minute limit. Relaxed without the decoupling, the macro took 8.5 minutes at sf, where its rails agreed with the array deck's within 0.3 mV, and more than 30 minutes at ss. Starting that transient by uic also left the devices' internal body nodes at 0 V. Held at the array deck's relaxed core, retention control, rails and taps by initial conditions, the rest of the macro found no Newton point at 1e-20 or 1e-19 at ss and sf. Relaxing the rest of the macro around those held nodes still ran for more than 20 minutes at ss and at sf. Not fixed: below 0 C the wake bench now stops at once instead of running into its 45-minute time-out, and the wake rows stay open at ss and sf (signoff/pending).
+   The wake bench relaxed the whole macro with its rail decoupling, and at ss 10,000 s in 1,000 steps and 100,000 s in 100 steps both passed the bench's 30-minute limit. Relaxed without the decoupling, the macro took 8.5 minutes at sf, where its rails agreed with the array deck's within 0.3 mV, and more than 30 minutes at ss. Starting that transient by uic also left the devices' internal body nodes at 0 V. Held at the array deck's relaxed core, retention control, rails and taps by initial conditions, the rest of the macro found no Newton point at 1e-20 or 1e-19 at ss and sf. Relaxing the rest of the macro around those held nodes still ran for more than 20 minutes at ss and at sf. Below 0 C the wake bench then stopped at once instead of running into its 45-minute time-out, and the wake rows stayed open at ss and sf until the macro was relaxed in capped steps (Cold wake from a relaxed macro).
 
 Macro deck on sampled dice
    In the sign-off run 19 of the 20 sampled ff dice failed their retention runs (``.ci/run`` on a clean clone): the whole macro's deck held the rails up to 5 mV away from the array deck's (0.6332 and 0.0819 V against 0.6361 and 0.0873 V on die 1), against the 1 mV check, and die 2 lost its control flop in the macro deck. The two decks number their devices differently, so a sampled die draws other mismatch in each. The macro deck now runs on the nominal die alone, and the row of the whole macro's current is judged there.
@@ -147,7 +147,7 @@ Wake counted cells against their own rails
    The wake bench judged the cells after wake against VVDD and VVSS as it measured them at the end of the run, so a header that never turned on still counted 256 bits. The bench now reads every word through DOUT into capture flops and counts a bit only when both rails are within 5 % of VDD and VSS at its read's edge, and it judges the cells against VDD and VSS. tests/test_wake.py feeds it rails that never recover, which give 0 bits and a failed run.
 
 Failed wake operating points cost minutes
-   When Newton iteration fails, ngspice falls back to a transient op that starts from zero. On the whole macro at sf, -40 C that fallback took 9 to 12 minutes at each of gmin 1e-18 and 1e-17, and the wake run passed its 30-minute limit. The wake bench now turns gmin and source stepping off, ends ngspice as soon as the fallback starts and solves the next gmin in a fresh process, stops at once on a singular matrix, and raises gmin no further than the shared steps allow (1e-18). A cold run now stops after 1.5 to 4 minutes.
+   When Newton iteration fails, ngspice falls back to a transient op that starts from zero. On the whole macro at sf, -40 C that fallback took 9 to 12 minutes at each of gmin 1e-18 and 1e-17, and the wake run passed its 30-minute limit. The wake bench now turns gmin and source stepping off, ends ngspice as soon as the fallback starts and solves the next gmin in a fresh process, stops at once on a singular matrix, and raises gmin no further than the shared steps allow (1e-18). A cold run then stopped after 1.5 to 4 minutes.
 
 fs at -40 C gives no figure
    Not fixed. The fs corner is judged at 1.98 V, 125 C, so a recorded run checked it cold (``signoff sim signoff/scarlet_hold.toml retention --corner fs --samples 0 --at temp=-40``, schematic, nominal die, beside a CI run). The search at 1.62 V, 125 C kept code 2, and at -40 C pattern 1's hold relaxed in 65,515 iterations to VVDD 0.6963 V and VVSS 0.0223 V with no cell lost. Its check one decade lower in gmin (1e-21, with trtol 1000) did not finish, even from the point's own rails, so the run gave no figure.
@@ -251,6 +251,17 @@ Step-capped relaxation
 
 Failed Newton points ran ngspice's whole fallback
    When Newton iteration failed at a point above 0 C, ngspice went on to gmin stepping, source stepping and its transient op before the bench saw the failure. On sf die 1, code 0 at 125 C, that took 40.8 s against 17.8 s with gmin stepping alone (``ngspice -b`` on the die's held search deck). Nothing after gmin stepping ever gave a point that stood: the transient op counts as no convergence, and in the sign-off run on commit cea4542 source stepping finished once in 100 dice, at a code that the other pattern lost (sf die 18, code 0). That run had 35 such failures at sf and 9 at fs. The bench's Newton decks now stop after gmin stepping (``optran 1 1 0 0 1 0``), and a failed point is seeded again or moves gmin up, as before. tests/test_retention_paths.py reads the failure that ngspice then prints as no convergence.
+
+Cold wake from a relaxed macro
+   With the relaxation's steps capped (Step-capped relaxation), the whole macro without its rail decoupling relaxes at ss, -40 C in 72 to 93 s by ngspice's transient op over 300 s in steps of at most 0.2 s (``ngspice -b`` on the wake bench's deck with the relaxed core, schematic, nominal die), where it had run past 30 minutes. Its first relaxation from the nodesets flipped 79 cells and some DOUT latches, whose state the wake bench must choose, so the relaxation now holds the cells, the DOUT latches and the retention flop with hold elements, and fails where one carries current at the end. Every node of the relaxed state then starts the wake transient, with the decoupling, as an initial condition. ngspice holds those nodes while Newton iteration solves the devices' internal nodes around them, which converged at gmin 1e-20 in 7 to 9 s of CPU. The internal body nodes that had flipped cells under ``uic`` are not held, so they start solved.
+
+   An explicit transient in place of the transient op, to check every node's settling as the retention bench does, failed twice. At ss a node between off devices inside the write-enable flop of sh_ctrl moved by 1.39 V over the last 150 s of 300 s, and at sf one inside an address flop moved by 109 mV. That transient also took several times as long as the transient op on the same deck: about 5 minutes at ss and 8.7 at sf, against 93 s at ss. The relaxed state is therefore shown settled through its rails alone, which must match the array deck's settled point within 1 mV, as at every corner. The floating internal nodes of the periphery's flops start the transient where the relaxation left them. Their flops are clocked before the first read.
+
+   The ss and sf runs (``signoff sim signoff/scarlet_hold.toml wake --corner ss --samples 0`` and ``--corner sf``, schematic, one beside the other) then gave the following:
+
+   - ss: 23.08 ns and 256 bits, with the macro's rails 0.76 mV from the array deck's, in 290 s of CPU;
+   - sf: 22.26 ns and 256 bits, 0.004 mV from the array deck's, in 399 s;
+   - both rows are met at ss and sf.
 
 Each analysis ran twice
    The array and rowcol decks had a .tran card and a .control block that called run. ngspice in batch mode ran the transient once for the card and again for the block, which doubled the CPU time, and the second pass broke the power measure. The transient is now started from the control block alone, which ends with quit.

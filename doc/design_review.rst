@@ -190,8 +190,8 @@ The landed first cut was then read as a design review: its netlists, benches and
    * - 33
      - Cold relaxations ran past the benches' time-outs: some ss dice took more than 20 minutes, and the whole macro with its decoupling more than 30.
      - high
-     - Only the weaker hold is relaxed again one decade lower in gmin, and a relaxed point reads no currents. The ringing was Newton iteration failing at steps of up to 20 s, so a relaxation now runs in steps of at most 0.2 s and must settle (design notes, Step-capped relaxation); with it all 20 ss and 20 sf dice gave their figure, ss die 10 in 172 s alone. The wake bench still stops at once below 0 C (signoff/pending).
-     - the sign-off run's retention dice at ss and sf; wake at ss and sf
+     - Only the weaker hold is relaxed again one decade lower in gmin, and a relaxed point reads no currents. The ringing was Newton iteration failing at steps of up to 20 s, so a relaxation now runs in steps of at most 0.2 s and must settle (design notes, Step-capped relaxation); with it all 20 ss and 20 sf dice gave their figure, ss die 10 in 172 s alone. Below 0 C the wake bench relaxes the whole macro without its decoupling in the same steps, with its cells, DOUT latches and flop held, and starts the wake transient from every node of that state (design notes, Cold wake from a relaxed macro); wake_time and wake_data_intact are met at ss and sf.
+     - the sign-off run's retention dice at ss and sf; wake at ss and sf; tests/test_retention_paths.py (settling, the second relaxation); tests/test_wake.py (the relaxed macro's hold elements and its checks)
 
 Review of the wider first step
 ------------------------------

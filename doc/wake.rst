@@ -36,7 +36,7 @@ Word 15 is the critical row, so it is read first. The rows alternate in parity a
 
 Above 0 C the retention state is the wake transient's own operating point, so no separate op is run. It is solved by Newton iteration alone, because gmin and source stepping can clear the retention flop, with vntol at 0.1 mV, since stack nodes between off devices carry about 1e-20 S at -40 C. Where Newton iteration falls back to a transient op, the bench ends ngspice at once and solves again one decade higher in gmin in a fresh process, up to the last of the shared gmin steps (1e-18). A singular matrix stops the run at once.
 
-Below 0 C the bench stops with an error before its search, because no retention state of the whole macro was reached there within the bench's limit: Newton iteration finds no point at any of the gmin steps, the macro's relaxation ran past 30 minutes with its rail decoupling and at ss also without it, and with the array deck's relaxed core, control, rails and taps held by initial conditions Newton iteration on the rest found no point at 1e-20 or 1e-19 and its relaxation ran past 20 minutes at ss and sf (design notes, Relaxations that ran past the time-out). Rows wake_time and wake_data_intact are therefore open at ss and sf.
+Below 0 C Newton iteration finds no retention point of the whole macro at any of the gmin steps. There the macro first relaxes without its rail decoupling, which carries no DC current: ngspice's transient op runs 300 s in steps of at most 0.2 s, the steps of the retention bench's relaxations, with every cell held in the checkerboard, every DOUT latch opposite to the first read and the retention flop held by hold elements (each carries current only while its pair stands below half its rails, and the run fails where one does at the end). Every node of the relaxed state then starts the wake transient, decoupling included, as an initial condition, and Newton iteration solves the devices' internal nodes around them. Without the hold elements the relaxation from the nodesets flipped 79 cells and some DOUT latches at ss. The relaxed state is shown settled through its rails, which must match the array deck's settled point within 1 mV, not node by node: nodes between off devices inside the periphery's flops still drift at -40 C (design notes, Cold wake from a relaxed macro).
 
 The macro's rails at 0 ns must agree with the array deck's within 1 mV, whatever gmin the macro needed, so a figure never rests on a gmin that moves the rails.
 
@@ -122,23 +122,23 @@ Every figure below comes from the schematic core with the kit cells extracted, o
      - 0.030
      - 2, 1e-20
    * - ss, 1.62 V, -40 C
-     - none
-     - none
-     - none
-     - none
-     - none
+     - 23.08
+     - 256
+     - 3.91
+     - 0.021
+     - 1, 1e-20
    * - sf, 1.62 V, -40 C
-     - none
-     - none
-     - none
-     - none
-     - none
+     - 22.26
+     - 256
+     - 3.95
+     - 0.018
+     - 1, 1e-20
 
-Every read settled within its cycle at tt, ff and fs. At ss and sf the run stops before its search (see above), so those corners have no wake figure.
+Every read settled within its cycle at every corner. At ss and sf the retention state is the relaxed macro (see above), whose rails matched the array deck's within 0.76 and 0.004 mV.
 
 Known limits
 ------------
 
-* At -40 C the bench stops at once, so ss and sf give no wake figure (signoff/pending).
+* At -40 C the relaxed retention state is shown settled through its rails alone; internal nodes of the periphery's flops may still drift, and they start the transient where the relaxation left them.
 * The rails are judged at each read's rising edge. During a read the bit lines discharge into VVSS, which then rises by up to the figure vvss_highest_v before the footer pulls it back.
-* A run costs four to five minutes of CPU: about 50 s for the search, 25 s to load the whole macro and solve its retention point, and 180 to 190 s for the 355 ns transient. A cold run that finds no operating point stops after 1.5 to 4 minutes.
+* A run costs four to five minutes of CPU: about 50 s for the search, 25 s to load the whole macro and solve its retention point, and 180 to 190 s for the 355 ns transient. A cold run costs five to seven minutes: the search and the array deck's relaxation about a minute, the macro's relaxation 100 to 110 s, and its transient 117 s at ss and 201 s at sf (the ss and sf runs of this landing, one beside the other).

@@ -2,6 +2,8 @@
 
 import re
 
+from pathlib import Path
+
 import pytest
 
 from benches import retention_lib as lib
@@ -348,8 +350,61 @@ def test_transient_stops_on_a_singular_matrix_and_after_the_last_gmin():
     print("singular matrix and no Newton point handled")
 
 
-def test_cold_corner_stops_the_run_at_once():
-    print("below 0 C the bench stops before its search; at 0 C and above it goes on")
-    with pytest.raises(wake.WakeError, match="no retention state"):
-        wake.check_corner(CORNER)
-    wake.check_corner(lib.Die(header=None, netlist=None, folder=None, vdd=VDD, temp=27.0))
+def relaxed_text(state, finished=True):
+    """What ngspice prints for the macro's relaxation and print all, an internal node and a branch among them."""
+    text = "Note: Transient op started\n" + ("Note: Transient op finished successfully\n" if finished else "")
+    lines = [f"{node} = {value:.10e}" for node, value in state.items()]
+    lines += ["m.xmacro.x1.msky130_fd_pr__nfet_01v8#body = -2.2e-19", "vsupply#branch = -1.0e-07"]
+    return text + "\n".join(lines) + "\n"
+
+
+def relaxed_macro_state(flipped=()):
+    """A relaxed macro with every held pair at its rails, except the pairs whose high node is in flipped."""
+    high, low = 0.58, 0.06
+    state = {"xmacro.vvdd": high, "xmacro.vvss": low}
+    for top, bottom, kind in wake.held_pairs():
+        rails = (high, low) if kind == "cell" else (VDD, 0.0)
+        state[top], state[bottom] = rails if top not in flipped else rails[::-1]
+    return state
+
+
+def test_cold_corner_relaxes_the_macro_with_its_pairs_held():
+    print("below 0 C the relaxed macro stands only when its relaxation finished and every held pair stands above "
+          "half its rails")
+    lines = wake.holds()
+    assert len(lines) == 1 + wake.WORDS * wake.BITS + wake.BITS + len(lib.FLOP_LATCHES)
+    cells = wake.WORDS * wake.BITS
+    # a cell's element runs from QB into Q and takes the pattern's sign; a latch's runs into its high node
+    assert [line.split()[1:3] for line in lines[1:cells + 1]] == \
+        [sorted((top, bottom), reverse=True) for top, bottom, kind in wake.held_pairs()[:cells]]
+    assert [line.split()[2] for line in lines[cells + 1:]] == [top for top, bottom, kind in wake.held_pairs()[cells:]]
+    assert all("xmacro." in line for line in lines[1:])
+    state = relaxed_macro_state()
+    assert wake.judge_relaxed(relaxed_text(state), VDD) == pytest.approx(state)
+    weak = relaxed_macro_state(flipped=("xmacro.xcore.q_1_0",))
+    with pytest.raises(wake.WakeError, match="1 held pairs"):
+        wake.judge_relaxed(relaxed_text(weak), VDD)
+    latch = wake.held_pairs()[wake.WORDS * wake.BITS][0]
+    with pytest.raises(wake.WakeError, match="1 held pairs"):
+        wake.judge_relaxed(relaxed_text(relaxed_macro_state(flipped=(latch,))), VDD)
+    with pytest.raises(wake.WakeError, match="did not finish"):
+        wake.judge_relaxed(relaxed_text(state, finished=False), VDD)
+    with pytest.raises(wake.WakeError, match="no value for xmacro.vvss"):
+        wake.judge_relaxed(relaxed_text({k: v for k, v in state.items() if k != "xmacro.vvss"}), VDD)
+    with pytest.raises(wake.WakeError, match="error in the relaxation"):
+        wake.judge_relaxed(relaxed_text(state) + "Error: no such vector\n", VDD)
+    assert wake.RELAX_COMMAND == "optran 1 0 0 0.2 300 0"
+
+
+def test_relaxed_macro_includes_the_relaxed_core(tmp_path):
+    print("the relaxed macro includes the core without its decoupling, and its other includes by absolute path")
+    die = lib.Die(header=None, netlist=None, folder=tmp_path, vdd=VDD, temp=-40.0)
+    text = lib.relaxation_macro(die).read_text()
+    includes = lib.INCLUDE.findall(text)
+    assert str(tmp_path / "sh_core_relaxed.spice") in includes
+    assert all(Path(name).is_absolute() and Path(name).exists() for name in includes)
+    assert str(lib.CORE.resolve()) not in includes
+    bare = tmp_path / "bare.spice"
+    bare.write_text('.include "sh_rowdec.spice"\n')
+    with pytest.raises(lib.RetentionError, match="does not include"):
+        lib.relaxation_macro(die, bare)
