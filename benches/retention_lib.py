@@ -121,8 +121,8 @@ ITERATIONS = 400
 # iteration failed at the long steps and the step size swung between 5 ms and 2.6 s
 # (ss die 10: 5,553 steps kept, 1,826 rejected, 211,000 iterations). Steps of at most
 # 0.2 s take two iterations each and none is rejected; steps of 1 s swung again.
-# Over the 80 cold holds of that run the rails came within 0.2 mV of their end by
-# 180 s and matched the sign-off run's figures to 0.1 mV (design notes, Step-capped
+# Over the 80 cold holds of that run the rails came within 0.1 mV of their 400 s values
+# by 163 s and matched the sign-off run's figures to 0.1 mV (design notes, Step-capped
 # relaxation)
 RELAX_BELOW_C = 0.0
 RELAX_START_S = 1.0
@@ -174,7 +174,7 @@ def relaxation_macro(die, path=MACRO):
         target = (Path(path).parent / found.group(1)).resolve()
         return f'.include "{core if target == CORE.resolve() else target}"'
 
-    text, count = INCLUDE.subn(placed, Path(path).read_text())
+    text = INCLUDE.sub(placed, Path(path).read_text())
     if str(core) not in text:
         raise RetentionError(f"{path} does not include {CORE.name}, so its core can't be relaxed")
     relaxed = die.folder / "sh_macro_relaxed.spice"

@@ -263,6 +263,17 @@ Cold wake from a relaxed macro
    - sf: 22.26 ns and 256 bits, 0.004 mV from the array deck's, in 399 s;
    - both rows are met at ss and sf.
 
+CI time after the capped relaxations
+   The sign-off run on commit e36dd2d (``.ci/run`` on a clean clone, 8 cores, empty HOME) took 45 min 25 s and 322 CPU-minutes, against 63 min 14 s and 414 CPU-minutes on commit cea4542, and was green: scarlet_hold ended SIGNOFF OPEN with only the six rows that wait for a part failing, and scarlet_hold_core SIGNOFF PASS. Every one of the 102 retention runs and the five wake runs gave its figures. Where the time went, from the run folders' file times:
+
+   - the seven rowcol runs and the array run started at once and ended at 8.6 to 15.0 minutes (rowcol sf 900 s, the array 816 s);
+   - the retention runs went from 8.6 to 38.6 minutes and took 12,577 s of wall time summed over the runs: tt 532 (23 to 26 s a die), ff 735, fs 1,632 (50 to 102 s), ss 3,661 (114 to 287 s) and sf 6,017 (244 to 310 s);
+   - an sf die spends about 75 s of its search on code 0, where Newton iteration and gmin stepping fail on the held deck for 28 s under load in each pattern before the code is seeded again, and about 68 s on each of its three relaxations (4,220 iterations, against about 3,200 at ss);
+   - failed gmin stepping took about 1,000 s at sf, 250 s at fs and 50 s at ss;
+   - the wake runs went from 35.3 to 43.4 minutes, sf last (399 s), and the column, read SNM and standby runs and the drawn core's configuration took the rest.
+
+   The run is bound by its work (7.1 cores busy on average), so CI reaches 40 minutes only with about 45 CPU-minutes less. ss die 1 was the only relaxation that ran a second time, for 900 s. The lowest die per corner held tt 198.4, ss 162.6, ff 167.6, sf 99.6 and fs 202.4 mV of hold SNM, and mean - 3 sigma over the 20 dice was tt 190.2, ss 153.2, ff 117.1, sf 103.8 and fs 190.2 mV.
+
 Each analysis ran twice
    The array and rowcol decks had a .tran card and a .control block that called run. ngspice in batch mode ran the transient once for the card and again for the block, which doubled the CPU time, and the second pass broke the power measure. The transient is now started from the control block alone, which ends with quit.
 

@@ -126,7 +126,7 @@ The landed first cut was then read as a design review: its netlists, benches and
      - 13 of 100 retention runs crashed. At fs gmin stepping cleared the control flop at code 1, and at sf the ungated reference found no gmin that held the pattern, so hold SNM was not measured there.
      - high
      - A lost control state is solved again once from the code's own mux outputs instead of raising gmin. Below 0 C every point relaxes on a core without its decoupling: ngspice's transient op from the nodeset state over 1 s, then a transient of 300 s in steps of at most 0.2 s whose nodes must settle within 0.1 mV over its second half. The ungated reference runs at ff alone, where the ratio row needs it.
-     - tests/test_retention_paths.py (fallback, singular matrix, lost control, missing vector, wrong sign, no currents at a relaxed point); tests/test_hold_elements.py. In the whole sign-off run on commit 6b1adea six fs dice again lost the flop at code 1 in the search, also after re-seeding; with the flop held by hold elements all 20 fs dice gave their figure in the sign-off run on commit 55c7584. In that run three sf dice read a core current of the wrong sign at a relaxed point, which now gives no currents, and in the sign-off run on commit cea4542 those three gave their figure and only ss die 10 passed the time-out. Still open (case 33, signoff/pending)
+     - tests/test_retention_paths.py (fallback, singular matrix, lost control, missing vector, wrong sign, no currents at a relaxed point); tests/test_hold_elements.py. In the whole sign-off run on commit 6b1adea six fs dice again lost the flop at code 1 in the search, also after re-seeding; with the flop held by hold elements all 20 fs dice gave their figure in the sign-off run on commit 55c7584. In that run three sf dice read a core current of the wrong sign at a relaxed point, which now gives no currents, and in the sign-off run on commit cea4542 those three gave their figure and only ss die 10 passed the time-out. With the relaxations in capped steps (case 33) all 102 retention runs gave their figure in the sign-off run on commit e36dd2d
    * - 21
      - Nothing bounded how far gmin moved the judged figures, and the butterfly ran at whatever gmin the run needed.
      - medium
@@ -190,7 +190,7 @@ The landed first cut was then read as a design review: its netlists, benches and
    * - 33
      - Cold relaxations ran past the benches' time-outs: some ss dice took more than 20 minutes, and the whole macro with its decoupling more than 30.
      - high
-     - Only the weaker hold is relaxed again one decade lower in gmin, and a relaxed point reads no currents. The ringing was Newton iteration failing at steps of up to 20 s, so a relaxation now runs in steps of at most 0.2 s and must settle (design notes, Step-capped relaxation); with it all 20 ss and 20 sf dice gave their figure, ss die 10 in 172 s alone. Below 0 C the wake bench relaxes the whole macro without its decoupling in the same steps, with its cells, DOUT latches and flop held, and starts the wake transient from every node of that state (design notes, Cold wake from a relaxed macro); wake_time and wake_data_intact are met at ss and sf.
+     - Only the weaker hold is relaxed again one decade lower in gmin, and a relaxed point reads no currents. The ringing was Newton iteration failing at steps of up to 20 s, so a relaxation now runs in steps of at most 0.2 s and must settle (design notes, Step-capped relaxation); with it all 20 ss and 20 sf dice gave their figure, ss die 10 in 172 s alone. Below 0 C the wake bench relaxes the whole macro without its decoupling in the same steps, with its cells, DOUT latches and flop held, and starts the wake transient from every node of that state (design notes, Cold wake from a relaxed macro); wake_time and wake_data_intact are met at ss and sf, and in the sign-off run on commit e36dd2d every retention and wake run gave its figure.
      - the sign-off run's retention dice at ss and sf; wake at ss and sf; tests/test_retention_paths.py (settling, the second relaxation); tests/test_wake.py (the relaxed macro's hold elements and its checks)
 
 Review of the wider first step

@@ -36,7 +36,7 @@ The table gives each figure with the run that made it and its source. "Extracted
 | Retention current of array, clamps and ladder, ff, 1.98 V, 125 C | at most 3 uA (stretch 1 uA) | 0.264 uA | `signoff sim signoff/scarlet_hold.toml retention --corner ff --samples 0` | schematic |
 | Ungated array current over retention current, ff | at least 3 | 16.1 | same run | schematic |
 | Whole macro's VDD current in retention, ff, nominal die (project row, ladder as simulated) | at most 1 uA | 0.387 uA | same run | schematic |
-| Hold SNM at the kept code | at least 50 mV (mean - 3 sigma) | tt 229.1, ss 199.9, ff 199.5, sf 99.9, fs 165.0 mV on the nominal die; over 20 dice met at every corner: with the relaxations in capped steps every die gives its figure, and the lowest die held ss 162.6 (19 dice in the run, and 168.2 on ss die 1, run again alone once an unsettled relaxation was given its second run), sf 99.6 and fs 202.4 mV in `signoff sim signoff/scarlet_hold.toml retention --corner CORNER` runs of this change, tt 198.4 and ff 167.6 mV in the sign-off run on commit cea4542; mean - 3 sigma sf 103.8, fs 190.2 mV | `signoff sim signoff/scarlet_hold.toml retention --corner CORNER --samples 0`, sf from `signoff sim benches/crossings.toml retention --corner sf --samples 0` | schematic |
+| Hold SNM at the kept code | at least 50 mV (mean - 3 sigma) | tt 229.1, ss 199.9, ff 199.5, sf 99.9, fs 165.0 mV on the nominal die; over 20 dice met at every corner in the sign-off run on commit e36dd2d: mean - 3 sigma tt 190.2, ss 153.2, ff 117.1, sf 103.8, fs 190.2 mV, lowest die tt 198.4, ss 162.6, ff 167.6, sf 99.6, fs 202.4 mV | `signoff sim signoff/scarlet_hold.toml retention --corner CORNER --samples 0`, sf from `signoff sim benches/crossings.toml retention --corner sf --samples 0` | schematic |
 | Kept trim code, searched at 1.62 V and 125 C | | tt 1, ss 1, ff 1, sf 1, fs 2 | same runs | schematic |
 | Wake, RET falling to the first correct read | at most 40 ns | tt 21.39, ff 20.77, fs 21.12, ss 23.08, sf 22.26 ns | `signoff sim signoff/scarlet_hold.toml wake --corner CORNER` | schematic |
 | Bits read correctly after wake | 256 bits | 256 at every corner | same runs | schematic |
