@@ -111,18 +111,13 @@ RELTOL = 1e-5
 VNTOL = 1e-4
 ITERATIONS = 400
 
-# Below 0 C Newton iteration finds no operating point at the gmin floor from any start
-# tried, and gmin stepping clears the control flop. Points there relax instead, on a core
-# without its rail decoupling: ngspice's transient op takes the nodeset state through
-# RELAX_START_S in 50 steps, and a transient from there runs to RELAX_STOP_S in steps of
-# at most RELAX_STEP_S. The point is the transient's last step.
-# With steps of up to 20 s (ngspice's transient op over 1,000 s) most dice settled in
-# about 1,000 iterations, but on twenty of the 40 cold dice of one sign-off run Newton
-# iteration failed at the long steps and the step size swung between 5 ms and 2.6 s
-# (ss die 10: 5,553 steps kept, 1,826 rejected, 211,000 iterations). Steps of at most
-# 0.2 s take two iterations each and none is rejected; steps of 1 s swung again.
-# Over the 80 cold holds of that run the rails came within 0.1 mV of their 400 s values
-# by 163 s and matched the sign-off run's figures to 0.1 mV (design notes, Step-capped
+# Below 0 C Newton iteration finds no operating point at the gmin floor, so points relax
+# on a core without its rail decoupling: a transient op from the nodeset state over
+# RELAX_START_S, then a transient to RELAX_STOP_S whose last step is the point. Steps
+# longer than RELAX_STEP_S made Newton iteration fail over and over on half of the cold
+# dice, and 1 s steps did so again. The 1 s start settles the fast nodes and leaves the
+# rails, whose time constant is tens of seconds, to the transient. The rails of 80 cold
+# holds came within 0.1 mV of their 400 s values by 163 s (design notes, Step-capped
 # relaxation)
 RELAX_BELOW_C = 0.0
 RELAX_START_S = 1.0

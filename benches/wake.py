@@ -55,18 +55,11 @@ NEWTON_LIMIT = 150
 VNTOL = 1e-4
 SHORT_OPTRAN = "optran 1 0 0 0.02n 1n 0"
 
-# Below 0 C Newton iteration finds no retention point of the whole macro. There the macro
-# first relaxes without its rail decoupling by ngspice's transient op over 300 s in steps of
-# at most 0.2 s, the steps of the retention bench's relaxations, with its cells, its DOUT
-# latches and the control flop held by hold elements, since a relaxation from the nodesets
-# flipped 79 cells and some DOUT latches at ss. Every node of the relaxed state then starts
-# the wake transient as an initial condition, and Newton iteration solves the devices'
-# internal nodes around them. A relaxed state whose hold elements carry current fails the
-# run: the cells, latches and flop must stand above half their rails. Its rails must match
-# the array deck's settled point within 1 mV (check_reference). Node by node it is not
-# shown settled: inside the periphery's flops, nodes between off devices still moved by up
-# to 1.4 V over the last 150 s of a transient of 300 s at ss, and that transient took
-# several times as long as the transient op (design notes, Cold wake from a relaxed macro)
+# Below 0 C the macro relaxes without its rail decoupling, in the retention bench's steps,
+# with its cells, DOUT latches and control flop held, since unheld they flipped at ss. Every
+# node of that state then starts the wake transient. It is shown settled through its rails
+# alone (check_reference), because floating nodes inside the periphery's flops still drift
+# (design notes, Cold wake from a relaxed macro)
 RELAX_COMMAND = f"optran 1 0 0 {lib.RELAX_STEP_S:g} {lib.RELAX_STOP_S:g} 0"
 
 # ngspice prints this once the transient's own operating point has converged

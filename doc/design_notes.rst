@@ -253,7 +253,7 @@ Failed Newton points ran ngspice's whole fallback
    When Newton iteration failed at a point above 0 C, ngspice went on to gmin stepping, source stepping and its transient op before the bench saw the failure. On sf die 1, code 0 at 125 C, that took 40.8 s against 17.8 s with gmin stepping alone (``ngspice -b`` on the die's held search deck). Nothing after gmin stepping ever gave a point that stood: the transient op counts as no convergence, and in the sign-off run on commit cea4542 source stepping finished once in 100 dice, at a code that the other pattern lost (sf die 18, code 0). That run had 35 such failures at sf and 9 at fs. The bench's Newton decks now stop after gmin stepping (``optran 1 1 0 0 1 0``), and a failed point is seeded again or moves gmin up, as before. tests/test_retention_paths.py reads the failure that ngspice then prints as no convergence.
 
 Cold wake from a relaxed macro
-   With the relaxation's steps capped (Step-capped relaxation), the whole macro without its rail decoupling relaxes at ss, -40 C in 72 to 93 s by ngspice's transient op over 300 s in steps of at most 0.2 s (``ngspice -b`` on the wake bench's deck with the relaxed core, schematic, nominal die), where it had run past 30 minutes. Its first relaxation from the nodesets flipped 79 cells and some DOUT latches, whose state the wake bench must choose, so the relaxation now holds the cells, the DOUT latches and the retention flop with hold elements, and fails where one carries current at the end. Every node of the relaxed state then starts the wake transient, with the decoupling, as an initial condition. ngspice holds those nodes while Newton iteration solves the devices' internal nodes around them, which converged at gmin 1e-20 in 7 to 9 s of CPU. The internal body nodes that had flipped cells under ``uic`` are not held, so they start solved.
+   With the relaxation's steps capped (Step-capped relaxation), the whole macro without its rail decoupling relaxes at ss, -40 C in 72 to 93 s by ngspice's transient op over 300 s in steps of at most 0.2 s (``ngspice -b`` on the wake bench's deck with the relaxed core, schematic, nominal die), where it had run past 30 minutes. Its first relaxation from the nodesets flipped 79 cells and some DOUT latches, whose state the wake bench must choose: started from a state with the cells held but the DOUT latches free, the first read showed no edge on the bits that already held its value and the run read 42.97 ns of wake time. The relaxation now holds the cells, the DOUT latches and the retention flop with hold elements, and fails where one carries current at the end. Every node of the relaxed state then starts the wake transient, with the decoupling, as an initial condition. ngspice holds those nodes while Newton iteration solves the devices' internal nodes around them, which converged at gmin 1e-20 in 7 to 9 s of CPU. The internal body nodes that had flipped cells under ``uic`` are not held, so they start solved.
 
    An explicit transient in place of the transient op, to check every node's settling as the retention bench does, failed twice. At ss a node between off devices inside the write-enable flop of sh_ctrl moved by 1.39 V over the last 150 s of 300 s, and at sf one inside an address flop moved by 109 mV. That transient also took several times as long as the transient op on the same deck: about 5 minutes at ss and 8.7 at sf, against 93 s at ss. The relaxed state is therefore shown settled through its rails alone, which must match the array deck's settled point within 1 mV, as at every corner. The floating internal nodes of the periphery's flops start the transient where the relaxation left them. Their flops are clocked before the first read.
 

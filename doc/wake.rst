@@ -141,4 +141,4 @@ Known limits
 
 * At -40 C the relaxed retention state is shown settled through its rails alone; internal nodes of the periphery's flops may still drift, and they start the transient where the relaxation left them.
 * The rails are judged at each read's rising edge. During a read the bit lines discharge into VVSS, which then rises by up to the figure vvss_highest_v before the footer pulls it back.
-* A run costs four to five minutes of CPU: about 50 s for the search, 25 s to load the whole macro and solve its retention point, and 180 to 190 s for the 355 ns transient. A cold run costs five to seven minutes: the search and the array deck's relaxation about a minute, the macro's relaxation 100 to 110 s, and its transient 117 s at ss and 201 s at sf (the ss and sf runs of this landing, one beside the other).
+* A run costs four to five minutes of CPU: about 50 s for the search, 25 s to load the whole macro and solve its retention point, and 180 to 190 s for the 355 ns transient. A cold run costs five to seven minutes: the search and the array deck's relaxation about a minute, the macro's relaxation 100 to 110 s, and its transient 117 s at ss and 201 s at sf (``signoff sim signoff/scarlet_hold.toml wake --corner ss --samples 0`` and ``--corner sf`` on commit e36dd2d's code, one beside the other).
