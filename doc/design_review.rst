@@ -242,3 +242,8 @@ The change of case 13 went to one reviewer who read only the specification and t
      - low
      - fs is judged at 1.98 V and 125 C as the specification's corner gives it, and the cold crossings cover ss and sf only.
      - one recorded run of the nominal die at fs, -40 C: code 2 kept, pattern 1 held with no cell lost (cell 0.674 V), but its check one decade lower in gmin did not finish, so it gave no figure (design notes, fs at -40 C gives no figure); open
+   * - 41
+     - The README gave the threefold saving unconditionally, yet the ladder draws more than the ungated array where that leaks little.
+     - medium
+     - The README gives the fast, 1.98 V, 125 C condition and where retention costs current.
+     - README opening paragraph

@@ -1,6 +1,6 @@
 # scarlet-hold
 
-scarlet-hold is a 256-bit single-port SRAM macro (16 words of 16 bits) on SKY130 for an always-on domain. It runs from one supply of 1.62 to 1.98 V over -40 to 125 C. In retention both cell rails are gated: a pfet_01v8 header and an nfet_01v8 footer switch off, and two source followers clamp a virtual supply (VVDD) and a virtual ground (VVSS) around the array. A 3-bit trim code sets the voltage across the cells, and a retention-trim search in SystemVerilog finds the lowest code that keeps the data on each die. The main figure is data kept intact at 125 C while the array's standby current falls at least threefold.
+scarlet-hold is a 256-bit single-port SRAM macro (16 words of 16 bits) on SKY130 for an always-on domain. It runs from one supply of 1.62 to 1.98 V over -40 to 125 C. In retention both cell rails are gated: a pfet_01v8 header and an nfet_01v8 footer switch off, and two source followers clamp a virtual supply (VVDD) and a virtual ground (VVSS) around the array. A 3-bit trim code sets the voltage across the cells, and a retention-trim search in SystemVerilog finds the lowest code that keeps the data on each die. The main figure is data kept intact at 125 C while the array's standby current falls at least threefold at fast, 1.98 V, 125 C. The ladder draws its current in every mode, so where the array leaks little (slow transistors at 125 C, or room temperature) retention draws more current than the ungated array.
 
 ## Block diagram
 
