@@ -59,7 +59,7 @@ You need ngspice, xschem, Icarus Verilog, Python 3 with pip, the SKY130 PDK unde
 
 `make test` is the test command that CI runs. CI then runs `signoff run` on each configuration in signoff/ (the macro, scarlet_hold.toml, and the drawn core, scarlet_hold_core.toml) and prints signoff/pending. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is on the pending list.
 
-The whole CI (`.ci/run` on a clean clone of commit 52798d6, 8 cores) took 29 min 56 s and 199 CPU-minutes, and the same benches on commit e36dd2d took 45 min 25 s and 322 CPU-minutes on an earlier machine. On fewer cores it takes at least its CPU-minutes divided by the cores, and signoff/pending keeps the item ci_time open with where the time goes.
+The whole CI (`.ci/run` on a clean clone of commit 52798d6, 8 cores) took 29 min 56 s and 199 CPU-minutes. On fewer cores it takes at least its CPU-minutes divided by the cores. The item ci_time in signoff/pending gives where the time goes and an earlier machine's run.
 
 Other targets:
 
